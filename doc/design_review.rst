@@ -1,0 +1,261 @@
+Design review findings
+======================
+
+The design review of the architecture of lullgate-decks raised thirteen
+findings (R1 to R13), and each one changed the architecture before any cell
+was drawn. The first table restates every failing case in a sentence or two,
+with its severity, the fix made in the architecture and the test or run that
+covers it. Where that test or run is not built yet, the table names the row of
+``signoff/pending`` that holds it, by its key, and the row is removed once
+that test runs in CI. The section given with each fix is a section of the
+architecture of lullgate-decks.
+
+The figures in the failing cases are those given in the design review of the
+architecture. None of them has been run again in this repository.
+
+Findings R1 to R13
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the architecture
+     - Test or run
+   * - R1
+     - The first TH23S_1 was modelled with the TH23 reset on all-zero inputs,
+       which its two-device hold network cannot provide. Going from ABC = 110
+       to 000 while awake left Z at 1 against the model, and waking with NULL
+       inputs left ZB at its set level, so Z rose to a false DATA.
+     - high
+     - TH23S_1 returns to NULL only through sleep, as an MTNCL gate does, and
+       the threshold definition gains a sleep-gated form. SLEEP1 gates the set
+       network and the hold pull-up, and SLEEP2 gates the output stage
+       (section Cells, Circuit style).
+     - Exhaustive model check of the sleep-gated form
+       (``project:model:exhaustive``). The logic check of signoff on TH23S_1
+       with ``legal`` (``project:cell:TH23S_1``). A wake bench with NULL
+       inputs that fails if Z rises (``project:bench:wake-null``).
+   * - R2
+     - Pulling ZB to 0 in sleep while the TH23 reset stack and the keeper
+       pulled it up drew 82 uA at tt, 46 uA at ss and 143 uA at ff through one
+       sleeping gate. Asserting SLEEP1 ahead of SLEEP2 gave a false DATA for
+       as long as the gap lasted.
+     - medium
+     - No legal sleep state may have a static path from VDD to VSS. Sleep is
+       entered with SLEEP2 first and left with SLEEP1 first, and the state
+       SLEEP1 = 1 with SLEEP2 = 0 is excluded by ``legal``. The block makes
+       both signals from one sleep signal with a kit delay cell, an AND2 and
+       an OR2 (section Cells, Circuit style).
+     - Spec row for the leakage of TH23S_1 asleep at tt and ss
+       (``project:bench:sleep-leakage``). Block testbench through sleep and
+       wake (``project:block:ncl_fa_stage:testbench``).
+   * - R3
+     - The first upset study struck every net from every stable state, with
+       20 runs each at tt and ss. About 2,000 node-states a corner at 0.4 s a
+       gate trial and 1.7 to 2.6 s a synchroniser trial came to about
+       128,000 core-s, 4.4 h on 8 cores, against a budget of 10 minutes.
+     - high
+     - CI runs a signoff bench that strikes only the state-holding nodes, from
+       one high and one low state, with a 9-step bisection and one sweep
+       cross-check a cell (about 2,800 core-s). The full study runs through
+       ``make study`` at review and before a release, and its report is
+       committed (section Upset study).
+     - Stage times in core-seconds printed by ``.ci/run``. The signoff bench
+       (``project:bench:upset``). The committed report of the full study
+       (``project:study:upset-full``).
+   * - R4
+     - A sweep from 0.5 to 50 fC cannot bracket ZB of TH34W2 struck from
+       A = B = C = D = 1 at tt (about 57 fC), so the agreement rule reported
+       an error at tt alone. A node of RSTSYNC_1 that holds 1 and is struck
+       toward 1 is never upset, so the bisection had no upper end.
+     - medium
+     - Bisection range and sweep both run from 0.1 to 100 fC, and results
+       outside are reported as "> 100 fC" or "< 0.1 fC". A result agrees when
+       it lies between the largest sweep charge with no upset and the smallest
+       with one, and one side may be open only at an end of the range
+       (section Upset study).
+     - Unit cases of the upset code for both nodes
+       (``project:test:upset-range``).
+   * - R5
+     - Characterisation was budgeted at 100 runs of one second a cell, but a
+       TH23 table row takes 7 to 14 s. Synchroniser constraints on the kit's
+       4 by 4 grid, bisected in 10 steps and judged at Q, needed about
+       9,600 core-s a corner, so the stage took 54 min to 2 h on 8 cores.
+     - high
+     - Stop time and step are sized for each row. Synchroniser constraints are
+       2 by 2 tables at the end slews, bisected at the first stage after one
+       edge to 5% in 7 steps. The budget is about 5,000 core-s for both
+       corners (sections Characterisation and Budgets).
+     - Stage times in core-seconds printed by ``.ci/run``, once the
+       characteriser exists (``project:liberty:tt``, ``project:liberty:ss``).
+   * - R6
+     - On a 2-core machine of the same kind, the times of the architecture
+       add up to 95 to 115 minutes. Taking the worker count from the machine
+       shortens none of them.
+     - high
+     - Budgets are kept in core-seconds, about 11,750 in all, which is about
+       40 min on 8 cores and 105 min on 2. The 60-minute limit is not met on
+       2 cores and stays a pending row. A stage that grows is cut in work per
+       cell, never by leaving a cell out (section Budgets).
+     - Wall time and core-seconds of each stage, printed by ``.ci/run``
+       through ``scripts/timed``. The pending row
+       ``project:ci:two-core-limit``.
+   * - R7
+     - signoff finds a setup, hold, recovery or removal race only when the
+       outputs differ. In SYNC2R_1, Q after one edge is the same whether D
+       moves before or after CLK, because Q takes the old value of the first
+       stage. Every constraint of the three synchronisers was noted as not
+       simulated while the arcs check passed.
+     - high
+     - An own testbench checks each constraint of each synchroniser at one
+       grid point. It judges the first stage at the Liberty value plus 5%,
+       where it must capture, and 30% short of it, where it must not. The
+       datasheet names these figures as judged by the project (section
+       Characterisation).
+     - Synchroniser constraint benches in ``make test``
+       (``project:bench:constraints:SYNC2R_1``,
+       ``project:bench:constraints:SYNC3R_1``,
+       ``project:bench:constraints:RSTSYNC_1``).
+   * - R8
+     - The own abutment report read ``build/signoff/lullgate/report.json``
+       before ``signoff run`` had written it. signoff empties that folder when
+       it starts, so a CI run on a fresh clone exited 2.
+     - medium
+     - ``make test`` runs the report after ``signoff run`` (section Sign-off
+       and CI).
+     - CI on a fresh clone (``project:deck:abutment``).
+   * - R9
+     - Outside a release signoff lays at most 500 abutment junctions, which
+       number 2N² + 4NK + N for N own and K kit cells. Ten own and 18 kit
+       cells give 930, so the same 430 junctions of own against kit cells were
+       never laid while the report read clean. ``library.abuts`` also
+       replaces the three default kit cells instead of adding to them.
+     - high
+     - Seven kit cells, the default three among them, give 490 junctions for
+       ten own cells. The report fails when signoff notes that a junction was
+       left out. Past ten own cells the library is split into abutment groups,
+       each a signoff variant under 500 junctions (section Decks).
+     - The abutment report in CI (``project:deck:abutment``). Groups past ten
+       own cells (``project:review:S4``).
+   * - R10
+     - The kit's own abutment script imports gdstk, which is not installed,
+       and writes its GDS inside the PDK 84 times. run_drc.py on the full
+       84 by 84 array of kit cells ran for more than 9 minutes on 8 threads.
+     - medium
+     - The kit run lays the pairs of the seven kit cells with klayout.db in
+       ``build/`` and writes nothing into the kit. Deck runs over the whole
+       kit move to ``make kit-report``, outside CI, and their summary is
+       committed (section Decks).
+     - Kit sample run in CI, which must not exit 2
+       (``project:deck:abutment:kit-sample``). The committed kit report
+       (``project:deck:kit-report``).
+   * - R11
+     - Kit cells have no nodes.yaml and no internal labels, so the state-node
+       deck had no input on the kit. Exit 2 would fail every CI run, and
+       exit 0 would be a silent skip.
+     - medium
+     - The rule table declares the critical pairs of the kit's flip-flops and
+       latches by CDL net name, and the deck finds them through the
+       cross-reference of the kit's LVS run. Every other kit cell is listed as
+       having no declared pair (section Decks).
+     - Kit run of the state-node deck
+       (``project:deck:state-node:kit-sample``).
+   * - R12
+     - With keeper_n_ratio_max at 0.25, a TH34W2 keeper of 0.53/1.0 um
+       (ratio 0.246) left Z stuck at DATA at tt, and a keeper at ratio 0.200
+       did the same at ff. A 0.15/0.279 um keeper at about the same ratio
+       reset in 458 ps. A W/L ratio ignores mobility and velocity saturation,
+       so the QA alone would pass a dead cell.
+     - medium
+     - The bounds start at 0.12, where TH34W2 resets in 179 to 727 ps at tt,
+       ss and ff. A contention bench holds the bound. Every gate with its
+       keeper at the bound must work at tt, ss, ff, fs and sf, and must fail
+       at twice the bound (section Rule table).
+     - Contention bench as a spec row (``project:bench:contention``).
+   * - R13
+     - signoff's LVS compares the pin order of the LEF with the port order of
+       the .subckt line. The LEF writer read only the GDS, whose label order
+       is arbitrary (the kit's inv_1 stores Y A VSS VDD against the .subckt
+       order Y A VDD VSS), so port_order failed on every cell.
+     - medium
+     - The LEF writer takes the pin order from the schematic's .subckt line
+       (section Layout).
+     - ``tests/test_lef.py``, which writes the labels in both orders and
+       expects the .subckt order. The lvs check with port_order in
+       ``signoff run signoff/lullgate.toml`` on TH23_1.
+
+The design review of the architecture also read these parts and found them
+sound: the keeper bounds at the slow corner, the template's geometry against
+the kit's NW, M1 and V1 rules, the adder's equations for all eight codes, the
+completion C-elements after reset, OpenSTA reading a statetable cell with
+``when`` arcs, the 5 fC target against the 7.7 to 14.1 fC measured on ZB, and
+the place-and-route run within its 5-minute row.
+
+Cases of the second review
+--------------------------
+
+A second review of the architecture, read from the project's issue tracker,
+raised five more cases (S1 to S5). They were found by reading the
+architecture, and none of them has been simulated or run. For each case a
+rule was added to the description of the part it concerns, and a row of
+``signoff/pending`` holds it until its test exists. The Run column names that
+test or the pending key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 33 29 20
+
+   * - Case
+     - Part
+     - Failing case
+     - Rule added
+     - Run
+   * - S1
+     - TH23S_1, block sleep signals
+     - The order of SLEEP1 and SLEEP2 is fixed but the time between their
+       edges is not. With the hold pull-up at the keeper bound, ZB rises
+       slowly after wake. If SLEEP2 falls before ZB crosses the threshold of
+       the output stage, Z rises and the false DATA is held until the next
+       sleep.
+     - Characterise the least time from the fall of SLEEP1 to the fall of
+       SLEEP2 at every corner. Put it in the Liberty, the Verilog model and
+       the datasheet, and check the extracted delay of the block's sleep
+       signals against it.
+     - Timing bench of TH23S_1 and the block's delay check
+       (``project:review:S1``)
+   * - S2
+     - Upset signoff bench
+     - The bench can pass on nodes that a network drives while the real hold
+       states miss 5 fC. A strike that raises ZB from A = B = C = 0 is undone
+       by the three-PMOS reset path, while with A = 1 and B = C = 0 only the
+       keeper holds ZB.
+     - Strike a gate only in states where both its set and its reset networks
+       are off, and a latch only while it is closed. The row takes the least
+       critical charge over all such states.
+     - Upset signoff bench (``project:review:S2``)
+   * - S3
+     - Block acknowledge path
+     - SYNC2R_1 resets to Q = 0, which through the inverted acknowledge tells
+       the clock domain that DATA has arrived just after reset.
+     - Feed SYNC2R_1 from the completion gate ahead of the inverter and invert
+       after the synchroniser, so that its reset value means NULL. The block
+       testbench starts its controller straight from reset.
+     - Block testbench from reset (``project:review:S3``)
+   * - S4
+     - Abutment groups
+     - Once the library passes ten own cells and is split into groups, pairs
+       of own cells that fall in different groups are never laid.
+     - Make the groups overlap so that every pair of own cells shares a
+       group. The combined abutment report fails on any own pair that no
+       variant laid.
+     - Combined abutment report (``project:review:S4``)
+   * - S5
+     - Routed block
+     - TH22_1 is never placed or routed in the block.
+     - Add a TH22_1 instance whose output is used, and a test that every
+       built library cell appears in the final routed netlist.
+     - Placed-cells test on the routed block (``project:review:S5``)

@@ -1,0 +1,81 @@
+# lullgate-decks
+
+lullgate-decks is a library of self-timed cells for IHP SG13G2: Null Convention Logic threshold gates, a reset-to-NULL register gate, a sleep-gated gate and synchronisers. Every cell is drawn by a klayout.db script from one rule table and fits the rows of sg13g2_stdcell. Four QA decks add the checks that the kit's own DRC and LVS do not make, and the `signoff` command judges the result.
+
+## What you need
+
+You need the EDA tools of this machine on your PATH (KLayout 0.30.12 with its Python module, ngspice, Magic, netgen, Icarus Verilog, Yosys and OpenROAD) and the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`. The Python packages are pinned in `requirements.txt`.
+
+The `signoff` command is required. It judges what the project has built and builds nothing itself. Its last line is the verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every check that failed has a row in `signoff/pending`, which `make test` prints at the end.
+
+## Building and testing
+
+Run both commands from the root of the clone.
+
+| Command | What it does |
+|---|---|
+| `make` | Checks the rule table, draws the cells and writes their LEF. |
+| `make test` | Runs the unit tests and `signoff run signoff/lullgate.toml`, then prints the pending list. It fails when signoff fails. |
+
+A whole `signoff run` takes minutes. CI runs `.ci/run`, which installs what the project needs, calls `make test` and prints the wall time and core-seconds of each stage.
+
+## Outputs
+
+Everything generated goes under `build/`, which is never committed. The LEF files are also committed in `lef/`, and signoff compares each committed copy with the one just built.
+
+| Output | Location |
+|---|---|
+| Cell layout | `build/gds/NAME.gds` |
+| LEF abstract | `build/lef/NAME.lef`, committed copy in `lef/NAME.lef` |
+| Internal nets and critical node pairs of a cell | `build/cells/NAME.nodes.yaml` |
+| Sign-off report | `build/signoff/lullgate/report.json` |
+
+## Folder layout
+
+| Folder | Contents | Written by |
+|---|---|---|
+| `rules/` | The rule table `sg13g2_ncl.yaml` | The measure script for the generated sections, designers for the rest |
+| `lullgate/` | The Python package: table loader, kit measurement, layout primitives, LEF writer, decks, characteriser and upset study | Designers |
+| `cells/NAME/` | Generator script, hand-written schematic and Verilog model of one cell | Designers |
+| `lef/`, `lib/` | Committed LEF and Liberty, each with a header that names its generator | The build, then committed |
+| `block/ncl_fa_stage/` | Sources and testbench of the routed NCL block | Designers |
+| `signoff/` | `lullgate.toml` and the pending list | Designers |
+| `tests/` | Unit tests, with inputs written by the project in `tests/cases`, files from elsewhere in `tests/fixtures` and planted faults in `tests/faults` | Designers |
+| `doc/` | User guide, design review table and short committed reports | Designers |
+| `build/` | Every generated file | The build |
+
+## Cells
+
+<!-- Cells table: fill in the figures from build/signoff/lullgate/report.json (CELL.area_um2, CELL.wiring_fF) and name the run they came from. -->
+
+The figures in this table are not measured yet. They will be taken from the sign-off report of a named run.
+
+| Cell | Function | Area (um2) | Wiring capacitance (fF) | Run |
+|---|---|---|---|---|
+| TH23_1 | Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise | to be measured | to be measured | to be measured |
+
+## Rule table
+
+The cells read every dimension from `rules/sg13g2_ncl.yaml`. The loader refuses a table with a missing key, an unknown key, a wrong type or a value out of range, and its message names the key. A command that hits such an error exits 2.
+
+| Section | Contents | Source |
+|---|---|---|
+| `measured` | Row height, site width, rails, tap height, NWell and pSD edges and pin tracks, each with the number of kit cells that agree and the spread of values | Generated |
+| `kit` | The kit's DRC rule values that the generators use, by kit rule name (Act_a, Cnt_f, M1_b and so on) | Generated |
+| `own` | State-node spacing, keeper strength bounds, critical-charge target and upset and bisection settings, each with a one-line reason | Typed |
+| `cells` | Critical node pairs of own cells by schematic net name, and of kit sequential cells by the kit's CDL net names | Typed |
+
+The `measured` and `kit` sections are written by `python3 -m lullgate.measure` and must never be edited by hand. To regenerate them, run:
+
+```
+python3 -m lullgate.measure \
+    --gds $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
+    --rules $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json \
+    --out rules/sg13g2_ncl.yaml
+```
+
+The script rewrites only those two sections and keeps the `own` and `cells` sections as they are.
+
+## What is not built yet
+
+TH23_1 is the only cell so far. The other nine cells, their Verilog models, the Liberty files, the four decks and their planted faults, the contention and upset benches, the routed block and the studies are not built yet. Each of them has a row in `signoff/pending` with its reason, as does the CI time on a 2-core machine.
