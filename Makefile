@@ -1,0 +1,60 @@
+# lullgate-decks build and test
+
+PYTHON ?= python3
+TABLE := rules/sg13g2_ncl.yaml
+CELLS := TH23_1
+KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+KIT_RULES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+TIMED := scripts/timed
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NODES := $(CELLS:%=build/cells/%.nodes.yaml)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all table cells lef views measure test unit signoff pending clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: table cells lef
+
+# Rule table
+table:
+	$(PYTHON) -m lullgate.table $(TABLE)
+
+measure:
+	$(PYTHON) -m lullgate.measure --gds $(KIT_GDS) --rules $(KIT_RULES) --out $(TABLE)
+
+# Cells
+cells: $(GDS)
+
+build/gds/%.gds build/cells/%.nodes.yaml: cells/$$*/$$*.py $(TABLE) lullgate/layout.py lullgate/table.py
+	$(PYTHON) cells/$*/$*.py --table $(TABLE) --gds build/gds/$*.gds --nodes build/cells/$*.nodes.yaml
+
+# Views
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.v lullgate/lef.py
+	$(PYTHON) -m lullgate.lef --gds build/gds/$*.gds --spice cells/$*/$*.spice --verilog cells/$*/$*.v --out $@
+
+views: lef
+	cp $(LEF) lef/
+
+# Tests and sign-off
+test:
+	$(TIMED) build -- $(MAKE) --no-print-directory all
+	$(TIMED) unit -- $(PYTHON) -m pytest -q tests
+	$(TIMED) signoff -- signoff run signoff/lullgate.toml
+	@$(MAKE) --no-print-directory pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lullgate.toml
+
+pending:
+	@echo "== signoff/pending: open items"
+	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+clean:
+	rm -rf build

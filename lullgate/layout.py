@@ -1,0 +1,154 @@
+"""Layout primitives for lullgate cells"""
+
+import pathlib
+
+import klayout.db as db
+import yaml
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+
+class LayoutError(Exception):
+    pass
+
+
+class Cell:
+    """One row cell of the library, drawn in um on the kit's grid."""
+
+    def __init__(self, name, table, sites):
+        self.name, self.table, self.sites = name, table, sites
+        self.grid = table.kit("grid")
+        self.height = table.measured("row_height_um")
+        self.width = sites * table.measured("site_width_um")
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.pins, self.nodes = {}, {}
+
+    # Units and grid
+
+    def snap(self, value):
+        steps = round(value / self.grid)
+        if abs(steps * self.grid - value) > 1e-6:
+            raise LayoutError(f"{self.name}: {value:.4f} um is off the {self.grid} um grid")
+        return round(steps * self.grid * 1000)
+
+    def box(self, layer, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"{self.name}: empty {layer} box ({x1:g}, {y1:g}; {x2:g}, {y2:g})")
+        shape = db.Box(self.snap(x1), self.snap(y1), self.snap(x2), self.snap(y2))
+        self.top.shapes(self.layer[layer]).insert(shape)
+        return shape
+
+    def region(self, layer):
+        return db.Region(self.top.shapes(self.layer[layer])).merged()
+
+    # Row template
+
+    def template(self):
+        """Boundary, rails, well and substrate ties, NWell and pSD, as measured on the kit's cells."""
+        t, width, height = self.table, self.width, self.height
+        rail = t.measured("rail_width_um")
+        vss, vdd = t.measured("vss_rail_centre_um"), t.measured("vdd_rail_centre_um")
+        tap = t.measured("tap_height_um")
+        nwell_side = t.measured("nwell_side_overhang_um")
+        psd_side = t.measured("psd_side_overhang_um")
+        psd = t.measured("psd_edges_um")
+        contact = t.kit("Cnt_a")
+
+        self.box("prBoundary", 0, 0, width, height)
+
+        # Rails with their pins
+        for net, centre in (("VSS", vss), ("VDD", vdd)):
+            self.box("Metal1", 0, centre - rail / 2, width, centre + rail / 2)
+            self.pin(net, 0, centre - rail / 2, width, centre + rail / 2, label_at=(width / 2, centre))
+
+        # Ties under the rails
+        for centre in (vss, vdd):
+            self.box("Activ", 0, centre - tap / 2, width, centre + tap / 2)
+            site = t.measured("site_width_um")
+            for k in range(self.sites):
+                x = (k + 0.5) * site
+                self.box("Cont", x - contact / 2, centre - contact / 2, x + contact / 2, centre + contact / 2)
+
+        # Wells and implants
+        self.box("NWell", -nwell_side, t.measured("nwell_bottom_um"), width + nwell_side, t.measured("nwell_top_um"))
+        self.box("pSD", -psd_side, psd[0], width + psd_side, psd[1])
+        self.box("pSD", -psd_side, psd[2], width + psd_side, psd[3])
+
+    # Devices and wiring
+
+    def contact(self, x, y):
+        """A Cont centred at (x, y)."""
+        half = self.table.kit("Cnt_a") / 2
+        return self.box("Cont", x - half, y - half, x + half, y + half)
+
+    def metal(self, x1, y1, x2, y2):
+        return self.box("Metal1", x1, y1, x2, y2)
+
+    def poly(self, x1, y1, x2, y2):
+        return self.box("GatPoly", x1, y1, x2, y2)
+
+    def activ(self, x1, y1, x2, y2):
+        return self.box("Activ", x1, y1, x2, y2)
+
+    def pin(self, net, x1, y1, x2, y2, label_at=None):
+        """A Metal1 pin shape with its label, as the kit labels its own pins."""
+        self.box("Metal1.pin", x1, y1, x2, y2)
+        x, y = label_at or ((x1 + x2) / 2, (y1 + y2) / 2)
+        text = db.Text(net, db.Trans(self.snap(x), self.snap(y)))
+        self.top.shapes(self.layer["Metal1.text"]).insert(text)
+        self.pins.setdefault(net, []).append((x1, y1, x2, y2))
+
+    def track_pin(self, net, x1, y1, x2, y2):
+        """A pin on the first x track that a Via1 landing fits on, within the given Metal1 box."""
+        t = self.table
+        pitch, offset = t.measured("pin_track_pitch_um"), t.measured("pin_track_offset_um")
+        long, short = t.kit("V1_a") / 2 + t.kit("V1_c1"), t.kit("V1_a") / 2 + t.kit("V1_c")
+
+        # Try the landing along x, then across
+        for half_x, half_y in ((long, short), (short, long)):
+            if (y2 - y1) < 2 * half_y - 1e-9:
+                continue
+            k = 0
+            while offset + k * pitch - half_x < x1 - 1e-9:
+                k += 1
+            track = offset + k * pitch
+            if track + half_x <= x2 + 1e-9:
+                self.pin(net, x1, y1, x2, y2, label_at=(track, (y1 + y2) / 2))
+                return track
+        raise LayoutError(f"{self.name}: pin {net} in ({x1:g}, {y1:g}; {x2:g}, {y2:g}) covers no track with a Via1 landing")
+
+    def node(self, net, x, y):
+        """A point on the Metal1 or diffusion of an internal net, for the decks and the upset study."""
+        self.nodes[net] = [round(x, 4), round(y, 4)]
+
+    # Output
+
+    def write(self, gds, nodes=None):
+        gds = pathlib.Path(gds)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(gds), options)
+        if nodes:
+            nodes = pathlib.Path(nodes)
+            nodes.parent.mkdir(parents=True, exist_ok=True)
+            record = {
+                "cell": self.name,
+                "generator": f"cells/{self.name}/{self.name}.py",
+                "nodes": {net: {"at_um": point} for net, point in sorted(self.nodes.items())},
+                "critical_pairs": [list(pair) for pair in self.table.pairs(self.name)],
+            }
+            nodes.write_text(f"# Generated by cells/{self.name}/{self.name}.py; do not edit\n" + yaml.safe_dump(record, sort_keys=False))
