@@ -185,11 +185,14 @@ def lands_via(polygon, x, margin_x, margin_y):
 
 
 def on_track(polygon, pitch, offset, margin_x, margin_y):
+    """True when a Via1 landing fits on a track, with its end enclosure along y or, turned, along x."""
     box = polygon.bbox()
-    first = math.ceil((box.left + margin_x - offset) / pitch)
-    last = math.floor((box.right - margin_x - offset) / pitch)
-    return any(lands_via(polygon, offset + k * pitch, margin_x, margin_y)
-               for k in range(first, last + 1))
+    for across, along in ((margin_x, margin_y), (margin_y, margin_x)):
+        first = math.ceil((box.left + across - offset) / pitch)
+        last = math.floor((box.right - across - offset) / pitch)
+        if any(lands_via(polygon, offset + k * pitch, across, along) for k in range(first, last + 1)):
+            return True
+    return False
 
 
 # Measure one cell

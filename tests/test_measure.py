@@ -107,6 +107,13 @@ def test_via_landing_limits():
     assert not measure.on_track(polygon, 480, 240, 105, 145)
 
 
+def test_via_landing_turned():
+    wide = measure.db.Polygon(measure.db.Box(335, 1000, 625, 1210))
+    assert measure.on_track(wide, 480, 0, 105, 145)
+    assert not measure.on_track(measure.db.Polygon(measure.db.Box(336, 1000, 625, 1210)), 480, 0, 105, 145)
+    assert not measure.on_track(measure.db.Polygon(measure.db.Box(335, 1000, 625, 1209)), 480, 0, 105, 145)
+
+
 def test_keeps_typed_sections(cases, tmp_path):
     out = tmp_path / "table.yaml"
     typed = ("# Header kept\n\n"

@@ -46,13 +46,13 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 
 ## Cells
 
-<!-- Cells table: fill in the figures from build/signoff/lullgate/report.json (CELL.area_um2, CELL.wiring_fF) and name the run they came from. -->
+The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c on commit 6784467, the first commit that carries TH23_1. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
 
-The figures in this table are not measured yet. They will be taken from the sign-off report of a named run.
+| Cell | Function | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices |
+|---|---|---|---|---|---|
+| TH23_1 | Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 4.027 | 13 |
 
-| Cell | Function | Area (um2) | Wiring capacitance (fF) | Run |
-|---|---|---|---|---|
-| TH23_1 | Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise | to be measured | to be measured | to be measured |
+TH23_1 is semi-static. Six NMOS of 0.74/0.13 um in three stacks of two pull ZB low when two inputs are 1, three series PMOS of 1.12/0.13 um pull it high when all inputs are 0, and an output inverter of 0.74 and 1.12 um drives Z. A keeper of 0.30/1.00 um NMOS and PMOS, driven by Z, holds ZB in between. Its ratios to the weakest path that it fights are 0.105 (PMOS keeper against two series NMOS) and 0.104 (NMOS keeper against three series PMOS), inside the bounds of the rule table. Each input drives two NMOS and one PMOS, so the three inputs load alike. The ports are ordered Z A B C VDD VSS, as the kit orders its own cells.
 
 ## Rule table
 
@@ -75,6 +75,8 @@ python3 -m lullgate.measure \
 ```
 
 The script rewrites only those two sections and keeps the `own` and `cells` sections as they are.
+
+On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every cell has a row height of 3.78 um, widths in 0.48 um sites, Metal1 rails 0.44 um wide centred on y = 0 and 3.78 um, 0.30 um ties under the rails and its NWell at 1.75 um at both sides. The pSD edges at -0.18, 0.18, 1.76 and 3.60 um hold in 70 cells. In the 12 cells whose NWell steps down inside, pSD steps too, and sg13g2_dlhrq_1 and sg13g2_lgcp_1 have a small pSD notch. Of 282 signal pins, 264 take a Via1 landing (0.19 um with 0.01 um of Metal1 at its sides and 0.05 um at its ends, in either direction) on an x track at a multiple of 0.48 um. Of the 18 that do not, 3 cover no track at all. The architecture's count of 279 counts pins that merely cover a track line, with no room for the via.
 
 ## What is not built yet
 
