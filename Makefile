@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 TABLE := rules/sg13g2_ncl.yaml
-CELLS := TH23_1
+CELLS := TH23_1 TH34W2_1 TH22R_1
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_RULES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 TIMED := scripts/timed
