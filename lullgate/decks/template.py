@@ -1,0 +1,414 @@
+"""Row template deck"""
+
+import argparse
+import collections
+import os
+import pathlib
+import re
+import shlex
+import sys
+
+import klayout.db as db
+
+from lullgate import measure, table
+
+LAYERS = dict(measure.LAYERS, GatPoly=(5, 0))
+NEEDED = ("prBoundary", "Metal1", "NWell", "pSD")
+LIBRARY_NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
+COMMAND = "python3 -m lullgate.decks.template"
+
+# List the rules in report order
+RULES = ("height", "width", "rail", "nwell_bottom", "nwell_step", "psd", "pin_label",
+         "pin_no_track", "pin_no_landing", "gate")
+
+
+class DeckError(table.TableError):
+    """An input that the deck cannot check."""
+
+
+# Keep a shorter note for the kit summary with each report line
+Finding = collections.namedtuple("Finding", "rule key text note")
+
+
+def progress(message):
+    print(f"template: {message}", file=sys.stderr, flush=True)
+
+
+# Convert the row template to database units
+
+class Template:
+
+    def __init__(self, rules, dbu):
+        self.dbu = dbu
+
+        def units(value):
+            return round(value / dbu)
+
+        value = rules.measured
+        self.height = units(value("row_height_um"))
+        self.site = units(value("site_width_um"))
+        self.rail_width = units(value("rail_width_um"))
+        self.rails = (("VSS", units(value("vss_rail_centre_um"))), ("VDD", units(value("vdd_rail_centre_um"))))
+        self.nwell_bottom = units(value("nwell_bottom_um"))
+        self.psd_edges = [units(y) for y in value("psd_edges_um")]
+        self.pitch = units(value("pin_track_pitch_um"))
+        self.offset = units(value("pin_track_offset_um"))
+        self.margin_x = units(rules.kit("V1_a") / 2 + rules.kit("V1_c"))
+        self.margin_y = units(rules.kit("V1_a") / 2 + rules.kit("V1_c1"))
+        self.decimals = max(3, len(f"{dbu:.9f}".rstrip("0").split(".")[1]))
+
+    def um(self, value):
+        return f"{value * self.dbu:.{self.decimals}f}"
+
+    def span(self, low, high):
+        return f"{self.um(low)}..{self.um(high)}"
+
+    def nearest_track(self, x):
+        return self.offset + round((x - self.offset) / self.pitch) * self.pitch
+
+    def covered_tracks(self, polygon):
+        """Every track line that crosses the polygon, whether or not a via fits there."""
+        box = polygon.bbox()
+        shape = db.Region(polygon)
+        first = -((self.offset - box.left) // self.pitch)
+        last = (box.right - self.offset) // self.pitch
+        tracks = [self.offset + k * self.pitch for k in range(first, last + 1)]
+        return [x for x in tracks if not (shape & db.Region(db.Box(x - 1, box.bottom, x + 1, box.top))).is_empty()]
+
+
+# Check one cell
+
+def check_cell(layout, cell, template, source):
+    """Return the cell's findings. Raise DeckError when a layer that the checks need is empty."""
+    um, span = template.um, template.span
+    findings = []
+
+    def region(name):
+        layer = layout.find_layer(*LAYERS[name])
+        if layer is None:
+            return db.Region()
+        return db.Region(cell.begin_shapes_rec(layer))
+
+    def add(rule, key, text, note=None):
+        findings.append(Finding(rule, key, text, note or text.split(": ", 1)[1]))
+
+    # Refuse a cell without the layers of the row
+    for name in NEEDED:
+        if region(name).is_empty():
+            raise DeckError(f"{source}: cell {cell.name}: no {name} ({'/'.join(map(str, LAYERS[name]))}) shape")
+    boundary = region("prBoundary").merged()
+    if boundary.count() != 1 or not boundary[0].is_box():
+        raise DeckError(f"{source}: cell {cell.name}: prBoundary (189/4) is not one rectangle")
+
+    # Work from the boundary's lower left corner
+    frame = boundary.bbox()
+    shift = db.Trans(-frame.left, -frame.bottom)
+    width, height = frame.width(), frame.height()
+
+    def local(name):
+        return region(name).transformed(shift).merged()
+
+    # Check height and width
+    if height != template.height:
+        add("height", (), f"height: {um(height)} um, expected {um(template.height)} um "
+                          f"(prBoundary y {span(0, height)} um)")
+    if width % template.site:
+        sites = max(1, round(width / template.site))
+        add("width", (), f"width: {um(width)} um, expected a multiple of the {um(template.site)} um site "
+                         f"(nearest {um(sites * template.site)} um, prBoundary x {span(0, width)} um)")
+
+    # Find the rails
+    metal = local("Metal1")
+    half = template.rail_width // 2
+    for rank, (name, centre) in enumerate(template.rails):
+        band = measure.full_width_band(metal, 0, width, centre)
+        expected = (centre - half, centre + template.rail_width - half)
+        if band is None:
+            add("rail", (rank,), f"{name} rail: no full-width Metal1 through y {um(centre)} um, expected "
+                                 f"y {span(*expected)} um ({um(template.rail_width)} um wide)")
+        elif band != expected:
+            add("rail", (rank,), f"{name} rail: full-width Metal1 at y {span(*band)} um, expected "
+                                 f"y {span(*expected)} um ({um(template.rail_width)} um wide "
+                                 f"centred on {um(centre)} um)")
+
+    # Read NWell at the sides
+    nwell = local("NWell")
+    vdd_centre = template.rails[1][1]
+    sides, wrong = [], []
+    for side, x in (("left", 0), ("right", width - 1)):
+        found = measure.vertical_span(nwell, x, vdd_centre)
+        shown = um(0 if side == "left" else width)
+        if found is None:
+            wrong.append(f"none under the VDD rail at the {side} side (x {shown} um)")
+            continue
+        sides.append(found[0])
+        if found[0] != template.nwell_bottom:
+            wrong.append(f"{um(found[0])} um at the {side} side (x {shown} um)")
+    if wrong:
+        add("nwell_bottom", (), f"NWell bottom: {', '.join(wrong)}, expected {um(template.nwell_bottom)} um")
+
+    # Look for NWell inside, below the lower of the table's and the sides' edges
+    floor = min([template.nwell_bottom] + sides)
+    lowest = nwell.bbox().bottom
+    inside = nwell & db.Region(db.Box(0, lowest, width, floor)) if lowest < floor else db.Region()
+    if not inside.is_empty():
+        pieces = sorted((polygon.bbox() for polygon in inside.each_merged()),
+                        key=lambda box: (box.left, box.bottom, box.right, box.top))
+        where = ", ".join(f"x {span(box.left, box.right)} um" for box in pieces)
+        add("nwell_step", (), f"NWell step: steps down inside to {um(inside.bbox().bottom)} um, "
+                              f"expected no edge below {um(floor)} um ({where})",
+            f"down to {um(inside.bbox().bottom)} um at {where}")
+
+    # Compare the pSD edges
+    psd = local("pSD")
+    edges = set()
+    for polygon in psd.each():
+        edges.update(point.y for point in polygon.each_point_hull())
+        for hole in range(polygon.holes()):
+            edges.update(point.y for point in polygon.each_point_hole(hole))
+    edges = sorted(edges)
+    if edges != template.psd_edges:
+        extra = [y for y in edges if y not in template.psd_edges]
+        missing = [y for y in template.psd_edges if y not in edges]
+        notes = []
+        for y in extra:
+            xs = [x for polygon in psd.each() for edge in polygon.each_edge()
+                  if edge.p1.y == y == edge.p2.y for x in (edge.p1.x, edge.p2.x)]
+            notes.append(f"extra y {um(y)} at x {span(min(xs), max(xs))} um")
+        notes.extend(f"missing y {um(y)}" for y in missing)
+        add("psd", (), f"pSD edges: y {' '.join(um(y) for y in edges)} um, expected "
+                       f"y {' '.join(um(y) for y in template.psd_edges)} um ({', '.join(notes)})",
+            "; ".join(part for part in (
+                f"extra y {' '.join(um(y) for y in extra)} um" if extra else "",
+                f"missing y {' '.join(um(y) for y in missing)} um" if missing else "") if part))
+
+    # Check the signal pins
+    texts = []
+    text_layer = layout.find_layer(*LAYERS["Metal1 text"])
+    if text_layer is not None:
+        for text in db.Texts(cell.begin_shapes_rec(text_layer)).transformed(shift).each():
+            if text.string not in measure.SUPPLY_NAMES:
+                texts.append((text.string, db.Point(text.x, text.y)))
+    pin_shapes = list(local("Metal1 pin").each())
+    metal_shapes = list(metal.each())
+    seen = set()
+    for name, point in sorted(texts, key=lambda item: (item[0], item[1].x, item[1].y)):
+        label = f"label at {um(point.x)}, {um(point.y)} um"
+        under = [shape for shape in pin_shapes if shape.inside(point)]
+        if not under:
+            add("pin_label", (name, point.x, point.y), f"pin {name}: {label} is on no Metal1 pin shape (8/2)",
+                f"{name} (no pin shape)")
+            continue
+        if not any(shape.inside(point) for shape in metal_shapes):
+            add("pin_label", (name, point.x, point.y), f"pin {name}: {label} is on no Metal1 (8/0)",
+                f"{name} (no Metal1)")
+            continue
+
+        # Land the via on the pin shape, which is all of the pin that the LEF gives a router
+        polygon = min(under, key=lambda shape: shape.area())
+        if (name, polygon.to_s()) in seen:
+            continue
+        seen.add((name, polygon.to_s()))
+        if measure.on_track(polygon, template.pitch, template.offset, template.margin_x, template.margin_y):
+            continue
+
+        # Say whether the pin misses every track line or only lacks room for the landing
+        box = polygon.bbox()
+        covered = template.covered_tracks(polygon)
+        centre = (box.left + box.right) // 2
+        nearest = min(covered, key=lambda x: (abs(x - centre), x)) if covered else template.nearest_track(centre)
+        where = f"nearest track {um(nearest)} um, pin spans {span(box.left, box.right)} um by " \
+                f"{span(box.bottom, box.top)} um, {label}"
+        if covered:
+            add("pin_no_landing", (name, box.left, box.bottom),
+                f"pin {name}: off track, no x track with a Via1 landing ({where})", name)
+        else:
+            add("pin_no_track", (name, box.left, box.bottom),
+                f"pin {name}: off track, covers no x track ({where})", name)
+
+    # Check the gate shapes
+    gates = (local("GatPoly") & local("Activ")).merged()
+    for polygon in gates.each():
+        if polygon.is_box():
+            continue
+        box = polygon.bbox()
+        corners = polygon.num_points_hull() + sum(polygon.num_points_hole(h) for h in range(polygon.holes()))
+        add("gate", (box.left, box.bottom, box.right, box.top),
+            f"gate: not a rectangle, {corners} corners (x {span(box.left, box.right)} um, "
+            f"y {span(box.bottom, box.top)} um)")
+
+    return sorted(findings, key=lambda finding: (RULES.index(finding.rule), finding.key, finding.text))
+
+
+# Read the library
+
+def parse_cells(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise DeckError(f"--cells {text!r}: empty cell name")
+    return sorted(set(names))
+
+
+def read_library(paths, names):
+    """Return (name, layout, cell, source) of each cell to check, sorted by name."""
+    layouts = []
+    for path in paths:
+        progress(f"reading {path}")
+        layout, tops = measure.read_layout(path)
+        layouts.append((measure.show_path(path), layout, tops))
+
+    # Pick the named cells, or every top cell
+    found = collections.defaultdict(list)
+    for source, layout, tops in layouts:
+        chosen = tops if names is None else [layout.cell(name) for name in names if layout.has_cell(name)]
+        for cell in chosen:
+            found[cell.name].append((layout, cell, source))
+    if names is not None:
+        absent = [name for name in names if name not in found]
+        if absent:
+            files = ", ".join(source for source, _, _ in layouts)
+            raise DeckError(f"{files}: no cell named {', '.join(absent)}")
+    for name, places in sorted(found.items()):
+        if len(places) > 1:
+            raise DeckError(f"cell {name} is in more than one GDS ({', '.join(p[2] for p in places)})")
+    return [(name, *found[name][0]) for name in sorted(found)]
+
+
+# Write the reports
+
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def render(library, table_path, sources, command, results):
+    lines = [f"# template deck on library {library}, table {table_path}, "
+             f"GDS {' '.join(sources)}; command: {command}", ""]
+    clean = 0
+    total = 0
+    for name, findings in results:
+        if findings:
+            lines.append(f"{name}: {plural(len(findings), 'violation')}")
+            lines.extend(f"  {name} {finding.text}" for finding in findings)
+        else:
+            lines.append(f"{name}: clean")
+            clean += 1
+        total += len(findings)
+    lines.append("")
+    lines.append(f"template {library}: {plural(len(results), 'cell')}, {clean} clean, "
+                 f"{plural(total, 'violation')}")
+    return "\n".join(lines) + "\n"
+
+
+SUMMARY_GROUPS = (
+    ("height", "Height differs from the row", "height"),
+    ("width", "Width is not a multiple of the site", "width"),
+    ("rail", "Rails differ from the template", "rails"),
+    ("nwell_bottom", "NWell bottom differs at a side", "NWell bottom at the sides"),
+    ("nwell_step", "NWell steps down inside the cell", "NWell inside"),
+    ("psd", "pSD edges differ", "pSD edges"),
+    ("pin_label", "Pin labels on no pin shape", "pin labels"),
+    ("pin_no_track", "Pins that cover no x track", "pins on a track line"),
+    ("pin_no_landing", "Pins that cover a track without room for a Via1 landing", "room for Via1 landings"),
+    ("gate", "Gates that are not rectangles", "gate shapes"),
+)
+
+
+def render_summary(library, command, report_path, results):
+    """Short summary of a kit run, grouped by rule, for doc/reports."""
+    total = sum(len(findings) for _, findings in results)
+    clean = sum(1 for _, findings in results if not findings)
+    lines = [
+        f"# Template deck summary of {library}, generated by `make kit-report`; do not edit.",
+        f"# Command: {command}",
+        f"# Every finding is listed in {report_path}.",
+        "",
+        f"template {library}: {plural(len(results), 'cell')}, {clean} clean, "
+        f"{plural(total, 'violation')} in {plural(len(results) - clean, 'cell')}",
+    ]
+    agree = [phrase for rule, _, phrase in SUMMARY_GROUPS
+             if not any(finding.rule == rule for _, findings in results for finding in findings)]
+    if agree:
+        lines.append(f"No cell differs in {', '.join(agree[:-1])}{' or ' if len(agree) > 1 else ''}{agree[-1]}.")
+
+    # List one line a cell under each broken rule
+    for rule, title, _ in SUMMARY_GROUPS:
+        notes = collections.defaultdict(list)
+        for name, findings in results:
+            notes[name].extend(finding.note for finding in findings if finding.rule == rule)
+        cells = sorted(name for name in notes if notes[name])
+        if not cells:
+            continue
+        count = sum(len(notes[name]) for name in cells)
+        if rule.startswith("pin"):
+            heading = f"{title} ({plural(count, 'pin')} in {plural(len(cells), 'cell')}):"
+        else:
+            heading = f"{title} ({plural(len(cells), 'cell')}):"
+        column = max(len(name) for name in cells) + 2
+        lines.extend(["", heading])
+        lines.extend(f"  {name:<{column}}{' '.join(notes[name]) if rule.startswith('pin') else '; '.join(notes[name])}"
+                     for name in cells)
+    return "\n".join(lines) + "\n"
+
+
+def shell_word(word):
+    """Quote a word for the shell, leaving $PDK_ROOT outside the quotes so that it still expands."""
+    shown = measure.show_path(word)
+    if shown.startswith("$PDK_ROOT") and shown != word:
+        return "$PDK_ROOT" + shlex.quote(shown[len("$PDK_ROOT"):])
+    return shlex.quote(shown)
+
+
+def write_text(path, text):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Check cells against the row template.")
+    parser.add_argument("--library", required=True, help="library name, used in the report's name")
+    parser.add_argument("--gds", required=True, nargs="+", action="extend", help="GDS files")
+    parser.add_argument("--cells", help="comma-separated cells to check (default: every top cell)")
+    parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
+    parser.add_argument("--out", help="report (default: build/decks/template/LIBRARY.txt)")
+    parser.add_argument("--summary", help="also write a short summary grouped by rule")
+    arguments = parser.parse_args(argv)
+    if not LIBRARY_NAME.match(arguments.library):
+        raise DeckError(f"--library {arguments.library!r}: not a library name")
+    out = pathlib.Path(arguments.out or f"build/decks/template/{arguments.library}.txt")
+    command = " ".join([COMMAND] + [shell_word(word) for word in argv])
+
+    # Drop an old report, so that a run that cannot finish leaves none behind
+    out.unlink(missing_ok=True)
+
+    # Read the inputs
+    rules = table.load(arguments.table)
+    progress(f"table {arguments.table} loads")
+    names = parse_cells(arguments.cells) if arguments.cells is not None else None
+    cells = read_library(arguments.gds, names)
+    progress(f"{plural(len(cells), 'cell')} to check")
+
+    # Check each cell
+    templates, results = {}, []
+    for name, layout, cell, source in cells:
+        template = templates.setdefault(id(layout), Template(rules, layout.dbu))
+        findings = check_cell(layout, cell, template, source)
+        results.append((name, findings))
+
+    # Write the report
+    sources = [measure.show_path(path) for path in arguments.gds]
+    report = render(arguments.library, arguments.table, sources, command, results)
+    write_text(out, report)
+    sys.stdout.write(report)
+    progress(f"wrote {out}")
+    if arguments.summary:
+        write_text(arguments.summary, render_summary(arguments.library, command, out, results))
+        progress(f"wrote {arguments.summary}")
+    return 1 if any(findings for _, findings in results) else 0
+
+
+if __name__ == "__main__":
+    table.main_guard(main)
