@@ -43,7 +43,9 @@ views: lef
 test:
 	$(TIMED) build -- $(MAKE) --no-print-directory all
 	$(TIMED) unit -- $(PYTHON) -m pytest -q tests
+	$(TIMED) decks -- $(MAKE) --no-print-directory deck-template deck-template-kit
 	$(TIMED) signoff -- signoff run signoff/lullgate.toml
+	$(TIMED) abutment -- $(MAKE) --no-print-directory abutment-report
 	@$(MAKE) --no-print-directory pending
 
 unit:
@@ -58,3 +60,5 @@ pending:
 
 clean:
 	rm -rf build
+
+include mk/template.mk mk/abutment.mk
