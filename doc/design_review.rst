@@ -127,7 +127,9 @@ Findings R1 to R13
      - medium
      - ``make test`` runs the report after ``signoff run`` (section Sign-off
        and CI).
-     - CI on a fresh clone (``project:deck:abutment``).
+     - ``make test`` runs ``lullgate.decks.abutment`` after ``signoff run``,
+       and CI on a fresh clone passes. ``tests/test_abutment_report.py``
+       expects exit 2 when report.json is missing.
    * - R9
      - Outside a release signoff lays at most 500 abutment junctions, which
        number 2N² + 4NK + N for N own and K kit cells. Ten own and 18 kit
@@ -139,8 +141,10 @@ Findings R1 to R13
        ten own cells. The report fails when signoff notes that a junction was
        left out. Past ten own cells the library is split into abutment groups,
        each a signoff variant under 500 junctions (section Decks).
-     - The abutment report in CI (``project:deck:abutment``). Groups past ten
-       own cells (``project:review:S4``).
+     - The abutment report in CI, which states 105 of 105 junctions laid for
+       three own and seven kit cells. ``tests/test_abutment_report.py`` expects
+       exit 1 on a real report whose note says 500 of 506 junctions were laid.
+       Groups past ten own cells (``project:review:S4``).
    * - R10
      - The kit's own abutment script imports gdstk, which is not installed,
        and writes its GDS inside the PDK 84 times. run_drc.py on the full
@@ -150,9 +154,11 @@ Findings R1 to R13
        ``build/`` and writes nothing into the kit. Deck runs over the whole
        kit move to ``make kit-report``, outside CI, and their summary is
        committed (section Decks).
-     - Kit sample run in CI, which must not exit 2
-       (``project:deck:abutment:kit-sample``). The committed kit report
-       (``project:deck:kit-report``).
+     - Kit sample run of the template deck in CI, which must not exit 2, and
+       its whole-kit report, committed as
+       ``doc/reports/template-sg13g2_stdcell.txt`` by ``make kit-report``. The
+       abutment deck's own kit run is not built yet
+       (``project:deck:abutment:kit-sample``).
    * - R11
      - Kit cells have no nodes.yaml and no internal labels, so the state-node
        deck had no input on the kit. Exit 2 would fail every CI run, and
@@ -175,7 +181,9 @@ Findings R1 to R13
        ss and ff. A contention bench holds the bound. Every gate with its
        keeper at the bound must work at tt, ss, ff, fs and sf, and must fail
        at twice the bound (section Rule table).
-     - Contention bench as a spec row (``project:bench:contention``).
+     - TH34W2_1 is drawn with keepers of 0.30/1.50 um, at ratios of 0.105
+       (PMOS) and 0.093 (NMOS). The contention bench that holds the bound is
+       not built (``project:bench:contention``).
    * - R13
      - signoff's LVS compares the pin order of the LEF with the port order of
        the .subckt line. The LEF writer read only the GDS, whose label order
@@ -200,10 +208,13 @@ Cases of the second review
 
 A second review of the architecture, read from the project's issue tracker,
 raised five more cases (S1 to S5). They were found by reading the
-architecture, and none of them has been simulated or run. For each case a
-rule was added to the description of the part it concerns, and a row of
-``signoff/pending`` holds it until its test exists. The Run column names that
-test or the pending key.
+architecture. Only S2 concerns a part that exists, so it is the only case that
+has been simulated: ``studies/review_s2_strike.py`` struck ZB of the extracted
+TH23_1, and its output is committed as ``doc/reports/review-s2-strike.txt``.
+The case held, and the rule stands. For the other four the part is not built,
+so the rule was added to the description of that part and a row of
+``signoff/pending`` holds the case until its test exists. The Run column names
+that test or the pending key.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +247,10 @@ test or the pending key.
      - Strike a gate only in states where both its set and its reset networks
        are off, and a latch only while it is closed. The row takes the least
        critical charge over all such states.
-     - Upset signoff bench (``project:review:S2``)
+     - Held on TH23_1: ZB struck toward 0 needs 16.0 fC with A = B = C = 0 and
+       7.0 fC with A = 1, B = C = 0 at tt (12.5 and 6.1 fC at ss), each
+       bracketed by the coarse sweep. The upset bench that applies the rule is
+       not built (``project:review:S2``).
    * - S3
      - Block acknowledge path
      - SYNC2R_1 resets to Q = 0, which through the inverted acknowledge tells

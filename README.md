@@ -46,13 +46,34 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 
 ## Cells
 
-The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c on commit 6784467, the first commit that carries TH23_1. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
+The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c on commit 74fdbfe (CI run on a fresh clone). The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
 
 | Cell | Function | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices |
 |---|---|---|---|---|---|
 | TH23_1 | Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 4.027 | 13 |
+| TH34W2_1 | Z rises when 2A + B + C + D >= 3, falls when all four are 0, and holds otherwise | 7.20 by 3.78 (15 sites) | 27.216 | 5.475 | 15 |
+| TH22R_1 | Z rises when A and B are 1 and RESET_B is 1, falls when A and B are 0 or RESET_B is 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 3.461 | 10 |
 
-TH23_1 is semi-static. Six NMOS of 0.74/0.13 um in three stacks of two pull ZB low when two inputs are 1, three series PMOS of 1.12/0.13 um pull it high when all inputs are 0, and an output inverter of 0.74 and 1.12 um drives Z. A keeper of 0.30/1.00 um NMOS and PMOS, driven by Z, holds ZB in between. Its ratios to the weakest path that it fights are 0.105 (PMOS keeper against two series NMOS) and 0.104 (NMOS keeper against three series PMOS), inside the bounds of the rule table. Each input drives two NMOS and one PMOS, so the three inputs load alike. The ports are ordered Z A B C VDD VSS, as the kit orders its own cells.
+The gates are semi-static. An NMOS set network pulls the state node ZB low when the threshold is met, a PMOS reset network pulls it high when every input is 0, an output inverter drives Z, and a keeper of a long-channel NMOS and PMOS driven by Z holds ZB in between. Set and reset devices are 0.74/0.13 um (NMOS) and 1.12/0.13 um (PMOS), as in the kit's own cells. Ports are ordered as the kit orders its own cells, output first.
+
+| Cell | Set network | Reset network | Keeper (W/L, um) | PMOS keeper ratio | NMOS keeper ratio |
+|---|---|---|---|---|---|
+| TH23_1 | three stacks of two (AB, BC, CA), so every input drives two NMOS | A, B, C in series | 0.30/1.00 | 0.105 | 0.104 |
+| TH34W2_1 | B, C, D in series, and A in series with B, C and D in parallel | A, B, C, D in series | 0.30/1.50 | 0.105 | 0.093 |
+| TH22R_1 | RESET_B, B, A in series | A and B in series, and RESET_B in parallel | 0.30/1.50 | 0.105 | 0.046 |
+
+A keeper ratio is the keeper's W/L over the effective W/L of the weakest conducting path that it fights (1 / sum of L/W along the path). The rule table bounds both between 0.02 and 0.12. The contention bench that holds these bounds at five corners is not built yet.
+
+## Decks
+
+The decks add the checks that the kit does not make. Each reads a library (own or kit), writes a plain-text report under `build/decks/DECK/` and exits 0 when clean, 1 on a violation and 2 when it cannot run.
+
+| Deck | Command | Checks |
+|---|---|---|
+| template | `make deck-template` (own cells, gated), `make deck-template-kit` (seven kit cells, reported), `make kit-report` (all 84 kit cells, summary in `doc/reports/template-sg13g2_stdcell.txt`) | Height, width in sites, rails, NWell and pSD edges, every signal pin on an x track with room for a Via1 landing, every gate a rectangle |
+| abutment | `make abutment-report`, after `signoff run` | Reads signoff's abutment check from report.json, states how many junctions were laid against the 2N² + 4NK + N wanted, and fails when an item failed or a junction was left out |
+
+The planted fault `tests/faults/pin_off_track.patch` moves the C pin of TH23_1 off its track. signoff's faults check applies it to a copy of the project and expects the template deck to report it.
 
 ## Rule table
 
@@ -80,4 +101,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1 is the only cell so far. The other nine cells, their Verilog models, the Liberty files, the four decks and their planted faults, the contention and upset benches, the routed block and the studies are not built yet. Each of them has a row in `signoff/pending` with its reason, as does the CI time on a 2-core machine.
+TH23_1, TH34W2_1 and TH22R_1 are drawn. The other seven cells, their Verilog models, the Liberty files, the state-node deck, the LVS-side QA and their planted faults, the contention and upset benches, the routed block and the studies are not built yet. Each of them has a row in `signoff/pending` with its reason, as does the CI time on a 2-core machine.
