@@ -1,0 +1,13 @@
+# Verilog model targets
+
+SPECIFY_LIBS := lib/lullgate_tt_1p20V_25C.lib lib/lullgate_ss_1p08V_125C.lib
+
+.PHONY: modelcheck specify
+
+# Check every model against its threshold definition
+modelcheck:
+	$(PYTHON) -m lullgate.modelcheck $(CELLS)
+
+# Write the specify blocks from the typical corner, held within every corner
+specify:
+	$(PYTHON) -m lullgate.specify $(SPECIFY_LIBS:%=--lib %) $(CELLS)
