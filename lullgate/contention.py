@@ -1,0 +1,629 @@
+"""Keeper contention bench"""
+
+import argparse
+import dataclasses
+import itertools
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+from lullgate import table
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+CELLS = ("TH23_1", "TH34W2_1", "TH22R_1")
+CORNERS = {
+    "tt": ("mos_tt", 1.20, 25),
+    "ss": ("mos_ss", 1.08, 125),
+    "ff": ("mos_ff", 1.32, -40),
+    "fs": ("mos_fs", 1.20, 25),
+    "sf": ("mos_sf", 1.20, 25),
+}
+SIZES = {"bound": 1.0, "twice": 2.0}
+
+SLEW_PS = 100.0
+LOAD_FF = 5.0
+WINDOW_PS = 2000.0
+SET_AT_PS = 1000.0
+RESET_AT_PS = 4000.0
+STOP_PS = 7000.0
+PRINT_STEP_PS = 1.0
+MAX_STEP_PS = 5.0
+SETTLED_SHARE = 0.1
+TIMEOUT_S = 120
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+TIE = 1e-9
+
+
+class ContentionError(table.TableError):
+    """A netlist, a tool or a run that the bench cannot use."""
+
+
+# Read netlists
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width_um: float
+    length_um: float
+    line: int
+
+    @property
+    def ends(self):
+        return {self.drain, self.source}
+
+    @property
+    def ratio(self):
+        return self.width_um / self.length_um
+
+
+@dataclasses.dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list
+    lines: list
+    path: pathlib.Path
+
+    def port(self, name):
+        for port in self.ports:
+            if port.lower() == name.lower():
+                return port.lower()
+        raise ContentionError(f"{self.path}: {self.name} has no port {name}")
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(text)
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SCALE[match.group(2).lower()]
+    return value
+
+
+def logical_lines(text):
+    """Join continuation lines; keep comments and blank lines as they are."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_device(fields, where, number, index):
+    """A MOSFET line as 'X|M name d g s b model key=value ...'; index is its line in the subcircuit."""
+    positional = [field for field in fields if "=" not in field]
+    parameters = {}
+    for field in fields:
+        if "=" in field:
+            key, _, value = field.partition("=")
+            parameters[key.lower()] = value
+    if len(positional) != 6:
+        raise ContentionError(f"{where}: line {number + 1}: {fields[0]} is not a four-terminal MOSFET")
+    model = positional[5].lower()
+    kind = "n" if "nmos" in model else "p" if "pmos" in model else None
+    if kind is None:
+        raise ContentionError(f"{where}: line {number + 1}: {fields[0]} is a {positional[5]}, not a MOSFET")
+    try:
+        width = spice_number(parameters["w"]) * spice_number(parameters.get("m", "1")) * 1e6
+        length = spice_number(parameters["l"]) * 1e6
+    except (KeyError, ValueError):
+        raise ContentionError(f"{where}: line {number + 1}: {fields[0]} has no readable w and l") from None
+    if width <= 0 or length <= 0:
+        raise ContentionError(f"{where}: line {number + 1}: {fields[0]} has w or l not above zero")
+    drain, gate, source = (net.lower() for net in positional[1:4])
+    return Device(fields[0], kind, drain, gate, source, width, length, index)
+
+
+def read_circuit(path, cell):
+    """The subcircuit named cell from a flat netlist."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ContentionError(f"{path}: missing; run signoff extract signoff/lullgate.toml {cell}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ContentionError(f"{path}: cannot be read ({error})") from None
+
+    lines = logical_lines(text)
+    start = end = None
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            start = number
+        elif start is not None and fields and fields[0].lower() == ".ends":
+            end = number
+            break
+    if start is None or end is None:
+        raise ContentionError(f"{path}: no .subckt {cell} closed by .ends")
+
+    ports = [field for field in lines[start].split()[2:] if "=" not in field]
+    devices = []
+    for number in range(start + 1, end):
+        fields = lines[number].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        letter = fields[0][0].lower()
+        if letter in "xm":
+            devices.append(parse_device(fields, path, number, number - start))
+        elif letter != "c":
+            raise ContentionError(f"{path}: line {number + 1}: {fields[0]} is neither a MOSFET nor a capacitor")
+    return Circuit(cell, ports, devices, lines[start:end + 1], path)
+
+
+# Find the keepers
+
+@dataclasses.dataclass(frozen=True)
+class Keepers:
+    state: str
+    p: Device
+    n: Device
+
+
+def find_keepers(circuit):
+    """The state net and the two keeper devices, found by how they are wired."""
+    output = circuit.port("Z")
+    rails = {"p": circuit.port("VDD"), "n": circuit.port("VSS")}
+
+    # Find the output inverter
+    driving = [d for d in circuit.devices
+               if d.ends == {output, rails[d.kind]} and d.gate != output]
+    gates = {d.gate for d in driving}
+    kinds = sorted(d.kind for d in driving)
+    if len(gates) != 1 or kinds != ["n", "p"]:
+        raise ContentionError(f"{circuit.path}: {circuit.name}: no single inverter drives Z "
+                              f"(found {len(driving)} devices with gates {sorted(gates)})")
+    state = gates.pop()
+
+    # Pick the devices that Z feeds back onto the state net
+    found = {}
+    for kind, label in (("p", "PMOS"), ("n", "NMOS")):
+        candidates = [d for d in circuit.devices
+                      if d.kind == kind and d.gate == output and d.ends == {state, rails[kind]}]
+        if len(candidates) != 1:
+            names = ", ".join(d.name for d in candidates) or "none"
+            raise ContentionError(f"{circuit.path}: {circuit.name}: found {len(candidates)} keeper {label} "
+                                  f"(gate on Z, between {state} and {rails[kind].upper()}): {names}; "
+                                  f"need exactly one")
+        found[kind] = candidates[0]
+    return Keepers(state, found["p"], found["n"])
+
+
+# Compute path strength
+
+@dataclasses.dataclass(frozen=True)
+class Path:
+    levels: dict
+    strength: float
+
+    @property
+    def text(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.levels.items())
+
+
+def network(circuit, keepers, kind):
+    """Devices of one kind whose channels reach the state net without crossing the rail."""
+    rail = circuit.port("VDD" if kind == "p" else "VSS")
+    members = [d for d in circuit.devices if d.kind == kind and d not in (keepers.p, keepers.n)]
+    reached, frontier, chosen = {keepers.state}, [keepers.state], []
+    while frontier:
+        net = frontier.pop()
+        for device in members:
+            if device in chosen or net not in device.ends:
+                continue
+            chosen.append(device)
+            for other in device.ends - {net}:
+                if other not in reached and other != rail:
+                    reached.add(other)
+                    frontier.append(other)
+    return chosen, rail
+
+
+def strength(devices, start, rail, on):
+    """Effective W/L between start and rail of the devices that conduct, by nodal analysis."""
+    conducting = [d for d in devices if on(d)]
+    nets = sorted({net for d in conducting for net in d.ends} | {start, rail})
+    index = {net: i for i, net in enumerate(nets)}
+    matrix = numpy.zeros((len(nets), len(nets)))
+    for d in conducting:
+        if d.drain == d.source:
+            continue
+        a, b = index[d.drain], index[d.source]
+        matrix[a, a] += d.ratio
+        matrix[b, b] += d.ratio
+        matrix[a, b] -= d.ratio
+        matrix[b, a] -= d.ratio
+
+    # Keep only the nets that conduct to the start net
+    linked, frontier = {start}, [start]
+    while frontier:
+        net = frontier.pop()
+        for d in conducting:
+            if net in d.ends:
+                for other in d.ends - linked:
+                    linked.add(other)
+                    frontier.append(other)
+    if rail not in linked:
+        return 0.0
+
+    # Ground the rail and drive one unit of current into the start net
+    kept = [index[net] for net in nets if net in linked and net != rail]
+    reduced = matrix[numpy.ix_(kept, kept)]
+    current = numpy.zeros(len(kept))
+    current[kept.index(index[start])] = 1.0
+    voltage = numpy.linalg.solve(reduced, current)
+    return 1.0 / voltage[kept.index(index[start])]
+
+
+def inputs(circuit):
+    return [port for port in circuit.ports if port.upper() not in ("Z", "VDD", "VSS")]
+
+
+def weakest(circuit, keepers, kind):
+    """The input vector whose conducting network of this kind is weakest, with its effective W/L."""
+    devices, rail = network(circuit, keepers, kind)
+    pins = inputs(circuit)
+    known = {pin.lower() for pin in pins}
+    for device in devices:
+        if device.gate not in known:
+            raise ContentionError(f"{circuit.path}: {circuit.name}: {device.name} in the "
+                                  f"{'set' if kind == 'n' else 'reset'} network has its gate on "
+                                  f"{device.gate}, not on an input")
+
+    conducting = []
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        levels = dict(zip(pins, bits))
+        high = {pin.lower() for pin, level in levels.items() if level}
+        on = (lambda d: d.gate in high) if kind == "n" else (lambda d: d.gate not in high)
+        value = strength(devices, keepers.state, rail, on)
+        if value > 0:
+            conducting.append(Path(levels, value))
+    if not conducting:
+        raise ContentionError(f"{circuit.path}: {circuit.name}: no input vector turns the "
+                              f"{'set' if kind == 'n' else 'reset'} network on")
+
+    # Keep the first of equal paths in binary order of the inputs
+    least = min(path.strength for path in conducting)
+    return next(path for path in conducting if path.strength <= least * (1 + TIE))
+
+
+def bound_width(ratio_max, length_um, fought):
+    """Keeper W at which (W/L) over the fought path's W/L equals ratio_max."""
+    return ratio_max * length_um * fought
+
+
+def keeper_ratio(device, fought):
+    return device.ratio / fought
+
+
+# Plan the runs
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    cell: str
+    circuit: Circuit
+    keepers: Keepers
+    set_path: Path
+    reset_path: Path
+    p_bound_um: float
+    n_bound_um: float
+
+
+def plan(cell, netlist, schematic, ratios):
+    """Keepers of the simulated netlist and their bounds from the schematic's networks."""
+    circuit = read_circuit(netlist, cell)
+    keepers = find_keepers(circuit)
+    drawn = read_circuit(schematic, cell)
+    drawn_keepers = find_keepers(drawn)
+    set_path = weakest(drawn, drawn_keepers, "n")
+    reset_path = weakest(drawn, drawn_keepers, "p")
+
+    # Refuse a netlist whose networks differ from the schematic's
+    for kind, path in (("n", set_path), ("p", reset_path)):
+        simulated = weakest(circuit, keepers, kind)
+        if abs(simulated.strength - path.strength) > 0.01 * path.strength or simulated.levels != path.levels:
+            raise ContentionError(f"{netlist}: {cell}: weakest {'set' if kind == 'n' else 'reset'} path "
+                                  f"{simulated.text} (W/L {simulated.strength:.3f}) differs from the schematic's "
+                                  f"{path.text} (W/L {path.strength:.3f})")
+    devices_p, rail_p = network(circuit, keepers, "p")
+    devices_n, rail_n = network(circuit, keepers, "n")
+    high = {pin.lower() for pin, level in set_path.levels.items() if level}
+    if strength(devices_p, keepers.state, rail_p, lambda d: d.gate not in high) > 0:
+        raise ContentionError(f"{netlist}: {cell}: the reset network also conducts at {set_path.text}")
+    high = {pin.lower() for pin, level in reset_path.levels.items() if level}
+    if strength(devices_n, keepers.state, rail_n, lambda d: d.gate in high) > 0:
+        raise ContentionError(f"{netlist}: {cell}: the set network also conducts at {reset_path.text}")
+
+    p_bound = bound_width(ratios["p"], keepers.p.length_um, set_path.strength)
+    n_bound = bound_width(ratios["n"], keepers.n.length_um, reset_path.strength)
+    return Plan(cell, circuit, keepers, set_path, reset_path, p_bound, n_bound)
+
+
+def sized_netlist(plan, scale):
+    """The subcircuit with both keepers at scale times their bound W."""
+    lines = list(plan.circuit.lines)
+    for device, bound in ((plan.keepers.p, plan.p_bound_um), (plan.keepers.n, plan.n_bound_um)):
+        fields = [field for field in lines[device.line].split() if field.split("=")[0].lower() not in ("w", "m")]
+        fields.append(f"w={bound * scale:.4f}u")
+        lines[device.line] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+# Write and run the deck
+
+def source(pin, start, finish, vdd):
+    """PWL of one input: the reset level, the set level from SET_AT_PS, the reset level from RESET_AT_PS."""
+    if start == finish:
+        return f"V{pin} {pin.lower()} 0 {vdd * start:g}"
+    low, high = vdd * start, vdd * finish
+    points = [(0, low), (SET_AT_PS, low), (SET_AT_PS + SLEW_PS, high),
+              (RESET_AT_PS, high), (RESET_AT_PS + SLEW_PS, low)]
+    return f"V{pin} {pin.lower()} 0 PWL(" + " ".join(f"{t:g}p {v:g}" for t, v in points) + ")"
+
+
+def deck(plan, corner, size):
+    model, vdd, temp = CORNERS[corner]
+    circuit = plan.circuit
+    sources = [source(pin, plan.reset_path.levels[pin], plan.set_path.levels[pin], vdd) for pin in inputs(circuit)]
+    nodes = " ".join("vdd" if port.upper() == "VDD" else "0" if port.upper() == "VSS" else port.lower()
+                     for port in circuit.ports)
+    state = f"x1.{plan.keepers.state}"
+    return f"""* {plan.cell} keeper contention, {corner}, keepers at {SIZES[size]:g} x bound
+.lib {MODELS}/models/cornerMOSlv.lib {model}
+.include cell.spice
+.temp {temp}
+VDD vdd 0 {vdd}
+{chr(10).join(sources)}
+X1 {nodes} {plan.cell}
+CL z 0 {LOAD_FF:g}f
+.ic v(z)=0 v({state})={vdd}
+.tran {PRINT_STEP_PS:g}p {STOP_PS:g}p 0 {MAX_STEP_PS:g}p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(z) v({state})
+.endc
+.end
+"""
+
+
+def spiceinit():
+    osdi = MODELS / "osdi/psp103.osdi"
+    if not osdi.is_file():
+        raise ContentionError(f"{osdi}: missing; the kit's PSP model is needed")
+    return f"set num_threads=1\nosdi '{osdi}'\n"
+
+
+def simulate(plan, corner, size, folder, ngspice="ngspice"):
+    """Run one deck in its own folder; return (time_ps, z) arrays of a run that reached the stop time."""
+    library = MODELS / "models/cornerMOSlv.lib"
+    if not library.is_file():
+        raise ContentionError(f"{library}: missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(sized_netlist(plan, SIZES[size]))
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck(plan, corner, size))
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+
+    where = f"{plan.cell} {corner} {size}"
+    try:
+        run = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise ContentionError(f"{ngspice}: not found") from None
+    except subprocess.TimeoutExpired:
+        raise ContentionError(f"{where}: ngspice ran past {TIMEOUT_S} s in {folder}") from None
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    errors = [line for line in (run.stdout + run.stderr).splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation(s) aborted" in line]
+    if run.returncode or errors:
+        raise ContentionError(f"{where}: ngspice failed (exit {run.returncode}): "
+                              f"{errors[0].strip() if errors else 'see ' + str(folder / 'run.log')}")
+    return read_waves(waves, where)
+
+
+def read_waves(path, where):
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ContentionError(f"{where}: ngspice wrote no {path}") from None
+    lines = text.splitlines()
+    if not lines or lines[0].split()[:2] != ["time", "v(z)"]:
+        raise ContentionError(f"{where}: {path} does not start with the time and v(z) columns")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ContentionError(f"{where}: {path}: line {number} is not numbers") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise ContentionError(f"{where}: {path}: line {number} is not three finite numbers")
+        rows.append(row)
+    data = numpy.array(rows).reshape(-1, 3)
+    if len(data) < 10 or data[-1, 0] * 1e12 < STOP_PS - PRINT_STEP_PS or numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise ContentionError(f"{where}: {path} does not run from 0 to {STOP_PS:g} ps")
+    return data[:, 0] * 1e12, data[:, 1]
+
+
+# Judge a run
+
+@dataclasses.dataclass(frozen=True)
+class Verdict:
+    result: str
+    set_ps: float = None
+    reset_ps: float = None
+
+    @property
+    def works(self):
+        return self.result == "works"
+
+
+def crossing(time, wave, level, after, rising):
+    """First time after `after` at which wave crosses level in the given direction, or None."""
+    for i in range(1, len(time)):
+        if time[i] <= after:
+            continue
+        before, now = wave[i - 1], wave[i]
+        if (before < level <= now) if rising else (before > level >= now):
+            share = (level - before) / (now - before)
+            return time[i - 1] + share * (time[i] - time[i - 1])
+    return None
+
+
+def value_at(time, wave, at):
+    return float(numpy.interp(at, time, wave))
+
+
+def judge(time, z, vdd):
+    """Reach DATA within the window after the set edge and return to NULL within it after the reset edge."""
+    half, near = vdd / 2, SETTLED_SHARE * vdd
+    if value_at(time, z, SET_AT_PS) > near:
+        return Verdict("not at NULL before the set edge")
+
+    rise = crossing(time, z, half, SET_AT_PS, rising=True)
+    set_ps = None if rise is None else rise - (SET_AT_PS + SLEW_PS / 2)
+    if rise is None or rise > RESET_AT_PS:
+        return Verdict("stuck at NULL")
+    if set_ps > WINDOW_PS or value_at(time, z, RESET_AT_PS) < vdd - near:
+        return Verdict("sets late", set_ps)
+
+    fall = crossing(time, z, half, RESET_AT_PS, rising=False)
+    reset_ps = None if fall is None else fall - (RESET_AT_PS + SLEW_PS / 2)
+    if fall is None:
+        return Verdict("stuck at DATA", set_ps)
+    if reset_ps > WINDOW_PS or value_at(time, z, STOP_PS) > near:
+        return Verdict("resets late", set_ps, reset_ps)
+    return Verdict("works", set_ps, reset_ps)
+
+
+# Report
+
+def figure(name, value):
+    text = f"{value:.4g}" if isinstance(value, float) else str(value)
+    print(f"{name.lower()} = {text}", flush=True)
+
+
+def progress(text):
+    print(f"contention: {text}", file=sys.stderr, flush=True)
+
+
+def netlist_path(cell):
+    shared = os.environ.get("SIGNOFF_NETLIST")
+    return pathlib.Path(shared) if shared else ROOT / "build/extracted" / f"{cell}.spice"
+
+
+def run_folder():
+    shared = os.environ.get("SIGNOFF_DIR")
+    return pathlib.Path(shared) / "contention" if shared else ROOT / "build/contention"
+
+
+def choose(text, known, what):
+    chosen = [item.strip() for item in text.split(",") if item.strip()]
+    unknown = [item for item in chosen if item not in known]
+    if not chosen or unknown:
+        raise ContentionError(f"--{what}: {', '.join(unknown) or 'empty'}; choose from {', '.join(known)}")
+    return chosen
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lullgate.contention",
+                                     description="Simulate each gate with its keepers at and at twice the bound.")
+    parser.add_argument("--cells", default=",".join(CELLS), help="comma-separated cells")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
+    parser.add_argument("--netlist", help="netlist to simulate (default $SIGNOFF_NETLIST, else build/extracted/CELL.spice)")
+    parser.add_argument("--schematic", help="schematic whose networks set the bound (default cells/CELL/CELL.spice)")
+    parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
+    parser.add_argument("--out", help="folder of the runs (default $SIGNOFF_DIR/contention, else build/contention)")
+    parser.add_argument("--ngspice", default="ngspice", help="simulator")
+    arguments = parser.parse_args(argv)
+
+    corners = choose(arguments.corners, tuple(CORNERS), "corners")
+    cells = [cell.strip() for cell in arguments.cells.split(",") if cell.strip()]
+    if not cells:
+        raise ContentionError("--cells: empty")
+    rules = table.load(arguments.table)
+    ratios = {"p": rules.own("keeper_p_ratio_max"), "n": rules.own("keeper_n_ratio_max")}
+    out = pathlib.Path(arguments.out) if arguments.out else run_folder()
+
+    # Plan every cell before the first run
+    plans = []
+    for cell in cells:
+        netlist = pathlib.Path(arguments.netlist) if arguments.netlist else netlist_path(cell)
+        schematic = pathlib.Path(arguments.schematic) if arguments.schematic else ROOT / "cells" / cell / f"{cell}.spice"
+        current = plan(cell, netlist, schematic, ratios)
+        keepers = current.keepers
+        progress(f"{cell}: state net {keepers.state}, keepers {keepers.p.name} (PMOS) and {keepers.n.name} (NMOS)")
+        progress(f"{cell}: weakest set {current.set_path.text} (W/L {current.set_path.strength:.3f}), "
+                 f"weakest reset {current.reset_path.text} (W/L {current.reset_path.strength:.3f})")
+        progress(f"{cell}: bound W {current.p_bound_um:.4f} um PMOS at L {keepers.p.length_um:g} um, "
+                 f"{current.n_bound_um:.4f} um NMOS at L {keepers.n.length_um:g} um; drawn ratios "
+                 f"{keeper_ratio(keepers.p, current.set_path.strength):.4f} and "
+                 f"{keeper_ratio(keepers.n, current.reset_path.strength):.4f}")
+        plans.append(current)
+
+    # Run each cell, corner and keeper size
+    failures = []
+    rows = []
+    for current in plans:
+        prefix = current.cell.lower()
+        figure(f"{prefix}_keeper_p_bound_w_um", current.p_bound_um)
+        figure(f"{prefix}_keeper_n_bound_w_um", current.n_bound_um)
+        for corner in corners:
+            vdd = CORNERS[corner][1]
+            verdicts = {}
+            for size in SIZES:
+                folder = out / current.cell / f"{corner}_{size}"
+                try:
+                    time, z = simulate(current, corner, size, folder, arguments.ngspice)
+                except ContentionError as error:
+                    failures.append(str(error))
+                    progress(f"error: {error}")
+                    continue
+                verdict = judge(time, z, vdd)
+                verdicts[size] = verdict
+                delays = ", ".join(f"{label} {value:.0f} ps" for label, value in
+                                   (("set", verdict.set_ps), ("reset", verdict.reset_ps)) if value is not None)
+                progress(f"{current.cell} {corner} {size}: {verdict.result}" + (f" ({delays})" if delays else ""))
+            if len(verdicts) != len(SIZES):
+                continue
+            for size, verdict in verdicts.items():
+                figure(f"{prefix}_{corner}_{size}_works", int(verdict.works))
+                if verdict.set_ps is not None:
+                    figure(f"{prefix}_{corner}_{size}_set_ps", verdict.set_ps)
+                if verdict.reset_ps is not None:
+                    figure(f"{prefix}_{corner}_{size}_reset_ps", verdict.reset_ps)
+            rows.append((current.cell, corner, verdicts))
+
+    # Print the table
+    progress("cell      corner  bound                     twice")
+    for cell, corner, verdicts in rows:
+        cells_text = []
+        for size in SIZES:
+            verdict = verdicts[size]
+            delays = "/".join(f"{value:.0f}" for value in (verdict.set_ps, verdict.reset_ps) if value is not None)
+            cells_text.append(f"{verdict.result}" + (f" {delays} ps" if delays else ""))
+        progress(f"{cell:9s} {corner:7s} {cells_text[0]:25s} {cells_text[1]}")
+    if failures:
+        raise ContentionError(f"{len(failures)} runs did not complete; first: {failures[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    table.main_guard(main)
