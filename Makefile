@@ -10,12 +10,17 @@ TIMED := scripts/timed
 GDS := $(CELLS:%=build/gds/%.gds)
 NODES := $(CELLS:%=build/cells/%.nodes.yaml)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/lullgate_tt_1p20V_25C.lib build/lib/lullgate_ss_1p08V_125C.lib
+EMPTY :=
+COMMA := ,
+CELL_LIST := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(CELLS))
 
-.PHONY: all table cells lef views measure test unit signoff pending clean
+.PHONY: all table cells lef extract lib views measure test unit signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: table cells lef
+all: table cells lef lib
 
 # Rule table
 table:
@@ -36,13 +41,33 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.v lullgate/lef.py
 	$(PYTHON) -m lullgate.lef --gds build/gds/$*.gds --spice cells/$*/$*.spice --verilog cells/$*/$*.v --out $@
 
-views: lef
+# Extraction and characterisation
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+	signoff extract signoff/lullgate.toml $*
+
+lib: $(LIBS)
+
+build/lib/lullgate_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py
+	$(PYTHON) -m lullgate.char --corner tt --cells $(CELL_LIST) --out $@
+
+build/lib/lullgate_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py
+	$(PYTHON) -m lullgate.char --corner ss --cells $(CELL_LIST) --out $@
+
+# Copy the built views over the committed ones, then write the specify blocks from them
+views: lef lib
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	$(MAKE) --no-print-directory specify
 
 # Tests and sign-off
 test:
-	$(TIMED) build -- $(MAKE) --no-print-directory all
+	$(TIMED) build -- $(MAKE) --no-print-directory table cells lef
+	$(TIMED) extract -- $(MAKE) --no-print-directory extract
+	$(TIMED) char -- $(MAKE) --no-print-directory lib
 	$(TIMED) unit -- $(PYTHON) -m pytest -q tests
+	$(TIMED) models -- $(MAKE) --no-print-directory modelcheck
 	$(TIMED) decks -- $(MAKE) --no-print-directory deck-template deck-template-kit
 	$(TIMED) signoff -- signoff run signoff/lullgate.toml
 	$(TIMED) abutment -- $(MAKE) --no-print-directory abutment-report
@@ -61,4 +86,4 @@ pending:
 clean:
 	rm -rf build
 
-include mk/template.mk mk/abutment.mk
+include mk/template.mk mk/abutment.mk mk/models.mk

@@ -182,8 +182,14 @@ Findings R1 to R13
        keeper at the bound must work at tt, ss, ff, fs and sf, and must fail
        at twice the bound (section Rule table).
      - TH34W2_1 is drawn with keepers of 0.30/1.50 um, at ratios of 0.105
-       (PMOS) and 0.093 (NMOS). The contention bench that holds the bound is
-       not built (``project:bench:contention``).
+       (PMOS) and 0.093 (NMOS). The contention bench ``lullgate.contention``
+       runs in ``signoff run`` as 30 spec rows. With both keepers at the bound
+       every gate works at tt, ss, ff, fs and sf. At twice the bound 13 of 15
+       cell-corners fail, always as a failed return to NULL. TH23_1 still
+       returns to NULL at ss and sf, so those two rows stay open
+       (``lullgate:spec:th23_1_ss_twice_works``,
+       ``lullgate:spec:th23_1_sf_twice_works``). The PMOS bound was never
+       what failed (``project:study:keeper-p-bound``).
    * - R13
      - signoff's LVS compares the pin order of the LEF with the port order of
        the .subckt line. The LEF writer read only the GDS, whose label order
