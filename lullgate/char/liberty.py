@@ -101,7 +101,7 @@ def cell(result):
     lines.append("    }")
 
     # Output pin
-    lines += [f"    pin ({result['output']}) {{", "      direction : output;", '      function : "IQ";',
+    lines += [f"    pin ({result['output']}) {{", "      direction : output;", '      internal_node : "IQ";',
               "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
               "      max_capacitance : 0.3;"]
     for arc in result["arcs"]:
