@@ -68,6 +68,7 @@ test:
 	$(TIMED) char -- $(MAKE) --no-print-directory lib
 	$(TIMED) unit -- $(PYTHON) -m pytest -q tests
 	$(TIMED) models -- $(MAKE) --no-print-directory modelcheck
+	$(TIMED) block -- $(MAKE) --no-print-directory block block-tb block-sta
 	$(TIMED) decks -- $(MAKE) --no-print-directory deck-template deck-template-kit
 	$(TIMED) signoff -- signoff run signoff/lullgate.toml
 	$(TIMED) abutment -- $(MAKE) --no-print-directory abutment-report
@@ -86,4 +87,4 @@ pending:
 clean:
 	rm -rf build
 
-include mk/template.mk mk/abutment.mk mk/models.mk
+include mk/template.mk mk/abutment.mk mk/models.mk mk/block.mk

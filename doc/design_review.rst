@@ -217,9 +217,10 @@ raised five more cases (S1 to S5). They were found by reading the
 architecture. Only S2 concerns a part that exists, so it is the only case that
 has been simulated: ``studies/review_s2_strike.py`` struck ZB of the extracted
 TH23_1, and its output is committed as ``doc/reports/review-s2-strike.txt``.
-The case held, and the rule stands. For the other four the part is not built,
-so the rule was added to the description of that part and a row of
-``signoff/pending`` holds the case until its test exists. The Run column names
+The case held, and the rule stands. S3 was fixed in the block's sources when
+the block was built. For the other three the part is not built, so the rule was
+added to the description of that part and a row of ``signoff/pending`` holds
+the case until its test exists. The Run column names
 that test or the pending key.
 
 .. list-table::
@@ -264,7 +265,9 @@ that test or the pending key.
      - Feed SYNC2R_1 from the completion gate ahead of the inverter and invert
        after the synchroniser, so that its reset value means NULL. The block
        testbench starts its controller straight from reset.
-     - Block testbench from reset (``project:review:S3``)
+     - Fixed in ``block/ncl_fa_stage/ncl_fa_stage.v``: the synchroniser takes
+       the completion of the output rank before the acknowledge inverter, and
+       ``make block-tb`` fails if ACK_SYNC is not 0 when reset is released.
    * - S4
      - Abutment groups
      - Once the library passes ten own cells and is split into groups, pairs

@@ -1,0 +1,40 @@
+// Stand-ins for library cells that are not drawn yet
+// Each module takes the place of one cell of the library, built from its nearest drawn cell
+// or from kit cells, and is removed when the cell itself is drawn. signoff/pending lists them.
+
+module TH33_1 (output Z, input A, input B, input C);
+  wire hi, ab;
+  sg13g2_tiehi tie (.L_HI(hi));
+  TH22R_1 first (.Z(ab), .A(A), .B(B), .RESET_B(hi));
+  TH22R_1 second (.Z(Z), .A(ab), .B(C), .RESET_B(hi));
+endmodule
+
+module TH22_2 (output Z, input A, input B);
+  wire hi;
+  sg13g2_tiehi tie (.L_HI(hi));
+  TH22R_1 gate (.Z(Z), .A(A), .B(B), .RESET_B(hi));
+endmodule
+
+module TH23S_1 (output Z, input A, input B, input C, input SLEEP1, input SLEEP2);
+  TH23_1 gate (.Z(Z), .A(A), .B(B), .C(C));
+endmodule
+
+module SYNC3R_1 (output Q, input CLK, input D, input RESET_B);
+  wire q1, q2;
+  sg13g2_dfrbpq_1 first (.Q(q1), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+  sg13g2_dfrbpq_1 second (.Q(q2), .CLK(CLK), .D(q1), .RESET_B(RESET_B));
+  sg13g2_dfrbpq_1 third (.Q(Q), .CLK(CLK), .D(q2), .RESET_B(RESET_B));
+endmodule
+
+module SYNC2R_1 (output Q, input CLK, input D, input RESET_B);
+  wire q1;
+  sg13g2_dfrbpq_1 first (.Q(q1), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+  sg13g2_dfrbpq_1 second (.Q(Q), .CLK(CLK), .D(q1), .RESET_B(RESET_B));
+endmodule
+
+module RSTSYNC_1 (output RESET_B_SYNC, input CLK, input RESET_B);
+  wire hi, q1;
+  sg13g2_tiehi tie (.L_HI(hi));
+  sg13g2_dfrbpq_1 first (.Q(q1), .CLK(CLK), .D(hi), .RESET_B(RESET_B));
+  sg13g2_dfrbpq_1 second (.Q(RESET_B_SYNC), .CLK(CLK), .D(q1), .RESET_B(RESET_B));
+endmodule

@@ -1,0 +1,86 @@
+// Testbench of the NCL full-adder stage: four-phase protocol through all eight codes
+`timescale 1ns/1ps
+module tb_ncl_fa_stage;
+  reg X0, X1, Y0, Y1, C0, C1, REQ, CLK, RESET_B;
+  wire S0, S1, CO0, CO1, KO, ACK_SYNC, CS;
+  integer code, cycles, errors, waited;
+
+  ncl_fa_stage dut (.X0(X0), .X1(X1), .Y0(Y0), .Y1(Y1), .C0(C0), .C1(C1), .REQ(REQ), .CLK(CLK), .RESET_B(RESET_B),
+                    .S0(S0), .S1(S1), .CO0(CO0), .CO1(CO1), .KO(KO), .ACK_SYNC(ACK_SYNC), .CS(CS));
+
+  always #5 CLK = ~CLK;
+
+  // Count rising edges while waiting for a level
+  task wait_ack(input level);
+    begin
+      waited = 0;
+      while (ACK_SYNC !== level && waited < 20) begin
+        @(posedge CLK);
+        #1 waited = waited + 1;
+      end
+      if (ACK_SYNC !== level) begin
+        $display("FAIL: ACK_SYNC did not reach %0d within 20 clock edges", level);
+        errors = errors + 1;
+      end
+    end
+  endtask
+
+  initial begin
+    {X0, X1, Y0, Y1, C0, C1} = 6'b0;
+    {REQ, CLK, RESET_B} = 3'b000;
+    errors = 0;
+
+    // Leave reset straight into the protocol
+    #23 RESET_B = 1;
+    if (ACK_SYNC !== 1'b0) begin
+      $display("FAIL: ACK_SYNC is %b after reset, which would tell the clock domain that DATA is there", ACK_SYNC);
+      errors = errors + 1;
+    end
+
+    for (code = 0; code < 8; code = code + 1) begin
+      // DATA wave
+      wait (KO === 1'b1);
+      {X1, X0} = code[0] ? 2'b10 : 2'b01;
+      {Y1, Y0} = code[1] ? 2'b10 : 2'b01;
+      {C1, C0} = code[2] ? 2'b10 : 2'b01;
+      REQ = 1;
+      wait (dut.done_out === 1'b1);
+      wait_ack(1);
+      if (waited > 2) begin
+        $display("FAIL: code %0d: ACK_SYNC rose %0d clock edges after the output rank's completion", code, waited);
+        errors = errors + 1;
+      end
+      if ({S1, S0} !== ((code[0] ^ code[1] ^ code[2]) ? 2'b10 : 2'b01) ||
+          {CO1, CO0} !== ((code[0] + code[1] + code[2] >= 2) ? 2'b10 : 2'b01)) begin
+        $display("FAIL: code %0d: S = %b%b, CO = %b%b", code, S1, S0, CO1, CO0);
+        errors = errors + 1;
+      end else
+        $display("code %0d DATA: S1 S0 = %b%b, CO1 CO0 = %b%b, ACK_SYNC %0d edges after completion", code, S1, S0, CO1, CO0, waited);
+
+      // NULL wave
+      wait (KO === 1'b0);
+      {X0, X1, Y0, Y1, C0, C1} = 6'b0;
+      REQ = 0;
+      wait (dut.done_out === 1'b0);
+      wait_ack(0);
+      if (waited > 2) begin
+        $display("FAIL: code %0d: ACK_SYNC fell %0d clock edges after the output rank's completion", code, waited);
+        errors = errors + 1;
+      end
+      if ({S1, S0, CO1, CO0} !== 4'b0) begin
+        $display("FAIL: code %0d: the output rank did not return to NULL", code);
+        errors = errors + 1;
+      end else
+        $display("code %0d NULL: outputs NULL, ACK_SYNC low %0d edges after completion", code, waited);
+    end
+
+    if (errors == 0) $display("PASS: 8 codes, DATA and NULL waves");
+    else $display("FAIL: %0d errors", errors);
+    $finish;
+  end
+
+  initial begin
+    #20000 $display("FAIL: time-out");
+    $finish;
+  end
+endmodule
