@@ -87,7 +87,7 @@ Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_i
 | `make block-tb` | Runs the four-phase testbench on the Verilog models through all eight input codes, in DATA and NULL waves |
 | `make block-sta` | Times the clock domain of the routed netlist with OpenSTA at tt and ss, and fails on negative slack or on an unconstrained endpoint other than the NCL outputs |
 
-The run of `make block` on commit 0000000 gave an instance area of 996 um² (56 instances, 8.6% of a 110 by 110 um core, which the power ring needs) and 1563 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS (551 devices). OpenSTA gave a worst setup slack of 7.61 ns at tt and 7.28 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
+The run of `make block` on commit cef09a4 gave an instance area of 996 um² (56 instances, 8.6% of a 110 by 110 um core, which the power ring needs) and 1563 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS (551 devices). OpenSTA gave a worst setup slack of 7.61 ns at tt and 7.28 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
 
 ## Rule table
 
