@@ -60,6 +60,7 @@ views: lef lib
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	$(MAKE) --no-print-directory specify
+	$(PYTHON) -m lullgate.datasheet
 
 # Tests and sign-off
 test:

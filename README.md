@@ -29,6 +29,8 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 | LEF abstract | `build/lef/NAME.lef`, committed copy in `lef/NAME.lef` |
 | Internal nets and critical node pairs of a cell | `build/cells/NAME.nodes.yaml` |
 | Sign-off report | `build/signoff/lullgate/report.json` |
+| Liberty at tt and ss | `build/lib/`, committed copies in `lib/` |
+| Datasheet of every cell against the kit's own | `doc/datasheet.md`, written by `make views` from the committed Liberty |
 
 ## Folder layout
 
