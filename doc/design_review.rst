@@ -90,8 +90,10 @@ Findings R1 to R13
        2 by 2 tables at the end slews, bisected at the first stage after one
        edge to 5% in 7 steps. The budget is about 5,000 core-s for both
        corners (sections Characterisation and Budgets).
-     - Stage times in core-seconds printed by ``.ci/run``, once the
-       characteriser exists (``project:liberty:tt``, ``project:liberty:ss``).
+     - The char stage of ``.ci/run`` took 1,183 core-seconds for TH23_1,
+       TH34W2_1 and TH22R_1 at tt and ss on a fresh clone of commit cc3bb43,
+       against the 1,500 that the three gates are given. Each run is one
+       table row of seven loads, with its stop time from its slew and load.
    * - R6
      - On a 2-core machine of the same kind, the times of the architecture
        add up to 95 to 115 minutes. Taking the worker count from the machine
