@@ -21,6 +21,7 @@ REQUIRED_RULES = (
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d", "NW_c", "NW_d", "NW_e", "NW_f",
     "pSD_c", "pSD_c1", "pSD_d", "pSD_i", "pSD_j", "V1_a", "V1_c", "V1_c1",
     "Act_d", "Gat_e", "pSD_a", "pSD_b", "pSD_k",
+    "Act_c", "Mn_a", "Mn_b", "Mn_c", "Mn_d", "V1_b",
 )
 
 RULE_RANGE = (0.0, 1000.0)
