@@ -26,7 +26,8 @@ RULES = {
     "NW_c": 0.31, "NW_d": 0.31, "NW_e": 0.24, "NW_f": 0.24, "pSD_c": 0.18,
     "pSD_c1": 0.03, "pSD_d": 0.18, "pSD_i": 0.3, "pSD_j": 0.3, "V1_a": 0.19,
     "V1_c": 0.01, "V1_c1": 0.05, "Act_d": 0.122, "Gat_e": 0.09, "pSD_a": 0.31,
-    "pSD_b": 0.31, "pSD_k": 0.25,
+    "pSD_b": 0.31, "pSD_k": 0.25, "Act_c": 0.23, "Mn_a": 0.2, "Mn_b": 0.21, "Mn_c": 0.005,
+    "Mn_d": 0.144, "V1_b": 0.22,
 }
 
 # Signal pins (dbu) around the tracks at x = 480 and x = 240
