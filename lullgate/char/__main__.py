@@ -5,12 +5,14 @@ import multiprocessing
 import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
 import numpy as np
 
-from . import liberty, model, run
+from .. import table
+from . import liberty, model, run, seq, sync, timed
 from .liberty import LOADS_PF, SLEWS_NS
 
 SLEWS = tuple(value * 1e-9 for value in SLEWS_NS)
@@ -48,6 +50,15 @@ def one_run(job):
         return key, measure(waves, copies, corner, timing)
     except (run.RunError, CharError) as error:
         return key, f"error: {error}"
+
+
+def counted_run(job):
+    """Worker: one job of either kind, with the core-seconds that it and its ngspice runs took."""
+    before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    key, found = sync.work(job) if isinstance(job, sync.Job) else one_run(job)
+    after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    seconds = sum(end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime for start, end in zip(before, after))
+    return key, found, seconds
 
 
 def measure(waves, copies, corner, timing):
@@ -168,6 +179,19 @@ def assemble(cell, gate, output, arcs, states, results, corner):
     return out
 
 
+def run_all(pool, jobs, corner, results, seconds, errors):
+    """Run jobs on the pool, in a fixed order, into results; the core-seconds add up in seconds by (cell, kind)."""
+    for done, (key, found, spent) in enumerate(pool.imap_unordered(counted_run, [jobs[key] for key in sorted(jobs, key=str)]), 1):
+        if isinstance(found, str):
+            errors.append(f"{'/'.join(map(str, key))}: {found}")
+        results[key] = found
+        seconds[key[:2]] = seconds.get(key[:2], 0.0) + spent
+        if done % 20 == 0 or done == len(jobs):
+            print(f"char {corner.name}: {done} of {len(jobs)} jobs", file=sys.stderr, flush=True)
+    if errors:
+        raise CharError(f"{len(errors)} runs failed: {'; '.join(errors[:3])}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise cells from the netlists of signoff extract into Liberty")
     parser.add_argument("--corner", required=True, choices=sorted(run.CORNERS))
@@ -175,47 +199,63 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--out", required=True)
     parser.add_argument("--build", default="build/char")
+    parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table, for the constraint search settings")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
     corner = run.CORNERS[arguments.corner]
     cells = [name for name in arguments.cells.split(",") if name]
+    build = pathlib.Path(arguments.build)
     started = time.time()
 
-    # Plan every run
-    plans, jobs = {}, {}
+    # Plan every run of the gates, and the walk of each synchroniser
+    plans, walks, jobs = {}, {}, {}
     for cell in cells:
         netlist = pathlib.Path(arguments.netlists) / f"{cell}.spice"
         if not netlist.is_file():
             raise CharError(f"{netlist}: missing; run signoff extract signoff/lullgate.toml {cell}")
-        gate, output, arcs, states, cell_jobs = plan(cell, netlist, corner, pathlib.Path(arguments.build))
+        if cell in seq.SYNCHRONISERS:
+            walks[cell] = sync.walk_job(cell, timed.usable_netlist(netlist, build / corner.name / cell), corner, build)
+            jobs[walks[cell].key] = walks[cell]
+            continue
+        gate, output, arcs, states, cell_jobs = plan(cell, netlist, corner, build)
         plans[cell] = (gate, output, arcs, states)
         jobs |= cell_jobs
-    print(f"char {corner.name}: {len(jobs)} runs for {', '.join(cells)} on {arguments.workers} workers", file=sys.stderr, flush=True)
+    search = sync.settings(arguments.table) if walks else ()
+    print(f"char {corner.name}: {len(jobs)} jobs for {', '.join(cells)} on {arguments.workers} workers", file=sys.stderr, flush=True)
 
-    # Run them on the pool, in a fixed order
-    results, errors = {}, []
+    # Run them on the pool, then the synchronisers' runs from the states that their walks reached
+    results, seconds, errors = {}, {}, []
     with multiprocessing.get_context("fork").Pool(arguments.workers) as pool:
-        for done, (key, found) in enumerate(pool.imap_unordered(one_run, [jobs[key] for key in sorted(jobs, key=str)]), 1):
-            if isinstance(found, str):
-                errors.append(f"{'/'.join(map(str, key))}: {found}")
-            results[key] = found
-            if done % 20 == 0 or done == len(jobs):
-                print(f"char {corner.name}: {done} of {len(jobs)} runs", file=sys.stderr, flush=True)
-    if errors:
-        raise CharError(f"{len(errors)} runs failed; first: {errors[0]}")
+        run_all(pool, jobs, corner, results, seconds, errors)
+        if walks:
+            later = {}
+            for cell, walk in walks.items():
+                later |= sync.jobs_after_walk(walk, results[walk.key], search)
+            print(f"char {corner.name}: {len(later)} jobs from the states of {', '.join(walks)}", file=sys.stderr, flush=True)
+            run_all(pool, later, corner, results, seconds, errors)
+            tables = {}
+            for cell, walk in walks.items():
+                tables |= sync.jobs_for_tables(walk, results[walk.key], results)
+            print(f"char {corner.name}: {len(tables)} delay table jobs of {', '.join(walks)}", file=sys.stderr, flush=True)
+            run_all(pool, tables, corner, results, seconds, errors)
 
     # Tables and Liberty
-    done = [assemble(cell, *plans[cell], results, corner) for cell in cells]
+    done = [sync.assemble(cell, results, corner, area_of(cell)) if cell in walks else assemble(cell, *plans[cell], results, corner)
+            for cell in cells]
     name = pathlib.Path(arguments.out).stem
     generator = f"python3 -m lullgate.char --corner {corner.name} --cells {','.join(cells)} --out {arguments.out}"
     liberty.write(pathlib.Path(arguments.out), name, corner, generator, done)
+    for cell in cells:
+        kinds = {kind: value for (name, kind), value in sorted(seconds.items()) if name == cell}
+        shown = ", ".join(f"{kind} {value:.0f}" for kind, value in kinds.items())
+        print(f"char {corner.name}: {cell} took {sum(kinds.values()):.0f} core-seconds ({shown})", file=sys.stderr)
     print(f"char {corner.name}: wrote {arguments.out} in {time.time() - started:.0f} s", file=sys.stderr)
 
 
 def guarded():
     try:
         main()
-    except (CharError, run.RunError, ValueError, KeyError) as error:
+    except (CharError, sync.SyncError, run.RunError, table.TableError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
 

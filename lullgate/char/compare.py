@@ -1,0 +1,180 @@
+"""Synchronisers against two kit flip-flops"""
+
+import argparse
+import dataclasses
+import multiprocessing
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from . import run, seq, sync, timed
+
+KIT = "sg13g2_dfrbp_1"
+KIT_LEF = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+PAIRS = {"SYNC2R_1": "DFRBP_1_PAIR", "RSTSYNC_1": "DFRBP_1_PAIR_TIED"}
+SLEW_INDEX, LOAD_INDEX = 2, 1      # the point of the datasheet: 0.174 ns, 0.0234 pF
+PERIOD = {"tt": 4e-9, "ss": 6e-9}
+
+WRAPPER = """* Two {kit} in series, wrapped as one cell for the comparison with the synchronisers
+.include {netlist}
+.subckt DFRBP_1_PAIR Q CLK D RESET_B VDD VSS
+xfirst y1 first_n CLK D RESET_B VDD VSS {kit}
+xsecond Q second_n CLK y1 RESET_B VDD VSS {kit}
+.ends DFRBP_1_PAIR
+.subckt DFRBP_1_PAIR_TIED RESET_B_SYNC CLK RESET_B VDD VSS
+xfirst y1 first_n CLK VDD RESET_B VDD VSS {kit}
+xsecond RESET_B_SYNC second_n CLK y1 RESET_B VDD VSS {kit}
+.ends DFRBP_1_PAIR_TIED
+"""
+
+
+class CompareError(Exception):
+    pass
+
+
+def area(path, macro):
+    """Width times height of a macro in a LEF file, in um2."""
+    if not path.is_file():
+        raise CompareError(f"{path}: no LEF")
+    match = re.search(rf"^MACRO {re.escape(macro)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text(), re.M | re.S)
+    if not match:
+        raise CompareError(f"{path}: no SIZE of {macro}")
+    return float(match[1]) * float(match[2])
+
+
+def cycles(cell, corner, active):
+    """Events of two clock cycles from (their start, their stages), with the data moving in each where active."""
+    period, slew = PERIOD[corner.name], sync.SLEWS[SLEW_INDEX]
+    events = [timed.Event(seq.CLOCK, level, at * period / 2, slew) for at, level in enumerate((1, 0, 1, 0))]
+    if active:
+        if not cell.data:
+            raise CompareError(f"{cell.name} has no data pin to move")
+        events += [timed.Event(cell.data, 1, 0.75 * period, slew), timed.Event(cell.data, 0, 1.75 * period, slew)]
+        levels, state = {seq.CLOCK: 0, cell.data: 0, seq.RESET: 1}, (1,) + (0,) * (cell.stages - 1)
+    else:
+        levels = {seq.CLOCK: 0, seq.RESET: 1} | ({cell.data: 0} if cell.data else {})
+        state = (0,) * cell.stages if cell.data else (1,) * cell.stages
+    return timed.Copy(tuple(levels[pin] for pin in cell.pins), state, tuple(events), sync.LOADS[LOAD_INDEX])
+
+
+def energy(job, active):
+    """Joules from VDD for each pair of clock edges, over two cycles, less the standing current."""
+    cell, corner = seq.synchroniser(job.cell), job.corner
+    copy = cycles(cell, corner, active)
+    waves, timing = sync.simulate(job, [copy], job.folder.parent / ("active" if active else "idle"), PERIOD[corner.name] / 2)
+    time_axis, drawn = waves["time"], -waves["i(vvdd0)"]
+    start = timing.event - run.ramp(copy.events[0].slew) / 2
+    end = start + 2 * PERIOD[corner.name]
+    before = (time_axis >= start - timed.LEAD / 2) & (time_axis <= start)
+    standing = float(np.mean(drawn[before]))
+    if timed.level_at(time_axis, waves["v(z0)"], end, corner.vdd) != copy.state[-1]:
+        raise timed.Trouble(f"{job.cell}: the output did not come back to {copy.state[-1]} after two cycles")
+    return corner.vdd * (run.charge(time_axis, drawn, start, end) - standing * (end - start)) / 2
+
+
+def delays(job):
+    """{rise, fall: seconds} of the clock to the output, the slowest side of each."""
+    cell, found = seq.synchroniser(job.cell), {}
+    for arc in seq.arcs(cell):
+        if arc.pin != seq.CLOCK:
+            continue
+        slowest = []
+        for side_index, _ in enumerate(arc.sides):
+            copies = sync.arc_copies(cell, arc, side_index, sync.SLEWS[SLEW_INDEX], [sync.LOADS[LOAD_INDEX]])
+            folder = job.folder.parent / f"delay-{arc.output_edge}-{side_index}"
+            waves, timing = sync.simulate(job, copies, folder, sync.after_edge(job.corner, copies[0].load))
+            measured = timed.figures(waves, 0, copies[0], job.corner, timing, arc.output_edge)
+            if not measured["switched"]:
+                raise timed.Trouble(f"{job.cell}: the clock left the output unmoved from {arc.sides[side_index].before}")
+            slowest.append(measured["delay"])
+        found["rise" if arc.output_edge else "fall"] = max(slowest)
+    return found
+
+
+def measure(job):
+    """Worker: every figure of one cell but its area; (name, figures) or (name, error text)."""
+    try:
+        walked = dataclasses.replace(job, nodes=sync.walk(job))
+        cell = seq.synchroniser(job.cell)
+        figures = {"delay": delays(walked), "idle": energy(walked, False), "active": energy(walked, True) if cell.data else None}
+        leakage = dataclasses.replace(walked, folder=job.folder.parent / "leakage")
+        by_vector = {}
+        for (vector, _, _), watts in zip(seq.states(cell), sync.leakage(leakage)):
+            by_vector.setdefault(vector, []).append(watts)
+        figures["leakage"] = float(np.mean([np.mean(values) for values in by_vector.values()]))
+        return job.cell, figures
+    except (run.RunError, CompareError, sync.SyncError, ValueError) as error:
+        return job.cell, f"error: {error}"
+
+
+def rows(found, areas):
+    """Lines of the printed table."""
+    names = [name for pair in PAIRS.items() for name in pair]
+    heads = [name if name in PAIRS else f"2 x {KIT}" + (", D at VDD" if name.endswith("TIED") else "") for name in names]
+    lines = ["figure".ljust(28) + "".join(head.rjust(30) for head in heads)]
+
+    def line(label, values):
+        return label.ljust(28) + "".join(value.rjust(30) for value in values)
+
+    lines.append(line("area (um2)", [f"{areas[name]:.2f}" for name in names]))
+    for edge in ("rise", "fall"):
+        lines.append(line(f"CLK to output {edge} (ps)", [f"{found[name]['delay'][edge] * 1e12:.1f}" if edge in found[name]["delay"] else "-" for name in names]))
+    lines.append(line("energy, idle clock (fJ)", [f"{found[name]['idle'] * 1e15:.2f}" for name in names]))
+    lines.append(line("energy, data moving (fJ)", [f"{found[name]['active'] * 1e15:.2f}" if found[name]["active"] is not None else "-" for name in names]))
+    lines.append(line("leakage (pW)", [f"{found[name]['leakage'] * 1e12:.1f}" for name in names]))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lullgate.char.compare",
+                                     description=f"Compare the synchronisers with two {KIT} in series, in the same bench.")
+    parser.add_argument("--corner", required=True, choices=sorted(run.CORNERS))
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--build", default="build/compare")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+    corner, build, netlists = run.CORNERS[arguments.corner], pathlib.Path(arguments.build), pathlib.Path(arguments.netlists)
+
+    # Check the netlists, and wrap the kit flip-flops in pairs
+    for name in (*PAIRS, KIT):
+        if not (netlists / f"{name}.spice").is_file():
+            raise CompareError(f"{netlists / name}.spice: missing; run signoff extract signoff/lullgate.toml {name}")
+    wrapper = build / corner.name / "pairs.spice"
+    wrapper.parent.mkdir(parents=True, exist_ok=True)
+    wrapper.write_text(WRAPPER.format(kit=KIT, netlist=timed.usable_netlist(netlists / f"{KIT}.spice", build / corner.name)))
+    areas = {name: area(pathlib.Path(arguments.lef) / f"{name}.lef", name) for name in PAIRS}
+    areas |= {pair: 2 * area(KIT_LEF, KIT) for pair in PAIRS.values()}
+
+    # Measure each cell and pair on the pool
+    jobs = []
+    for name, pair in PAIRS.items():
+        jobs.append(sync.walk_job(name, timed.usable_netlist(netlists / f"{name}.spice", build / corner.name / name), corner, build))
+        jobs.append(sync.walk_job(pair, wrapper.resolve(), corner, build))
+    print(f"compare {corner.name}: {', '.join(job.cell for job in jobs)} at slew {sync.SLEWS[SLEW_INDEX] * 1e9:g} ns, "
+          f"load {sync.LOADS[LOAD_INDEX] * 1e12:g} pF, clock period {PERIOD[corner.name] * 1e9:g} ns", flush=True)
+    found = {}
+    with multiprocessing.get_context("fork").Pool(max(1, min(arguments.workers, len(jobs)))) as pool:
+        for name, figures in pool.imap_unordered(measure, jobs):
+            if isinstance(figures, str):
+                raise CompareError(f"{name}: {figures}")
+            print(f"compare {corner.name}: measured {name}", flush=True)
+            found[name] = figures
+    for text in rows(found, areas):
+        print(f"compare {corner.name}: {text}", flush=True)
+    return 0
+
+
+def guarded():
+    try:
+        sys.exit(main())
+    except (CompareError, run.RunError, sync.SyncError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    guarded()

@@ -1,0 +1,170 @@
+"""Synchroniser characterisation"""
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from lullgate.char import liberty, run, seq, sync, timed
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STEPS, TOLERANCE = sync.settings()
+GARBLED = "#!/bin/sh\nprintf 'time v(z0)\\n0 1 2\\n' > waves.txt\n"
+
+
+def command(*words, path=None):
+    environment = dict(os.environ, PATH=f"{path}:{os.environ['PATH']}") if path else None
+    done = subprocess.run([sys.executable, "-m", *words], cwd=ROOT, capture_output=True, text=True, env=environment)
+    print(done.stdout, done.stderr)
+    return done
+
+
+def garbling_ngspice(folder):
+    fake = folder / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(GARBLED)
+    (fake / "ngspice").chmod(0o755)
+    return fake
+
+
+# Search
+
+@pytest.mark.parametrize("threshold_ps", [-312.0, -37.0, 4.0, 37.0, 312.0])
+@pytest.mark.parametrize("passing_above", [True, False])
+def test_search_converges_in_the_steps_from_either_side(threshold_ps, passing_above):
+    threshold, floor = threshold_ps * 1e-12, timed.resolution(20e-12, 20e-12)
+    tried = []
+
+    def passes(offset):
+        tried.append(offset)
+        return offset >= threshold if passing_above else offset <= threshold
+
+    offsets = timed.ladder(-400e-12, 400e-12, STEPS, floor)
+    value, failing, runs = timed.search(passes, offsets, STEPS, TOLERANCE, floor)
+    print(f"threshold {threshold_ps} ps: {value * 1e12:.3f} ps after {runs} runs, {len(tried) - runs} left over")
+    assert passes(value) and not passes(failing)
+    assert abs(value - threshold) <= max(TOLERANCE / 100 * abs(threshold), floor)
+    assert runs <= len(offsets) + STEPS
+
+
+def test_bisection_one_step_short_fails():
+    # A bracket of 2**7 floors takes all seven steps, one of twice that width takes eight
+    bracket = 2 ** STEPS * 1e-12
+    assert timed.bisect(lambda offset: offset >= 0.3e-12, bracket, 0.0, STEPS, TOLERANCE, 1e-12)[2] == STEPS
+    with pytest.raises(ValueError, match="still wider"):
+        timed.bisect(lambda offset: offset >= 0.3e-12, 2 * bracket, 0.0, STEPS, TOLERANCE, 1e-12)
+
+
+@pytest.mark.parametrize("gap_pct, done", [(4.9, True), (5.1, False)])
+def test_tolerance_is_a_share_of_the_value(gap_pct, done):
+    assert timed.converged(100e-12, 100e-12 * (1 - gap_pct / 100), TOLERANCE, 1e-12) is done
+
+
+@pytest.mark.parametrize("verdicts, words", [([False] * 4, "fails at every"), ([True] * 4, "passes at every"),
+                                             ([False, True, False, True], "more than once")])
+def test_bracket_refuses_a_ladder_without_one_change(verdicts, words):
+    with pytest.raises(ValueError, match=words):
+        timed.bracket([0.0, 1e-12, 2e-12, 3e-12], verdicts)
+
+
+def test_pulse_search_stops_at_the_shortest_pulse_that_passes():
+    value, failing, runs = timed.search(lambda width: True, [40e-12, 140e-12], STEPS, TOLERANCE, 1e-12, least=True)
+    assert (value, failing, runs) == (40e-12, None, 1)
+
+
+# Model
+
+def test_statetable_shifts_and_clears():
+    rows = [" ".join(inputs) + " : " + " ".join(now) + " : " + " ".join(after) for inputs, now, after in seq.synchroniser("SYNC2R_1").statetable()]
+    assert rows == ["- - L : - - : L L", "R L H : L - : L L", "R L H : H - : L H", "R H H : L - : H L", "R H H : H - : H H",
+                    "~R - H : - - : N N"]
+    assert seq.synchroniser("RSTSYNC_1").statetable()[1] == (["R", "H"], ["L", "-"], ["H", "L"])
+
+
+def test_arcs_of_the_two_stage_synchroniser():
+    found = [(arc.pin, arc.edge, arc.output_edge, len(arc.sides)) for arc in seq.arcs(seq.synchroniser("SYNC2R_1"))]
+    assert found == [("CLK", 1, 1, 2), ("CLK", 1, 0, 2), ("RESET_B", 0, 0, 8)]
+    found = [(arc.pin, arc.edge, arc.output_edge, len(arc.sides)) for arc in seq.arcs(seq.synchroniser("RSTSYNC_1"))]
+    assert found == [("CLK", 1, 1, 1), ("RESET_B", 0, 0, 2)]
+
+
+@pytest.mark.parametrize("kind, edge, before, after", [("setup", 1, 0, 1), ("setup", 0, 1, 0), ("hold", 1, 1, 0), ("hold", 0, 0, 1),
+                                                       ("recovery", 1, 0, 1), ("removal", 1, 0, 0)])
+def test_constraint_trials_judge_the_first_stage(kind, edge, before, after):
+    trial = timed.constraint_trial(seq.synchroniser("SYNC2R_1"), kind, edge, 20e-12, 20e-12, 30e-12, 1e-15)
+    assert (trial.before[0], trial.after[0]) == (before, after)
+    moved, clock = trial.copy.events
+    assert moved.offset == (-30e-12 if kind in ("setup", "recovery") else 30e-12) and clock.offset == 0.0
+
+
+def test_pulse_trials_move_both_stages_both_ways():
+    for kind in timed.PULSES:
+        trials = timed.pulse_trials(seq.synchroniser("SYNC2R_1"), kind, 20e-12, 150e-12, 1e-15)
+        moves = {(stage, trial.after[stage]) for trial in trials for stage in (0, 1) if trial.after[stage] != trial.before[stage]}
+        assert moves == ({(0, 0), (1, 0)} if kind == "reset" else {(0, 0), (0, 1), (1, 0), (1, 1)})
+
+
+# Assembly
+
+def fake_results(name, delay=2e-10):
+    cell, results = seq.synchroniser(name), {}
+    for arc_index, arc in enumerate(seq.arcs(cell)):
+        for slew_index in range(len(sync.SLEWS)):
+            results[(name, "table", arc_index, slew_index)] = [
+                {"delay": delay, "slew": 1e-10, "energy": 2e-15, "capacitance": 3e-15, "switched": True} for _ in sync.LOADS]
+    for pin in cell.pins:
+        for edge in (1, 0):
+            for side_index, _ in enumerate(sync.quiet_sides(cell, pin, edge)):
+                results[(name, "quiet", pin, edge, side_index)] = [{"energy": 1e-16, "capacitance": 3e-15, "switched": False}] * len(sync.SLEWS)
+    for kind in timed.KINDS:
+        for edge in ((1, 0) if kind in ("setup", "hold") and cell.data else (1,) if kind in ("recovery", "removal") else ()):
+            for constrained in sync.ENDS:
+                for related in sync.ENDS:
+                    results[(name, "constraint", kind, edge, constrained, related)] = {"value": 4e-11, "failing": 3.9e-11, "runs": 9}
+    for kind in timed.PULSES:
+        for slew_index in sync.ENDS:
+            results[(name, "pulse", kind, slew_index)] = {"value": 1e-10, "failing": 0.98e-10, "runs": 9}
+    results[(name, "leakage")] = [5e-10] * len(seq.states(cell))
+    return results
+
+
+@pytest.mark.parametrize("name", sorted(seq.SYNCHRONISERS))
+def test_assembled_cell_writes_its_liberty(name, tmp_path):
+    out = sync.assemble(name, fake_results(name), run.CORNERS["tt"], 88.9056)
+    liberty.write(tmp_path / "x.lib", "x", run.CORNERS["tt"], "test", [out])
+    text = (tmp_path / "x.lib").read_text()
+    assert "timing_type : rising_edge;" in text and "timing_type : clear;" in text
+    assert ("timing_type : setup_rising;" in text) == (name == "SYNC2R_1")
+    assert text.count("timing_type : min_pulse_width;") == 2
+    assert "lu_table_template (constraint_template_2x2)" in text
+
+
+def test_row_where_the_output_never_switches_fails():
+    results = fake_results("SYNC2R_1")
+    results[("SYNC2R_1", "table", 1, 4)][3] = {"energy": 2e-15, "capacitance": 3e-15, "switched": False}
+    with pytest.raises(sync.SyncError, match="left Q unmoved at slew 0.6408 ns, load 0.0648 pF"):
+        sync.assemble("SYNC2R_1", results, run.CORNERS["tt"], 88.9056)
+
+
+def test_zero_delay_fails():
+    with pytest.raises(sync.SyncError, match="delay of zero or less"):
+        sync.assemble("RSTSYNC_1", fake_results("RSTSYNC_1", delay=0.0), run.CORNERS["tt"], 88.9056)
+
+
+# Commands
+
+def test_char_without_a_netlist_exits_2(tmp_path):
+    done = command("lullgate.char", "--corner", "tt", "--cells", "SYNC2R_1", "--netlists", str(tmp_path), "--out", str(tmp_path / "x.lib"))
+    assert done.returncode == 2 and "SYNC2R_1.spice: missing" in done.stderr
+    assert not (tmp_path / "x.lib").exists()
+
+
+def test_char_with_garbled_ngspice_output_exits_2(tmp_path):
+    shutil.copy(ROOT / "cells/RSTSYNC_1/RSTSYNC_1.spice", tmp_path)
+    done = command("lullgate.char", "--corner", "tt", "--cells", "RSTSYNC_1", "--netlists", str(tmp_path), "--out", str(tmp_path / "x.lib"),
+                   "--build", str(tmp_path / "build"), "--workers", "1", path=garbling_ngspice(tmp_path))
+    assert done.returncode == 2 and "cannot read" in done.stderr
+    assert not (tmp_path / "x.lib").exists()
