@@ -1,0 +1,329 @@
+Synchronisers
+=============
+
+SYNC2R_1 and RSTSYNC_1 bring signals into a clock domain. Each is two
+master-slave flip-flop stages on the rising edge of CLK, and RESET_B low
+clears both stages and the output at once, without a clock. The two cells are
+drawn by one generator, so they have the same size (23.52 by 3.78 um,
+88.91 um2) and the same transistors, except that the first stage of RSTSYNC_1
+takes VDD where SYNC2R_1 takes D.
+
+Inside each cell, CLK drives the clock inverters ``ckb`` and ``ck``, and
+RESET_B drives the inverter ``rst``. In stage n, a master pass gate writes
+``an`` while CLK is low, ``mn`` is NAND(``an``, RESET_B), a slave pass gate
+writes ``xn`` while CLK is high, and ``yn`` is NOR(``xn``, ``rst``). Two
+inverters buffer ``y2`` to the output. Because reset acts on the NAND and the
+NOR of every stage, it clears the master and the slave of each stage whatever
+the level of CLK.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Direction
+     - Function
+   * - SYNC2R_1
+     - D
+     - input
+     - Taken into stage 1 at the rising edge of CLK
+   * - SYNC2R_1, RSTSYNC_1
+     - CLK
+     - input
+     - Clock, rising edge
+   * - SYNC2R_1, RSTSYNC_1
+     - RESET_B
+     - input
+     - Asynchronous clear, active low
+   * - SYNC2R_1
+     - Q
+     - output
+     - Stage 2: D as it was two rising edges of CLK before
+   * - RSTSYNC_1
+     - RESET_B_SYNC
+     - output
+     - Stage 2: falls with RESET_B, rises at the second rising edge of CLK
+       after RESET_B rises
+   * - SYNC2R_1, RSTSYNC_1
+     - VDD, VSS
+     - supply
+     -
+
+Function
+--------
+
+At every rising edge of CLK with RESET_B high, stage 1 takes D (VDD in
+RSTSYNC_1) and stage 2 takes the old value of stage 1. While RESET_B is low,
+both stages and the output are 0, and clock edges have no effect. Both stages
+power up at 0 in the Verilog models, which are
+``cells/SYNC2R_1/SYNC2R_1.v`` and ``cells/RSTSYNC_1/RSTSYNC_1.v``.
+
+The Liberty function is a statetable with one internal node for each stage,
+and the output pin names the last one as its internal node::
+
+    statetable ("CLK D RESET_B", "IQ1 IQ2") {
+      table : "- - L : - - : L L, \
+               R L H : L - : L L, \
+               R L H : H - : L H, \
+               R H H : L - : H L, \
+               R H H : H - : H H, \
+               ~R - H : - - : N N";
+    }
+
+The logic check of signoff, OpenSTA and Yosys read this form without a
+warning, so the cells need no ``ff`` groups.
+
+Timing
+------
+
+The figures below are read from the Liberty files of the runs L-tt and L-ss
+(section Runs). Delays are at an input slew of 0.174 ns and a load of
+0.0234 pF, on the slowest side state. Setup, hold, recovery and removal are
+the entries at 0.0186 ns on both the constrained pin and CLK, and pulse widths
+are at 0.0186 ns. A negative setup or recovery means that the pin may still
+move after the 50 % point of CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SYNC2R_1 tt
+     - SYNC2R_1 ss
+     - RSTSYNC_1 tt
+     - RSTSYNC_1 ss
+   * - CLK to output, rise (ns)
+     - 0.488
+     - 0.750
+     - 0.488
+     - 0.750
+   * - CLK to output, fall (ns)
+     - 0.369
+     - 0.560
+     -
+     -
+   * - RESET_B to output, fall (ns)
+     - 0.370
+     - 0.558
+     - 0.370
+     - 0.558
+   * - Setup of D rising, D falling (ns)
+     - -0.040, 0.003
+     - -0.063, 0.009
+     -
+     -
+   * - Hold of D rising, D falling (ns)
+     - 0.050, 0.002
+     - 0.083, -0.001
+     -
+     -
+   * - Recovery of RESET_B (ns)
+     - -0.110
+     - -0.179
+     - -0.110
+     - -0.179
+   * - Removal of RESET_B (ns)
+     - 0.114
+     - 0.186
+     - 0.114
+     - 0.186
+   * - Shortest CLK high, CLK low (ns)
+     - 0.133, 0.158
+     - 0.220, 0.258
+     - 0.133, 0.158
+     - 0.220, 0.258
+   * - Shortest RESET_B low (ns)
+     - 0.158
+     - 0.245
+     - 0.158
+     - 0.245
+   * - Capacitance of CLK, D, RESET_B (fF)
+     - 3.03, 5.52, 16.29
+     - 2.92, 5.65, 16.05
+     - 3.03, -, 16.75
+     - 2.92, -, 16.51
+   * - Leakage (pW)
+     - 605
+     - 3271
+     - 637
+     - 3400
+
+Setup, hold, recovery and removal are 2 by 2 tables at the end slews of the
+grid, 0.0186 and 2.5074 ns, on both the constrained pin and CLK. The pulse
+widths are tables at the same two slews. At 2.5074 ns the entry is the
+shortest pulse that still reaches both rails, and the cell was simulated to
+work there.
+
+What is judged, and by what
+---------------------------
+
+signoff judges every figure of the two cells but four. Its logic check runs
+the transistors against the Verilog model and the statetable. Its liberty
+check reads the files with OpenSTA and Yosys and compares pins, area, arcs and
+the ``specify`` blocks with the other views. Its arcs check simulates the
+delay and slew tables, the capacitances, energies and leakage, and the three
+pulse widths, which must work just past the stated value and be disturbed
+30 % short of it.
+
+The four that signoff does not simulate are setup, hold, recovery and removal.
+It looks for a race at the output, and after one clock edge the output of a
+two-stage cell is the same whichever of the two pins moved first, so it notes
+these constraints as not simulated. The project's own constraint bench judges
+them instead, at the first stage (``y1``)::
+
+    python3 -m lullgate.constraints --lib lib/lullgate_tt_1p20V_25C.lib --corner tt
+    python3 -m lullgate.constraints --lib lib/lullgate_ss_1p08V_125C.lib --corner ss
+
+For each constraint of each cell, the bench takes the grid point where the
+value is largest against the resolution of the search (below). At the Liberty
+value plus 5 % of it, stage 1 must take the new value after one rising edge of
+CLK (setup, recovery) or keep the old one (hold, removal). At 30 % short of
+the value it must not. The bench prints one line for each check and exits 0
+when all pass, 1 when one fails and 2 when it cannot run, for instance for a
+missing netlist in ``build/extracted``, a missing table or an ngspice error.
+
+How the cells are characterised
+-------------------------------
+
+``python3 -m lullgate.char`` characterises the synchronisers in the same run
+as the gates, from the netlists of ``signoff extract``, and writes them into
+the same two Liberty files. Thresholds are 50 % for delays and 20 % to 80 %
+for slews, and inputs are straight ramps. Each cell is first walked once
+through all of its states, and every later run starts in its state from the
+voltages that the walk recorded, set as nodesets. The delay tables use the
+side state that is slowest at a slew of 0.3294 ns and a load of 0.0648 pF.
+
+A constraint or a pulse width is found at one point of its table by a ladder
+of offsets, which brackets the value, and then by bisection. The bisection
+stops when the two ends of the bracket lie within 5 % of the value, after at
+most 7 steps. Both settings are ``constraint_bisection_tolerance_pct`` and
+``constraint_bisection_steps`` in the ``own`` section of the rule table. A
+value near zero cannot meet a share of itself, so the bracket may also stop
+at 1 ps, or at a thousandth of the two ramps where that is more. Stage 1 is
+judged 1 ns after the last edge at tt and 1.5 ns at ss, and a node that is
+not within 20 % of a rail by then counts as a failure. A pulse width is judged
+at the first and the last stage, and both must end at the level that the
+pulse writes.
+
+In the runs L-tt and L-ss, the two synchronisers took 539 core-seconds at tt
+and 560 at ss, 1,099 in all against a budget of 1,500. The characteriser
+prints these figures for each cell when it ends.
+
+Against two sg13g2_dfrbp_1
+--------------------------
+
+``python3 -m lullgate.char.compare`` puts each cell and two
+``sg13g2_dfrbp_1`` in series (the second taking the first's Q) into the same
+bench, with the kit's netlist from ``signoff extract`` and the same clock,
+slew (0.174 ns) and load (0.0234 pF). Energy is what VDD gives over two clock
+periods, less the standing current, halved to give one rising and one falling
+edge of CLK. With an idle clock, D and the stages stay. With data moving, D
+changes in each period, so that every stage and the output switch once for
+each pair of edges. Leakage is the mean over the input vectors of the mean
+over the states, as in Liberty's ``cell_leakage_power``. Area comes from the
+LEF of each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - SYNC2R_1
+     - 2 x sg13g2_dfrbp_1
+     - RSTSYNC_1
+     - 2 x sg13g2_dfrbp_1, D at VDD
+   * - Area (um2)
+     - C-tt
+     - 88.91
+     - 105.24
+     - 88.91
+     - 105.24
+   * - CLK to output, rise (ps)
+     - C-tt
+     - 487.9
+     - 284.8
+     - 487.9
+     - 284.8
+   * - CLK to output, fall (ps)
+     - C-tt
+     - 368.6
+     - 272.2
+     -
+     -
+   * - Energy per edge pair, idle clock (fJ)
+     - C-tt
+     - 47.35
+     - 43.60
+     - 47.19
+     - 43.15
+   * - Energy per edge pair, data moving (fJ)
+     - C-tt
+     - 103.66
+     - 125.82
+     -
+     -
+   * - Leakage (pW)
+     - C-tt
+     - 605.1
+     - 918.0
+     - 636.6
+     - 926.8
+   * - CLK to output, rise (ps)
+     - C-ss
+     - 750.1
+     - 422.3
+     - 750.0
+     - 422.3
+   * - CLK to output, fall (ps)
+     - C-ss
+     - 559.9
+     - 411.0
+     -
+     -
+   * - Energy per edge pair, idle clock (fJ)
+     - C-ss
+     - 38.16
+     - 34.81
+     - 38.02
+     - 34.42
+   * - Energy per edge pair, data moving (fJ)
+     - C-ss
+     - 83.85
+     - 101.27
+     -
+     -
+   * - Leakage (pW)
+     - C-ss
+     - 3271.1
+     - 4983.6
+     - 3400.4
+     - 5027.1
+
+Against the two kit flip-flops, each synchroniser takes 16 % less area,
+31 % to 34 % less leakage and 17 % to 18 % less energy when its data moves.
+Its idle clock costs 9 % to 11 % more, and its clock-to-output delay is 1.4
+to 1.8 times that of the kit pair.
+
+Runs
+----
+
+Every run was made on the files of commit 3ac5193, with SYNC2R_1 and
+RSTSYNC_1 added to ``library.cells`` of the sign-off configuration, and with
+the netlists that ``signoff extract signoff/lullgate.toml NAME`` wrote for
+SYNC2R_1, RSTSYNC_1 and sg13g2_dfrbp_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - L-tt
+     - ``python3 -m lullgate.char --corner tt --cells TH23_1,TH34W2_1,TH22R_1,SYNC2R_1,RSTSYNC_1 --out build/lib/lullgate_tt_1p20V_25C.lib``
+   * - L-ss
+     - ``python3 -m lullgate.char --corner ss --cells TH23_1,TH34W2_1,TH22R_1,SYNC2R_1,RSTSYNC_1 --out build/lib/lullgate_ss_1p08V_125C.lib``
+   * - C-tt
+     - ``python3 -m lullgate.char.compare --corner tt``
+   * - C-ss
+     - ``python3 -m lullgate.char.compare --corner ss``
