@@ -107,6 +107,15 @@ def test_pulse_trials_move_both_stages_both_ways():
         assert moves == ({(0, 0), (1, 0)} if kind == "reset" else {(0, 0), (0, 1), (1, 0), (1, 1)})
 
 
+@pytest.mark.parametrize("delays, slowest", [((3e-10, 4e-10), 1), ((4e-10, 3e-10), 0)])
+def test_tables_take_the_slowest_side(delays, slowest):
+    walk = sync.Job(("SYNC2R_1", "walk"), "walk", "SYNC2R_1", ROOT / "x.spice", (), run.CORNERS["tt"], ROOT / "build/x/walk")
+    screened = {("SYNC2R_1", "screen", 0, side): {"delay": delay} for side, delay in enumerate(delays)}
+    screened |= {("SYNC2R_1", "screen", arc, side): {"delay": 1e-10} for arc in (1, 2) for side in range(8)}
+    jobs = sync.jobs_for_tables(walk, {}, screened)
+    assert {job.data for key, job in jobs.items() if key[2] == 0} == {(slowest,)}
+
+
 # Assembly
 
 def fake_results(name, delay=2e-10):
