@@ -2,7 +2,9 @@
 
 PYTHON ?= python3
 TABLE := rules/sg13g2_ncl.yaml
-CELLS := TH23_1 TH34W2_1 TH22R_1
+GATES := TH23_1 TH34W2_1 TH22R_1
+SYNCHRONISERS := SYNC2R_1 RSTSYNC_1
+CELLS := $(GATES) $(SYNCHRONISERS)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_RULES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 TIMED := scripts/timed
@@ -16,7 +18,7 @@ EMPTY :=
 COMMA := ,
 CELL_LIST := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(CELLS))
 
-.PHONY: all table cells lef extract lib views measure test unit signoff pending clean
+.PHONY: all table cells lef extract lib views measure test unit signoff pending clean constraints compare
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -55,6 +57,19 @@ build/lib/lullgate_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lull
 build/lib/lullgate_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py
 	$(PYTHON) -m lullgate.char --corner ss --cells $(CELL_LIST) --out $@
 
+# Constraint benches of the synchronisers, judged by the project
+constraints: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice)
+	$(PYTHON) -m lullgate.constraints --lib lib/lullgate_tt_1p20V_25C.lib --corner tt
+	$(PYTHON) -m lullgate.constraints --lib lib/lullgate_ss_1p08V_125C.lib --corner ss
+
+# Comparison of the synchronisers with two sg13g2_dfrbp_1
+build/extracted/sg13g2_dfrbp_1.spice:
+	signoff extract signoff/lullgate.toml sg13g2_dfrbp_1
+
+compare: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) build/extracted/sg13g2_dfrbp_1.spice
+	$(PYTHON) -m lullgate.char.compare --corner tt
+	$(PYTHON) -m lullgate.char.compare --corner ss
+
 # Copy the built views over the committed ones, then write the specify blocks from them
 views: lef lib
 	cp $(LEF) lef/
@@ -69,6 +84,7 @@ test:
 	$(TIMED) char -- $(MAKE) --no-print-directory lib
 	$(TIMED) unit -- $(PYTHON) -m pytest -q tests
 	$(TIMED) models -- $(MAKE) --no-print-directory modelcheck
+	$(TIMED) constraints -- $(MAKE) --no-print-directory constraints
 	$(TIMED) block -- $(MAKE) --no-print-directory block block-tb block-sta
 	$(TIMED) decks -- $(MAKE) --no-print-directory deck-template deck-template-kit
 	$(TIMED) signoff -- signoff run signoff/lullgate.toml

@@ -118,10 +118,11 @@ Findings R1 to R13
        where it must capture, and 30% short of it, where it must not. The
        datasheet names these figures as judged by the project (section
        Characterisation).
-     - Synchroniser constraint benches in ``make test``
-       (``project:bench:constraints:SYNC2R_1``,
-       ``project:bench:constraints:SYNC3R_1``,
-       ``project:bench:constraints:RSTSYNC_1``).
+     - ``make constraints`` in ``make test`` runs ``lullgate.constraints``
+       on SYNC2R_1 and RSTSYNC_1 at tt and ss, judging the first stage at
+       each Liberty value plus 5% and 30% short of it. The planted fault
+       ``halved_setup`` halves SYNC2R_1's setup in a copy of the Liberty and
+       must fail the bench.
    * - R8
      - The own abutment report read ``build/signoff/lullgate/report.json``
        before ``signoff run`` had written it. signoff empties that folder when

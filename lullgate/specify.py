@@ -8,13 +8,12 @@ import re
 import sys
 
 COMMAND = "python3 -m lullgate.specify"
-OUTPUT = "Z"
 
 # Read the typical delay at input slew point 3 and load point 2 of the 7x7 kit grid
 SLEW_POINT = 3
 LOAD_POINT = 2
 
-# Widen each corner's table range as signoff's liberty check does
+# Widen the tables' range over all corners as signoff's liberty check does
 RANGE_FACTORS = (0.95, 1.05)
 RANGE_MARGIN_NS = 0.001
 
@@ -24,6 +23,7 @@ END = "  // end of generated specify"
 
 NS_PER_UNIT = {"1ns": 1.0, "10ns": 10.0, "100ns": 100.0, "1ps": 1e-3, "10ps": 1e-2, "100ps": 1e-1}
 EDGES = (("cell_rise", "rise"), ("cell_fall", "fall"))
+EDGE_KEYWORDS = {"combinational": "", "rising_edge": "posedge ", "falling_edge": "negedge ", "clear": None, "preset": None}
 TOKEN = re.compile(r'\s+|\\[ \t]*\r?\n|/\*.*?\*/|/\*|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"\\]+', re.S)
 
 
@@ -221,44 +221,55 @@ def cell_pins(cell):
     return {name: group for group in cell.groups if group.kind == "pin" for name in group.names}
 
 
-def arcs(library, name, path, ports):
-    """{related pin: {edge: [Table]}} of the timing groups of pin Z."""
+def arcs(library, name, path, ports, output):
+    """{(related pin, its edge keyword): {edge: [Table]}} of the timing groups of the output that have delay tables."""
     cell = find_cell(library, name, path)
     pins = cell_pins(cell)
-    for port in (OUTPUT,) + tuple(ports):
+    for port in (output,) + tuple(ports):
         if port not in pins:
             raise CannotRun(f"{path}: cell {name} has no pin {port}")
     unit = NS_PER_UNIT[library.attributes["time_unit"]]
     found = {}
-    for timing in (group for group in pins[OUTPUT].groups if group.kind == "timing"):
+    for timing in (group for group in pins[output].groups if group.kind == "timing"):
         related = timing.attributes.get("related_pin", "").split()
         if not related:
-            raise CannotRun(f"{path}:{timing.line}: timing group of {name}/{OUTPUT} has no related_pin")
+            raise CannotRun(f"{path}:{timing.line}: timing group of {name}/{output} has no related_pin")
+        kind = timing.attributes.get("timing_type", "combinational")
+        if not any(group.kind in ("cell_rise", "cell_fall") for group in timing.groups):
+            continue
+        if kind not in EDGE_KEYWORDS:
+            raise CannotRun(f"{path}:{timing.line}: {name}/{output} has a delay of timing_type {kind}, which has no specify path here")
+        keyword = EDGE_KEYWORDS[kind]
+        if kind in ("clear", "preset"):
+            rising = (kind == "preset") == (timing.attributes.get("timing_sense", "positive_unate") == "positive_unate")
+            keyword = "posedge " if rising else "negedge "
         for pin in related:
             if pin not in ports:
                 raise CannotRun(f"{path}:{timing.line}: related pin {pin} of {name} is no input of the Verilog model")
-            tables = found.setdefault(pin, {"rise": [], "fall": []})
-            for kind, edge in EDGES:
-                tables[edge] += [Table(group, library, path, unit) for group in timing.groups if group.kind == kind]
+            tables = found.setdefault((pin, keyword), {"rise": [], "fall": [], "single": kind != "combinational", "kind": kind})
+            for table_kind, edge in EDGES:
+                tables[edge] += [Table(group, library, path, unit) for group in timing.groups if group.kind == table_kind]
     return found
 
 
 # Verilog editing
 
-def verilog_inputs(text, name, path):
-    """Input ports of the module, in the order of its port list."""
+def verilog_ports(text, name, path):
+    """(input ports in the order of the port list, the one output port) of the module."""
     code = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
     header = re.search(rf"\bmodule\s+{re.escape(name)}\s*\(([^)]*)\)\s*;", code)
     if not header:
         raise CannotRun(f"{path}: no module {name} with a port list")
     ports = [port.strip() for port in header.group(1).split(",") if port.strip()]
-    inputs = set()
-    for declaration in re.finditer(r"\binput\b([^;]*);", code):
-        words = re.sub(r"\b(wire|reg|logic)\b|\[[^]]*\]", " ", declaration.group(1))
-        inputs |= {word.strip() for word in words.split(",") if word.strip()}
-    if OUTPUT not in ports:
-        raise CannotRun(f"{path}: module {name} has no port {OUTPUT}")
-    return [port for port in ports if port in inputs]
+    declared = {"input": set(), "output": set()}
+    for direction in declared:
+        for declaration in re.finditer(rf"\b{direction}\b([^;]*);", code):
+            words = re.sub(r"\b(wire|reg|logic)\b|\[[^]]*\]", " ", declaration.group(1))
+            declared[direction] |= {word.strip() for word in words.split(",") if word.strip()}
+    outputs = [port for port in ports if port in declared["output"]]
+    if len(outputs) != 1:
+        raise CannotRun(f"{path}: module {name} has {len(outputs)} outputs; the generator writes paths to one")
+    return [port for port in ports if port in declared["input"]], outputs[0]
 
 
 def without_block(lines, path):
@@ -290,6 +301,15 @@ def written(value):
     return f"{value:.4f}"
 
 
+def target(output, keyword, key, typical, inputs):
+    """The output of a path; an edge-sensitive one names its data source, as Icarus requires."""
+    kind = typical[key]["kind"]
+    if kind == "combinational":
+        return output
+    source = {"clear": "1'b0", "preset": "1'b1"}.get(kind, "D" if "D" in inputs else "1'b1")
+    return f"({output} +: {source})"
+
+
 def cell_block(name, libraries, verilog):
     """The block lines of one cell, and the paths that fell outside a corner's range."""
     try:
@@ -299,42 +319,47 @@ def cell_block(name, libraries, verilog):
         raise CannotRun(f"{verilog} not found")
     except (OSError, UnicodeDecodeError) as error:
         raise CannotRun(f"cannot read {verilog} ({error})")
-    inputs = verilog_inputs(text, name, verilog)
-    corners = [(path, arcs(library, name, path, inputs)) for path, library in libraries]
+    inputs, output = verilog_ports(text, name, verilog)
+    corners = [(path, arcs(library, name, path, inputs, output)) for path, library in libraries]
     first_path, typical = corners[0]
 
     # Take the largest typical delay of each edge over the timing groups
-    points = sorted({table.point() for arc in typical.values() for tables in arc.values() for table in tables})
+    points = sorted({table.point() for arc in typical.values() for edge in ("rise", "fall") for table in arc[edge]})
     print(f"specify {name}: delays at {' and '.join(points)} of {first_path}", flush=True)
     paths, outside = [], []
     for pin in inputs:
-        if pin not in typical:
-            print(f"specify {name}: no timing arc from {pin} to {OUTPUT} in {first_path}", flush=True)
+        keys = [key for key in typical if key[0] == pin]
+        if not keys:
+            print(f"specify {name}: no timing arc from {pin} to {output} in {first_path}", flush=True)
             continue
-        delays = {}
-        for edge in ("rise", "fall"):
-            tables = typical[pin][edge]
-            if not tables:
-                raise CannotRun(f"{first_path}: {name} has no cell_{edge} table from {pin} to {OUTPUT}")
-            delays[edge] = written(max(table.delay() for table in tables))
-        paths.append(f"    ({pin} => {OUTPUT}) = ({delays['rise']}, {delays['fall']});")
-
-        # Hold each delay within every corner's tables
-        for path, found in corners:
+        for key in sorted(keys, key=lambda key: key[1]):
+            keyword, arc = key[1], typical[key]
+            edges = [edge for edge in ("rise", "fall") if arc[edge]]
             for edge in ("rise", "fall"):
-                tables = found.get(pin, {}).get(edge)
-                if not tables:
-                    raise CannotRun(f"{path}: {name} has no cell_{edge} table from {pin} to {OUTPUT}")
-                least = min(table.span()[0] for table in tables)
-                greatest = max(table.span()[1] for table in tables)
-                low = RANGE_FACTORS[0] * least - RANGE_MARGIN_NS
-                high = RANGE_FACTORS[1] * greatest + RANGE_MARGIN_NS
+                if not arc[edge] and not arc["single"]:
+                    raise CannotRun(f"{first_path}: {name} has no cell_{edge} table from {pin} to {output}")
+            delays = {edge: written(max(table.delay() for table in arc[edge])) for edge in edges}
+
+            # A clear, a preset or a clock edge that moves the output one way only gives one delay for both edges
+            shown = [delays.get("rise", delays.get("fall")), delays.get("fall", delays.get("rise"))]
+            paths.append(f"    ({keyword}{pin} => {target(output, keyword, key, typical, inputs)}) = ({shown[0]}, {shown[1]});")
+
+            # Hold each delay within the range of its tables over every corner, as signoff's liberty check does
+            for edge in edges:
+                spans = []
+                for path, found in corners:
+                    tables = found.get(key, {}).get(edge)
+                    if not tables:
+                        raise CannotRun(f"{path}: {name} has no cell_{edge} table from {pin} to {output}")
+                    spans += [table.span() for table in tables]
+                low = RANGE_FACTORS[0] * min(span[0] for span in spans) - RANGE_MARGIN_NS
+                high = RANGE_FACTORS[1] * max(span[1] for span in spans) + RANGE_MARGIN_NS
                 value = float(delays[edge])
                 if not low <= value <= high:
-                    outside.append(f"{name} ({pin} => {OUTPUT}) {edge} {delays[edge]} ns lies outside "
-                                   f"{low:.4f}..{high:.4f} ns, the range of its tables in {path}")
+                    outside.append(f"{name} ({keyword}{pin} => {output}) {edge} {delays[edge]} ns lies outside "
+                                   f"{low:.4f}..{high:.4f} ns, the range of its tables over every corner")
     if not paths:
-        raise CannotRun(f"{first_path}: {name} has no timing arc to {OUTPUT}")
+        raise CannotRun(f"{first_path}: {name} has no timing arc to {output}")
     block = [BEGIN + first_path + BEGIN_TAIL, "  specify", *paths, "  endspecify", END]
     return text, block, outside
 

@@ -6,7 +6,7 @@ SPECIFY_LIBS := lib/lullgate_tt_1p20V_25C.lib lib/lullgate_ss_1p08V_125C.lib
 
 # Check every model against its threshold definition
 modelcheck:
-	$(PYTHON) -m lullgate.modelcheck $(CELLS)
+	$(PYTHON) -m lullgate.modelcheck $(GATES)
 
 # Write the specify blocks from the typical corner, held within every corner
 specify:

@@ -148,40 +148,29 @@ def test_the_block_passes_the_model_check(project):
     assert "largest specify delay 0.0912 ns" in result.stdout
 
 
-# Hold each delay within every corner's tables
+# Hold each delay within its tables over every corner
 
-@pytest.mark.parametrize("value, unit, code", [
-    (0.0970, "1ns", 0),   # least 0.0970: low end 0.09115 ns
-    (0.0971, "1ns", 1),   # least 0.0971: low end 0.091245 ns
-    (0.0860, "1ns", 0),   # greatest 0.0860: high end 0.0913 ns
-    (0.0859, "1ns", 1),   # greatest 0.0859: high end 0.091195 ns
-    (97.0, "1ps", 0),
-    (97.1, "1ps", 1),
-])
-def test_range_of_a_second_corner(project, value, unit, code):
+@pytest.mark.parametrize("value, unit", [(0.0971, "1ns"), (0.0859, "1ns"), (97.1, "1ps"), (0.5, "1ns")])
+def test_a_second_corner_widens_the_range(project, value, unit):
     scale = 1000.0 if unit == "1ps" else 1.0
     corner(project / "ss.lib", {("A", "rise"): [flat(value / scale)]}, unit=unit, scale=scale)
     result = run("--lib", CASE, "--lib", "ss.lib", "TH23_1", cwd=project)
-    assert result.returncode == code, result.stdout + result.stderr
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert model(project) == expected()
+
+
+@pytest.mark.parametrize("factor, code", [(1.0, 0), (0.5, 1), (2.0, 1)])
+def test_delay_outside_every_corner_is_refused(project, monkeypatch, factor, code):
+    """A delay read wrongly (here scaled after reading) must not be written."""
+    import lullgate.specify as specify
+    corner(project / "ss.lib", {("A", "rise"): [flat(0.0912)]})
+    real = specify.written
+    monkeypatch.setattr(specify, "written", lambda value: real(value * factor))
+    monkeypatch.chdir(project)
+    assert specify.main(["--lib", CASE, "--lib", "ss.lib", "TH23_1"]) == code
     if code:
-        assert "TH23_1 (A => Z) rise 0.0912 ns lies outside" in result.stdout
-        assert "the range of its tables in ss.lib" in result.stdout
         assert model(project) == original()
-    else:
-        assert model(project) == expected()
 
-
-@pytest.mark.parametrize("groups, code", [
-    ([flat(0.0971), flat(0.0800)], 0),
-    ([flat(0.0800), flat(0.0971)], 0),
-    ([flat(0.0859), flat(0.0950)], 0),
-    ([flat(0.0950), flat(0.0859)], 0),
-    ([flat(0.0971), flat(0.0975)], 1),
-    ([flat(0.0859), flat(0.0850)], 1),
-])
-def test_range_spans_every_timing_group(project, groups, code):
-    corner(project / "ss.lib", {("A", "rise"): groups})
-    assert run("--lib", CASE, "--lib", "ss.lib", "TH23_1", cwd=project).returncode == code
 
 
 def test_largest_of_the_timing_groups_in_both_orders(project):
@@ -247,3 +236,23 @@ def test_missing_and_broken_models(project):
     (project / "cells/TH23_1/TH23_1.v").write_bytes(expected().replace(b"  // end of generated specify\n", b""))
     result = run("--lib", CASE, "TH23_1", cwd=project)
     assert result.returncode == 2 and "not one pair of its marker lines" in result.stdout
+
+
+def test_clear_arc_gives_one_delay_for_both_edges(project):
+    text = (project / CASE).read_text().replace('related_pin : "RESET_B";\n        timing_sense : positive_unate;\n',
+                                                'related_pin : "RESET_B";\n        timing_sense : positive_unate;\n        timing_type : clear;\n')
+    (project / CASE).write_text(text)
+    result = run("--lib", CASE, "TH22R_1", cwd=project)
+    assert result.returncode == 0, result.stdout
+    assert "(negedge RESET_B => (Z +: 1'b0)) = (0.0540, 0.0540);" in model(project, "TH22R_1").decode()
+
+
+def test_rising_edge_arc_is_an_edge_path(project):
+    text = (project / CASE).read_text().replace('related_pin : "A B";\n        timing_sense : positive_unate;\n        timing_type : combinational;',
+                                                'related_pin : "A B";\n        timing_sense : positive_unate;\n        timing_type : rising_edge;', 1)
+    text = text.replace('related_pin : "RESET_B";\n        timing_sense : positive_unate;\n',
+                        'related_pin : "RESET_B";\n        timing_sense : positive_unate;\n        timing_type : clear;\n')
+    (project / CASE).write_text(text)
+    result = run("--lib", CASE, "TH22R_1", cwd=project)
+    assert result.returncode == 0, result.stdout
+    assert "(posedge A => (Z +: 1'b1)) = (" in model(project, "TH22R_1").decode()

@@ -25,16 +25,3 @@ module SYNC3R_1 (output Q, input CLK, input D, input RESET_B);
   sg13g2_dfrbpq_1 second (.Q(q2), .CLK(CLK), .D(q1), .RESET_B(RESET_B));
   sg13g2_dfrbpq_1 third (.Q(Q), .CLK(CLK), .D(q2), .RESET_B(RESET_B));
 endmodule
-
-module SYNC2R_1 (output Q, input CLK, input D, input RESET_B);
-  wire q1;
-  sg13g2_dfrbpq_1 first (.Q(q1), .CLK(CLK), .D(D), .RESET_B(RESET_B));
-  sg13g2_dfrbpq_1 second (.Q(Q), .CLK(CLK), .D(q1), .RESET_B(RESET_B));
-endmodule
-
-module RSTSYNC_1 (output RESET_B_SYNC, input CLK, input RESET_B);
-  wire hi, q1;
-  sg13g2_tiehi tie (.L_HI(hi));
-  sg13g2_dfrbpq_1 first (.Q(q1), .CLK(CLK), .D(hi), .RESET_B(RESET_B));
-  sg13g2_dfrbpq_1 second (.Q(RESET_B_SYNC), .CLK(CLK), .D(q1), .RESET_B(RESET_B));
-endmodule

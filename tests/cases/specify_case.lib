@@ -97,7 +97,7 @@ library (specify_case) {
     }
   }
 
-  /* RESET_B has only a fall arc, so the generator must refuse this cell */
+  /* RESET_B has only a fall arc and no clear type, so the generator must refuse this cell */
   cell (TH22R_1) {
     area : 21.773;
     pin (A) { direction : input; capacitance : 0.0018; }
@@ -120,7 +120,6 @@ library (specify_case) {
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
-        timing_type : clear;
         cell_fall (delay_template_4x3) {
           values ("0.0300, 0.0450, 0.0800", "0.0350, 0.0500, 0.0850", "0.0400, 0.0540, 0.0900", "0.0550, 0.0700, 0.1050");
         }

@@ -48,13 +48,15 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 
 ## Cells
 
-The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c on commit 74fdbfe (CI run on a fresh clone). The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
+The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The gates' figures come from the CI run of commit 74fdbfe, the synchronisers' from the run on the commit that added them to the configuration; none of the gates' layouts has changed since. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
 
 | Cell | Function | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices |
 |---|---|---|---|---|---|
 | TH23_1 | Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 4.027 | 13 |
 | TH34W2_1 | Z rises when 2A + B + C + D >= 3, falls when all four are 0, and holds otherwise | 7.20 by 3.78 (15 sites) | 27.216 | 5.475 | 15 |
 | TH22R_1 | Z rises when A and B are 1 and RESET_B is 1, falls when A and B are 0 or RESET_B is 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 3.461 | 10 |
+| SYNC2R_1 | Q takes D two rising CLK edges later; RESET_B low clears Q at once | 23.52 by 3.78 (49 sites) | 88.906 | 29.925 | 50 |
+| RSTSYNC_1 | RESET_B_SYNC falls with RESET_B and rises two rising CLK edges after RESET_B rises | 23.52 by 3.78 (49 sites) | 88.906 | 29.866 | 50 |
 
 The gates are semi-static. An NMOS set network pulls the state node ZB low when the threshold is met, a PMOS reset network pulls it high when every input is 0, an output inverter drives Z, and a keeper of a long-channel NMOS and PMOS driven by Z holds ZB in between. Set and reset devices are 0.74/0.13 um (NMOS) and 1.12/0.13 um (PMOS), as in the kit's own cells. Ports are ordered as the kit orders its own cells, output first.
 
@@ -63,6 +65,8 @@ The gates are semi-static. An NMOS set network pulls the state node ZB low when 
 | TH23_1 | three stacks of two (AB, BC, CA), so every input drives two NMOS | A, B, C in series | 0.30/1.00 | 0.105 | 0.104 |
 | TH34W2_1 | B, C, D in series, and A in series with B, C and D in parallel | A, B, C, D in series | 0.30/1.50 | 0.105 | 0.093 |
 | TH22R_1 | RESET_B, B, A in series | A and B in series, and RESET_B in parallel | 0.30/1.50 | 0.105 | 0.046 |
+
+The synchronisers are described in `doc/synchronisers.rst`: two master-slave stages with an asynchronous active-low reset, the first stage larger for a short resolution time constant, and ck, ckb, rst and RESET_B on four horizontal Metal2 lines that the LEF carries as OBS. Their setup, hold, recovery and removal are judged by the project's own constraint bench (`make constraints`), because signoff sees no race at Q of a two-stage cell.
 
 A keeper ratio is the keeper's W/L over the effective W/L of the weakest conducting path that it fights (1 / sum of L/W along the path). The rule table bounds both between 0.02 and 0.12. The contention bench that holds these bounds at five corners is not built yet.
 
@@ -81,7 +85,7 @@ The planted fault `tests/faults/pin_off_track.patch` moves the C pin of TH23_1 o
 
 `block/ncl_fa_stage` is one dual-rail full-adder stage between two NCL register ranks, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform with the library's LEF, GDS and typical Liberty added to the kit's. The input rank has six TH22R_1 gates, the adder two TH23_1 and two TH34W2_1, and the output rank four TH22R_1. Kit OR2 gates on each rail pair feed the completion C-elements, and a kit inverter gives each acknowledge. The output rank's completion enters the clock domain through SYNC2R_1 before its inverter, so that the synchroniser's reset value means NULL. The request from the clock domain comes back through SYNC3R_1, and RSTSYNC_1 makes the reset of every register.
 
-Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_ins.v` (TH33_1, TH22_2, SYNC2R_1, SYNC3R_1, RSTSYNC_1 and TH23S_1), and `signoff/pending` lists each of them.
+Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_ins.v` (TH33_1, TH22_2, SYNC3R_1 and TH23S_1), and `signoff/pending` lists each of them.
 
 | Command | What it does |
 |---|---|
@@ -89,7 +93,7 @@ Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_i
 | `make block-tb` | Runs the four-phase testbench on the Verilog models through all eight input codes, in DATA and NULL waves |
 | `make block-sta` | Times the clock domain of the routed netlist with OpenSTA at tt and ss, and fails on negative slack or on an unconstrained endpoint other than the NCL outputs |
 
-The run of `make block` on commit cef09a4 gave an instance area of 996 um² (56 instances, 8.6% of a 110 by 110 um core, which the power ring needs) and 1563 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS (551 devices). OpenSTA gave a worst setup slack of 7.61 ns at tt and 7.28 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
+The run of `make block` on the commit that added the synchronisers gave an instance area of 963 um² (52 instances, 8.3% of a 110 by 110 um core, which the power ring needs) and 1533 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS. OpenSTA gave a worst setup slack of 7.42 ns at tt and 7.06 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
 
 ## Rule table
 
@@ -117,4 +121,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1 and TH22R_1 are drawn. The other seven cells, their Verilog models, the Liberty files, the state-node deck, the LVS-side QA and their planted faults, the contention and upset benches, the drawn cells that the block still takes from stand-ins and the studies are not built yet. Each of them has a row in `signoff/pending` with its reason, as does the CI time on a 2-core machine.
+TH23_1, TH34W2_1, TH22R_1, SYNC2R_1 and RSTSYNC_1 are drawn. The other five cells, their Verilog models, the Liberty files, the state-node deck, the LVS-side QA and their planted faults, the contention and upset benches, the drawn cells that the block still takes from stand-ins and the studies are not built yet. Each of them has a row in `signoff/pending` with its reason, as does the CI time on a 2-core machine.

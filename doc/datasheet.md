@@ -10,6 +10,10 @@ From `lib/lullgate_tt_1p20V_25C.lib`.
 
 | Cell | Area (um2) | Leakage (pW) | Input capacitance (fF) | Arc | Rise (ns) | Fall (ns) |
 |---|---|---|---|---|---|---|
+| RSTSYNC_1 | 88.91 | 637 | CLK 3.03, RESET_B 16.75 | CLK to RESET_B_SYNC | 0.488 |  |
+|  |  |  |  | RESET_B to RESET_B_SYNC |  | 0.370 |
+| SYNC2R_1 | 88.91 | 605 | CLK 3.03, D 5.52, RESET_B 16.29 | CLK to Q | 0.488 | 0.369 |
+|  |  |  |  | RESET_B to Q |  | 0.370 |
 | TH22R_1 | 21.77 | 304 | A 2.61, B 2.51, RESET_B 2.66 | A to Z | 0.258 | 0.273 |
 |  |  |  |  | B to Z | 0.269 | 0.273 |
 |  |  |  |  | RESET_B to Z | 0.260 | 0.223 |
@@ -35,6 +39,10 @@ From `lib/lullgate_ss_1p08V_125C.lib`.
 
 | Cell | Area (um2) | Leakage (pW) | Input capacitance (fF) | Arc | Rise (ns) | Fall (ns) |
 |---|---|---|---|---|---|---|
+| RSTSYNC_1 | 88.91 | 3400 | CLK 2.92, RESET_B 16.51 | CLK to RESET_B_SYNC | 0.750 |  |
+|  |  |  |  | RESET_B to RESET_B_SYNC |  | 0.558 |
+| SYNC2R_1 | 88.91 | 3271 | CLK 2.92, D 5.65, RESET_B 16.05 | CLK to Q | 0.750 | 0.560 |
+|  |  |  |  | RESET_B to Q |  | 0.558 |
 | TH22R_1 | 21.77 | 1308 | A 2.52, B 2.42, RESET_B 2.55 | A to Z | 0.376 | 0.396 |
 |  |  |  |  | B to Z | 0.397 | 0.384 |
 |  |  |  |  | RESET_B to Z | 0.391 | 0.314 |
