@@ -48,7 +48,7 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 
 ## Cells
 
-The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The gates' figures come from the CI run of commit 74fdbfe, the synchronisers' from the run on the commit that added them to the configuration; none of the gates' layouts has changed since. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
+The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The gates' figures come from the CI run of commit 74fdbfe, the synchronisers' from the run on commit fa4ad8b, which added them to the configuration; none of the gates' layouts has changed since. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
 
 | Cell | Function | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_i
 | `make block-tb` | Runs the four-phase testbench on the Verilog models through all eight input codes, in DATA and NULL waves |
 | `make block-sta` | Times the clock domain of the routed netlist with OpenSTA at tt and ss, and fails on negative slack or on an unconstrained endpoint other than the NCL outputs |
 
-The run of `make block` on the commit that added the synchronisers gave an instance area of 963 um² (52 instances, 8.3% of a 110 by 110 um core, which the power ring needs) and 1533 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS. OpenSTA gave a worst setup slack of 7.42 ns at tt and 7.06 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
+The run of `make block` on commit fa4ad8b, which added the synchronisers, gave an instance area of 963 um² (52 instances, 8.3% of a 110 by 110 um core, which the power ring needs) and 1533 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS. OpenSTA gave a worst setup slack of 7.42 ns at tt and 7.06 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
 
 ## Rule table
 
@@ -121,4 +121,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1, TH22R_1, SYNC2R_1 and RSTSYNC_1 are drawn. The other five cells, their Verilog models, the Liberty files, the state-node deck, the LVS-side QA and their planted faults, the contention and upset benches, the drawn cells that the block still takes from stand-ins and the studies are not built yet. Each of them has a row in `signoff/pending` with its reason, as does the CI time on a 2-core machine.
+TH23_1, TH34W2_1, TH22R_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. TH22_1, TH22_2, TH33_1, SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for those it uses. The state-node deck, the LVS-side QA and their planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the two contention rows that stay open and the CI time on a 2-core machine.
