@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 TABLE := rules/sg13g2_ncl.yaml
-GATES := TH23_1 TH34W2_1 TH22R_1
+GATES := TH23_1 TH34W2_1 TH22R_1 TH22_1 TH22_2 TH33_1
 SYNCHRONISERS := SYNC2R_1 RSTSYNC_1
 CELLS := $(GATES) $(SYNCHRONISERS)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds

@@ -187,12 +187,12 @@ Findings R1 to R13
      - TH34W2_1 is drawn with keepers of 0.30/1.50 um, at ratios of 0.105
        (PMOS) and 0.093 (NMOS). The contention bench ``lullgate.contention``
        runs in ``signoff run`` as 30 spec rows. With both keepers at the bound
-       every gate works at tt, ss, ff, fs and sf. At twice the bound 13 of 15
-       cell-corners fail, always as a failed return to NULL. TH23_1 still
-       returns to NULL at ss and sf, so those two rows stay open
-       (``lullgate:spec:th23_1_ss_twice_works``,
-       ``lullgate:spec:th23_1_sf_twice_works``). The PMOS bound was never
-       what failed (``project:study:keeper-p-bound``).
+       every gate works at tt, ss, ff, fs and sf. At twice the bound 25 of 30
+       cell-corners of the six gates fail, always as a failed return to NULL.
+       TH23_1, TH22_1 and TH22_2 still return to NULL at ss, and TH23_1 and
+       TH22_2 at sf, so those five rows stay open (``lullgate:spec:*_twice_works``
+       rows of ``signoff/pending``). The PMOS bound was never what failed
+       (``project:study:keeper-p-bound``).
    * - R13
      - signoff's LVS compares the pin order of the LEF with the port order of
        the .subckt line. The LEF writer read only the GDS, whose label order
@@ -221,9 +221,9 @@ architecture. Only S2 concerns a part that exists, so it is the only case that
 has been simulated: ``studies/review_s2_strike.py`` struck ZB of the extracted
 TH23_1, and its output is committed as ``doc/reports/review-s2-strike.txt``.
 The case held, and the rule stands. S3 was fixed in the block's sources when
-the block was built. For the other three the part is not built, so the rule was
-added to the description of that part and a row of ``signoff/pending`` holds
-the case until its test exists. The Run column names
+the block was built, and S5 when TH22_1 was drawn. For S1 and S4 the part is not
+built, so the rule was added to the description of that part and a row of
+``signoff/pending`` holds the case until its test exists. The Run column names
 that test or the pending key.
 
 .. list-table::
@@ -284,4 +284,8 @@ that test or the pending key.
      - TH22_1 is never placed or routed in the block.
      - Add a TH22_1 instance whose output is used, and a test that every
        built library cell appears in the final routed netlist.
-     - Placed-cells test on the routed block (``project:review:S5``)
+     - Fixed: TH22_1 registers the sleep-gated carry copy (``copy_reg``, whose
+       output is the port CS), and the block testbench checks CS against CO1.
+       The test that every library cell is in the routed block is signoff's
+       routed check, which fails when a row cell of the configuration is not
+       placed (``uses/CELL``).

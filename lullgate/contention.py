@@ -17,7 +17,7 @@ from lullgate import table
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
-CELLS = ("TH23_1", "TH34W2_1", "TH22R_1")
+CELLS = ("TH23_1", "TH34W2_1", "TH22R_1", "TH22_1", "TH22_2", "TH33_1")
 CORNERS = {
     "tt": ("mos_tt", 1.20, 25),
     "ss": ("mos_ss", 1.08, 125),
@@ -184,7 +184,9 @@ def find_keepers(circuit):
     driving = [d for d in circuit.devices
                if d.ends == {output, rails[d.kind]} and d.gate != output]
     gates = {d.gate for d in driving}
-    kinds = sorted(d.kind for d in driving)
+    kinds = sorted({d.kind for d in driving})
+
+    # Fingers of the output inverter in parallel count as one stage
     if len(gates) != 1 or kinds != ["n", "p"]:
         raise ContentionError(f"{circuit.path}: {circuit.name}: no single inverter drives Z "
                               f"(found {len(driving)} devices with gates {sorted(gates)})")

@@ -7,13 +7,14 @@ module ncl_fa_stage (
   output S0, S1, CO0, CO1,        // dual-rail sum and carry out
   output KO,                      // acknowledge to the previous stage (1: ready for DATA)
   output ACK_SYNC,                // output rank holds DATA, in the clock domain
-  output CS                       // copy of the carry-out rail CO1
+  output CS                       // copy of the carry-out rail CO1, registered like the output rank
 );
   wire rstb;
   wire rx0, rx1, ry0, ry1, rc0, rc1;
   wire sum_co0, sum_co1, sum_s0, sum_s1;
   wire ki_in, ki_out;
   wire ox, oy, oc, os, oco, done_in, done_out;
+  wire copy1;
 
   // Reset, synchronised to CLK
   RSTSYNC_1 reset_sync (.RESET_B_SYNC(rstb), .CLK(CLK), .RESET_B(RESET_B));
@@ -55,6 +56,7 @@ module ncl_fa_stage (
   SYNC2R_1 ack_sync (.Q(ACK_SYNC), .CLK(CLK), .D(done_out), .RESET_B(rstb));
   SYNC3R_1 req_sync (.Q(ki_out), .CLK(CLK), .D(REQ), .RESET_B(rstb));
 
-  // Sleep-gated copy of the carry rail, awake until the sleep signals are built
-  TH23S_1 carry1_copy (.Z(CS), .A(rx1), .B(ry1), .C(rc1), .SLEEP1(1'b0), .SLEEP2(1'b0));
+  // Sleep-gated copy of the carry rail, awake until the sleep signals are built, and its register
+  TH23S_1 carry1_copy (.Z(copy1), .A(rx1), .B(ry1), .C(rc1), .SLEEP1(1'b0), .SLEEP2(1'b0));
+  TH22_1 copy_reg (.Z(CS), .A(copy1), .B(ki_out));
 endmodule

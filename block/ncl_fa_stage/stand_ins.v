@@ -2,18 +2,7 @@
 // Each module takes the place of one cell of the library, built from its nearest drawn cell
 // or from kit cells, and is removed when the cell itself is drawn. signoff/pending lists them.
 
-module TH33_1 (output Z, input A, input B, input C);
-  wire hi, ab;
-  sg13g2_tiehi tie (.L_HI(hi));
-  TH22R_1 first (.Z(ab), .A(A), .B(B), .RESET_B(hi));
-  TH22R_1 second (.Z(Z), .A(ab), .B(C), .RESET_B(hi));
-endmodule
 
-module TH22_2 (output Z, input A, input B);
-  wire hi;
-  sg13g2_tiehi tie (.L_HI(hi));
-  TH22R_1 gate (.Z(Z), .A(A), .B(B), .RESET_B(hi));
-endmodule
 
 module TH23S_1 (output Z, input A, input B, input C, input SLEEP1, input SLEEP2);
   TH23_1 gate (.Z(Z), .A(A), .B(B), .C(C));

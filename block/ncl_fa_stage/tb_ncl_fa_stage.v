@@ -56,6 +56,10 @@ module tb_ncl_fa_stage;
         errors = errors + 1;
       end else
         $display("code %0d DATA: S1 S0 = %b%b, CO1 CO0 = %b%b, ACK_SYNC %0d edges after completion", code, S1, S0, CO1, CO0, waited);
+      if (CS !== CO1) begin
+        $display("FAIL: code %0d: the carry copy CS = %b differs from CO1 = %b", code, CS, CO1);
+        errors = errors + 1;
+      end
 
       // NULL wave
       wait (KO === 1'b0);
@@ -67,7 +71,7 @@ module tb_ncl_fa_stage;
         $display("FAIL: code %0d: ACK_SYNC fell %0d clock edges after the output rank's completion", code, waited);
         errors = errors + 1;
       end
-      if ({S1, S0, CO1, CO0} !== 4'b0) begin
+      if ({S1, S0, CO1, CO0, CS} !== 5'b0) begin
         $display("FAIL: code %0d: the output rank did not return to NULL", code);
         errors = errors + 1;
       end else

@@ -48,13 +48,16 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 
 ## Cells
 
-The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The gates' figures come from the CI run of commit 74fdbfe, the synchronisers' from the run on commit fa4ad8b, which added them to the configuration; none of the gates' layouts has changed since. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
+The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The figures of TH23_1, TH34W2_1 and TH22R_1 come from the CI run of commit 74fdbfe, those of the synchronisers from the run on commit fa4ad8b and those of TH22_1, TH22_2 and TH33_1 from the run that added them to the configuration; no layout has changed since its figures were taken. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
 
 | Cell | Function | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices |
 |---|---|---|---|---|---|
 | TH23_1 | Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 4.027 | 13 |
 | TH34W2_1 | Z rises when 2A + B + C + D >= 3, falls when all four are 0, and holds otherwise | 7.20 by 3.78 (15 sites) | 27.216 | 5.475 | 15 |
 | TH22R_1 | Z rises when A and B are 1 and RESET_B is 1, falls when A and B are 0 or RESET_B is 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 3.461 | 10 |
+| TH22_1 | Z rises when A and B are 1, falls when both are 0, and holds otherwise (C-element) | 3.84 by 3.78 (8 sites) | 14.515 | 2.629 | 8 |
+| TH22_2 | As TH22_1, with an output inverter of two fingers | 4.32 by 3.78 (9 sites) | 16.330 | 3.045 | 10 |
+| TH33_1 | Z rises when A, B and C are 1, falls when all three are 0, and holds otherwise | 4.80 by 3.78 (10 sites) | 18.144 | 3.164 | 10 |
 | SYNC2R_1 | Q takes D two rising CLK edges later; RESET_B low clears Q at once | 23.52 by 3.78 (49 sites) | 88.906 | 29.925 | 50 |
 | RSTSYNC_1 | RESET_B_SYNC falls with RESET_B and rises two rising CLK edges after RESET_B rises | 23.52 by 3.78 (49 sites) | 88.906 | 29.866 | 50 |
 
@@ -65,10 +68,12 @@ The gates are semi-static. An NMOS set network pulls the state node ZB low when 
 | TH23_1 | three stacks of two (AB, BC, CA), so every input drives two NMOS | A, B, C in series | 0.30/1.00 | 0.105 | 0.104 |
 | TH34W2_1 | B, C, D in series, and A in series with B, C and D in parallel | A, B, C, D in series | 0.30/1.50 | 0.105 | 0.093 |
 | TH22R_1 | RESET_B, B, A in series | A and B in series, and RESET_B in parallel | 0.30/1.50 | 0.105 | 0.046 |
+| TH22_1, TH22_2 | A, B in series | A, B in series | 0.30/1.00 | 0.105 | 0.070 |
+| TH33_1 | A, B, C in series | A, B, C in series | 0.30/1.50 | 0.105 | 0.070 |
 
 The synchronisers are described in `doc/synchronisers.rst`: two master-slave stages with an asynchronous active-low reset, the first stage larger for a short resolution time constant, and ck, ckb, rst and RESET_B on four horizontal Metal2 lines that the LEF carries as OBS. Their setup, hold, recovery and removal are judged by the project's own constraint bench (`make constraints`), because signoff sees no race at Q of a two-stage cell.
 
-A keeper ratio is the keeper's W/L over the effective W/L of the weakest conducting path that it fights (1 / sum of L/W along the path). The rule table bounds both between 0.02 and 0.12. The contention bench that holds these bounds at five corners is not built yet.
+A keeper ratio is the keeper's W/L over the effective W/L of the weakest conducting path that it fights (1 / sum of L/W along the path). The rule table bounds both between 0.02 and 0.12. The contention bench (`lullgate.contention`, 60 spec rows of `signoff run`) holds every gate at the bound at tt, ss, ff, fs and sf, and expects each to fail at twice the bound. TH23_1, TH22_1 and TH22_2 still work at twice the bound at ss (and TH23_1 and TH22_2 at sf), so those five rows stay open in `signoff/pending`: there the bound is looser than it needs to be.
 
 ## Decks
 
@@ -83,9 +88,9 @@ The planted fault `tests/faults/pin_off_track.patch` moves the C pin of TH23_1 o
 
 ## Routed block
 
-`block/ncl_fa_stage` is one dual-rail full-adder stage between two NCL register ranks, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform with the library's LEF, GDS and typical Liberty added to the kit's. The input rank has six TH22R_1 gates, the adder two TH23_1 and two TH34W2_1, and the output rank four TH22R_1. Kit OR2 gates on each rail pair feed the completion C-elements, and a kit inverter gives each acknowledge. The output rank's completion enters the clock domain through SYNC2R_1 before its inverter, so that the synchroniser's reset value means NULL. The request from the clock domain comes back through SYNC3R_1, and RSTSYNC_1 makes the reset of every register.
+`block/ncl_fa_stage` is one dual-rail full-adder stage between two NCL register ranks, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform with the library's LEF, GDS and typical Liberty added to the kit's. The input rank has six TH22R_1 gates, the adder two TH23_1 and two TH34W2_1, and the output rank four TH22R_1. Kit OR2 gates on each rail pair feed the completion C-elements (TH33_1 for the input rank, TH22_2 for the output rank), and a kit inverter gives each acknowledge. The output rank's completion enters the clock domain through SYNC2R_1 before its inverter, so that the synchroniser's reset value means NULL. The request from the clock domain comes back through SYNC3R_1, and RSTSYNC_1 makes the reset of every register.
 
-Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_ins.v` (TH33_1, TH22_2, SYNC3R_1 and TH23S_1), and `signoff/pending` lists each of them.
+Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_ins.v` (SYNC3R_1 and TH23S_1), and `signoff/pending` lists each of them. TH22_1 registers the sleep-gated carry copy, which leaves the block as CS.
 
 | Command | What it does |
 |---|---|
@@ -121,4 +126,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1, TH22R_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. TH22_1, TH22_2, TH33_1, SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for those it uses. The state-node deck, the LVS-side QA and their planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the two contention rows that stay open and the CI time on a 2-core machine.
+TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The state-node deck, the LVS-side QA and their planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the five contention rows that stay open and the CI time on a 2-core machine.
