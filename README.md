@@ -48,7 +48,7 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 
 ## Cells
 
-The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The figures of TH23_1, TH34W2_1 and TH22R_1 come from the CI run of commit 74fdbfe, those of the synchronisers from the run on commit fa4ad8b and those of TH22_1, TH22_2 and TH33_1 from the run that added them to the configuration; no layout has changed since its figures were taken. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
+The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The figures of TH23_1, TH34W2_1 and TH22R_1 come from the CI run of commit 74fdbfe, those of the synchronisers from the run on commit fa4ad8b and those of TH22_1, TH22_2 and TH33_1 from the run on commit c4a3022, which added them to the configuration; no layout has changed since its figures were taken. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
 
 | Cell | Function | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_i
 | `make block-tb` | Runs the four-phase testbench on the Verilog models through all eight input codes, in DATA and NULL waves |
 | `make block-sta` | Times the clock domain of the routed netlist with OpenSTA at tt and ss, and fails on negative slack or on an unconstrained endpoint other than the NCL outputs |
 
-The run of `make block` on commit fa4ad8b, which added the synchronisers, gave an instance area of 963 um² (52 instances, 8.3% of a 110 by 110 um core, which the power ring needs) and 1533 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS. OpenSTA gave a worst setup slack of 7.42 ns at tt and 7.06 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
+The run of `make block` on commit c4a3022 gave an instance area of 925 um² (49 instances, 8.0% of a 110 by 110 um core, which the power ring needs) and 1514 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS. OpenSTA gave a worst setup slack of 7.42 ns at tt and 7.06 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
 
 ## Rule table
 
