@@ -116,7 +116,7 @@ def main(argv=None):
     parser.add_argument("--cells", default=",".join(seq.SYNCHRONISERS), help="comma-separated synchronisers")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--build", default="build/constraints")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
     corner = run.CORNERS[arguments.corner]
     build = pathlib.Path(arguments.build)

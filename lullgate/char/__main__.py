@@ -200,7 +200,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--build", default="build/char")
     parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table, for the constraint search settings")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
     corner = run.CORNERS[arguments.corner]
     cells = [name for name in arguments.cells.split(",") if name]

@@ -135,7 +135,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--build", default="build/compare")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
     corner, build, netlists = run.CORNERS[arguments.corner], pathlib.Path(arguments.build), pathlib.Path(arguments.netlists)
 
