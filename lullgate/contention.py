@@ -15,7 +15,7 @@ import numpy
 from lullgate import table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+MODELS = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
 
 CELLS = ("TH23_1", "TH34W2_1", "TH22R_1", "TH22_1", "TH22_2", "TH33_1")
 CORNERS = {

@@ -176,7 +176,7 @@ def test_upper_layers_go_to_obs(tmp_path):
 
 
 def test_kit_inverter_matches_kit_lef(tmp_path):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
     source = db.Layout()
     source.read(os.path.join(kit, "gds", "sg13g2_stdcell.gds"))
     layout = db.Layout()

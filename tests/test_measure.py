@@ -169,7 +169,7 @@ def test_refuses_garbled_table(cases, tmp_path):
 # Compare with the kit
 
 def test_committed_table_matches_kit(tmp_path):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ["PDK_ROOT"]
     out = tmp_path / "kit.yaml"
     command = [sys.executable, "-m", "lullgate.measure", "--gds", f"{root}/{KIT_GDS}",
                "--rules", f"{root}/{KIT_RULES}", "--out", str(out)]

@@ -180,7 +180,7 @@ def test_summary_groups_by_rule(cases, tmp_path):
 
 
 def test_committed_kit_report_matches_kit(tmp_path):
-    kit_gds = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_GDS
+    kit_gds = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_GDS
     summary = tmp_path / "summary.txt"
     result = deck("--library", "sg13g2_stdcell", "--gds", kit_gds, "--out", tmp_path / "out.txt", "--summary", summary)
     assert result.returncode == 1, result.stderr

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """TH33_1 layout generator"""
 
-import argparse
 import math
 import pathlib
 import sys
@@ -9,7 +8,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from lullgate import table as rule_table  # noqa: E402
-from lullgate.layout import Cell  # noqa: E402
+from lullgate.layout import Cell, command  # noqa: E402
 
 NAME = "TH33_1"
 SITES = 10
@@ -142,16 +141,6 @@ def draw(table):
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description=f"Draw {NAME} from the rule table")
-    parser.add_argument("--table", default="rules/sg13g2_ncl.yaml")
-    parser.add_argument("--gds", default=f"build/gds/{NAME}.gds")
-    parser.add_argument("--nodes", default=f"build/cells/{NAME}.nodes.yaml")
-    arguments = parser.parse_args()
-    cell = draw(rule_table.load(arguments.table))
-    cell.write(arguments.gds, arguments.nodes)
-    print(f"{NAME}: wrote {arguments.gds} and {arguments.nodes}", file=sys.stderr)
-
 
 if __name__ == "__main__":
-    rule_table.main_guard(main)
+    rule_table.main_guard(lambda: command(NAME, draw))

@@ -13,7 +13,7 @@ import numpy as np
 from . import run, seq, sync, timed
 
 KIT = "sg13g2_dfrbp_1"
-KIT_LEF = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_LEF = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 PAIRS = {"SYNC2R_1": "DFRBP_1_PAIR", "RSTSYNC_1": "DFRBP_1_PAIR_TIED"}
 SLEW_INDEX, LOAD_INDEX = 2, 1      # the point of the datasheet: 0.174 ns, 0.0234 pF
 PERIOD = {"tt": 4e-9, "ss": 6e-9}

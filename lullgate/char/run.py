@@ -8,7 +8,7 @@ import subprocess
 
 import numpy as np
 
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 QUICK_SLEW = 20e-12
 SLEW_SPAN = 0.6          # 20 % to 80 % of a straight ramp
