@@ -104,8 +104,13 @@ Findings R1 to R13
        2 cores and stays a pending row. A stage that grows is cut in work per
        cell, never by leaving a cell out (section Budgets).
      - Wall time and core-seconds of each stage, printed by ``.ci/run``
-       through ``scripts/timed``. The pending row
-       ``project:ci:two-core-limit``.
+       through ``scripts/timed``. A run of ``.ci/run`` on a fresh clone of
+       commit 1b1368a, held to two cores with ``taskset -c 0,1`` (so that
+       ``nproc`` and the worker pools saw two), took 1,645 s of wall time and
+       3,110 core-seconds for the eight cells of the library, inside the
+       60-minute limit. Commit 2429d6a, the one before it, took 575 s on eight cores. The
+       figure must be taken again as the library grows toward the plan's
+       11,750 core-seconds.
    * - R7
      - signoff finds a setup, hold, recovery or removal race only when the
        outputs differ. In SYNC2R_1, Q after one edge is the same whether D
