@@ -14,10 +14,21 @@ Run both commands from the root of the clone.
 
 | Command | What it does |
 |---|---|
-| `make` | Checks the rule table, draws the cells and writes their LEF. |
-| `make test` | Runs the unit tests and `signoff run signoff/lullgate.toml`, then prints the pending list. It fails when signoff fails. |
+| `make` | Checks the rule table, draws the cells, writes their LEF, extracts them with `signoff extract` and characterises them into Liberty at tt and ss. |
+| `make test` | Builds, then runs the unit tests, the model check, the synchronisers' constraint bench, the routed block with its testbench and timing, the decks and `signoff run signoff/lullgate.toml`, then the abutment report, and prints the pending list. It fails when signoff fails. |
 
-A whole `signoff run` takes minutes. CI runs `.ci/run`, which installs what the project needs, calls `make test` and prints the wall time and core-seconds of each stage.
+A whole `signoff run` takes minutes. CI runs `.ci/run`, which installs what the project needs, calls `make test` and prints the wall time and core-seconds of each stage (about 10 minutes on eight cores and 27 on two for the eight cells).
+
+Other targets, each of which you can run alone once its inputs exist:
+
+| Command | What it does |
+|---|---|
+| `make views` | Copies the built LEF and Liberty over the committed ones, writes the `specify` blocks of the Verilog models and the datasheet |
+| `make measure` | Measures the kit again into the generated sections of the rule table |
+| `make modelcheck` | Checks every gate's Verilog model against its threshold definition, from both held states |
+| `make constraints` | Judges the synchronisers' setup, hold, recovery and removal at the first stage |
+| `make compare` | Compares the synchronisers with two sg13g2_dfrbp_1 in one bench |
+| `make kit-report` | Runs the template deck on all 84 kit cells into `doc/reports/` |
 
 ## Outputs
 
