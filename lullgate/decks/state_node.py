@@ -1,0 +1,273 @@
+"""State-node spacing deck"""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+from lullgate import measure, table
+from lullgate.decks.template import plural, read_library, shell_word, write_text
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1 text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+}
+LIBRARY_NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
+COMMAND = "python3 -m lullgate.decks.state_node"
+
+
+class DeckError(table.TableError):
+    """An input that the deck cannot check."""
+
+
+def progress(message):
+    print(f"state-node: {message}", file=sys.stderr, flush=True)
+
+
+# Read the nodes file of a cell
+
+def read_nodes(folder, name, declared):
+    path = pathlib.Path(folder) / f"{name}.nodes.yaml"
+    data = table.read_yaml(path)
+    if not isinstance(data, dict) or not isinstance(data.get("nodes"), dict):
+        raise DeckError(f"{path}: nodes: missing or not a mapping")
+    if data.get("cell") != name:
+        raise DeckError(f"{path}: cell: {data.get('cell')!r}, expected {name}")
+
+    # Take each node's point
+    nodes = {}
+    for net, entry in data["nodes"].items():
+        point = entry.get("at_um") if isinstance(entry, dict) else None
+        if (not isinstance(point, list) or len(point) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in point)):
+            raise DeckError(f"{path}: nodes.{net}.at_um: {point!r} is not a point [x, y]")
+        nodes[str(net)] = tuple(float(v) for v in point)
+
+    # Refuse a file written from another table
+    written = data.get("critical_pairs")
+    if written is not None:
+        if not isinstance(written, list) or not all(isinstance(p, list) and len(p) == 2 for p in written):
+            raise DeckError(f"{path}: critical_pairs: not a list of pairs")
+        if sorted(tuple(map(str, p)) for p in written) != sorted(declared):
+            raise DeckError(f"{path}: critical_pairs differ from the table's for {name}; rebuild the cell")
+    return path, nodes
+
+
+# Trace the nets of one cell
+
+class Nets:
+
+    def __init__(self, layout, cell):
+        self.dbu = layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        l2n = self.l2n
+
+        def layer(name):
+            index = layout.find_layer(*LAYERS[name])
+            if index is None:
+                return l2n.make_layer(name.replace(" ", "_"))
+            return l2n.make_layer(index, name.replace(" ", "_"))
+
+        activ, self.poly, contact = layer("Activ"), layer("GatPoly"), layer("Cont")
+        self.metal1, via1, metal2 = layer("Metal1"), layer("Via1"), layer("Metal2")
+
+        # Split Activ at the gates into source and drain regions
+        self.diffusion = activ - self.poly
+        l2n.register(self.diffusion, "diffusion")
+
+        # Join the conductors
+        for conductor in (self.diffusion, self.poly, self.metal1, metal2):
+            l2n.connect(conductor)
+        for conductor in (self.diffusion, self.poly, self.metal1):
+            l2n.connect(conductor, contact)
+        l2n.connect(self.metal1, via1)
+        l2n.connect(metal2, via1)
+        l2n.extract_netlist()
+
+        # Read the port labels
+        self.labels = {}
+        index = layout.find_layer(*LAYERS["Metal1 text"])
+        if index is not None:
+            for text in db.Texts(cell.begin_shapes_rec(index)).each():
+                self.labels.setdefault(text.string, []).append(db.DPoint(text.x * self.dbu, text.y * self.dbu))
+
+    def probe(self, x, y):
+        """Return the net under a point on Metal1 or diffusion, or None."""
+        point = db.DPoint(x, y)
+        for region in (self.metal1, self.diffusion):
+            net = self.l2n.probe_net(region, point)
+            if net is not None:
+                return net
+        return None
+
+    def polygons(self, net):
+        return list(self.l2n.shapes_of_net(net, self.diffusion, True).merged().each())
+
+
+# Measure the least distance between two sets of polygons
+
+def closest_on_segment(point, start, end):
+    dx, dy = end[0] - start[0], end[1] - start[1]
+    length = dx * dx + dy * dy
+    t = 0.0 if length == 0 else max(0.0, min(1.0, ((point[0] - start[0]) * dx + (point[1] - start[1]) * dy) / length))
+    return (start[0] + t * dx, start[1] + t * dy)
+
+
+def edges(polygon):
+    return [((e.p1.x, e.p1.y), (e.p2.x, e.p2.y)) for e in polygon.each_edge()]
+
+
+def least_distance(first, second):
+    """Return (squared distance, point on first, point on second) in database units."""
+    best = None
+    for a in first:
+        for b in second:
+            for edge_a in edges(a):
+                for edge_b in edges(b):
+                    candidates = [(p, closest_on_segment(p, *edge_b)) for p in edge_a]
+                    candidates += [(closest_on_segment(q, *edge_a), q) for q in edge_b]
+                    for p, q in candidates:
+                        key = ((p[0] - q[0]) ** 2 + (p[1] - q[1]) ** 2, p, q)
+                        if best is None or key < best:
+                            best = key
+    return best
+
+
+# Check one cell
+
+def check_cell(layout, cell, pairs, nodes, nodes_path, limit, source):
+    """Return one (pair, text, violation) a pair, sorted by pair."""
+    nets = Nets(layout, cell)
+
+    # Place every node of the file
+    found = {}
+    for name, (x, y) in sorted(nodes.items()):
+        net = nets.probe(x, y)
+        if net is None:
+            raise DeckError(f"{nodes_path}: node {name} at {x:.3f}, {y:.3f} um lies on no Metal1 or "
+                            f"diffusion of {cell.name} in {source}")
+        found[name] = net
+
+    def resolve(name):
+        if name in found:
+            return found[name]
+        if name not in nets.labels:
+            raise DeckError(f"{cell.name}: pair net {name} is neither a node of {nodes_path} nor a port label")
+        traced = set()
+        for point in nets.labels[name]:
+            net = nets.probe(point.x, point.y)
+            if net is None:
+                raise DeckError(f"{cell.name}: port label {name} at {point.x:.3f}, {point.y:.3f} um "
+                                f"lies on no Metal1 in {source}")
+            traced.add(net.cluster_id)
+            found.setdefault(name, net)
+        if len(traced) > 1:
+            raise DeckError(f"{cell.name}: port labels {name} lie on {len(traced)} separate nets in {source}")
+        return found[name]
+
+    def um(value):
+        return f"{value * nets.dbu:.3f}"
+
+    limit_dbu = round(limit / nets.dbu)
+    results = []
+    for pair in sorted(pairs):
+        first, second = (resolve(name) for name in pair)
+        label = f"{cell.name} {pair[0]} {pair[1]}"
+
+        # Refuse a shared net before measuring
+        if first.cluster_id == second.cluster_id:
+            results.append((pair, f"{label}: one net, the two nodes share their diffusion, violation", True))
+            continue
+
+        shapes = []
+        for name, net in zip(pair, (first, second)):
+            polygons = nets.polygons(net)
+            if not polygons:
+                raise DeckError(f"{cell.name}: net {name} reaches no source or drain diffusion in {source}")
+            shapes.append(polygons)
+        squared, p, q = least_distance(*shapes)
+        distance = math.sqrt(squared)
+        where = (f"{pair[0]} at {um(p[0])}, {um(p[1])} um, {pair[1]} at {um(q[0])}, {um(q[1])} um")
+        if squared < limit_dbu ** 2:
+            results.append((pair, f"{label}: {um(distance)} um, under {um(limit_dbu)} um, violation ({where})",
+                            True))
+        else:
+            results.append((pair, f"{label}: {um(distance)} um, clean ({where})", False))
+    return results
+
+
+# Write the report
+
+def render(library, table_path, sources, nodes_folder, command, results, limit):
+    lines = [f"# state-node deck on library {library}, table {table_path}, GDS {' '.join(sources)}, "
+             f"nodes {nodes_folder}; command: {command}", ""]
+    pairs = violations = 0
+    for name, lines_of_cell in results:
+        if not lines_of_cell:
+            lines.append(f"{name}: no declared pair")
+        for _, text, violation in lines_of_cell:
+            lines.append(text)
+            pairs += 1
+            violations += violation
+    lines.append("")
+    lines.append(f"state-node {library}: {plural(len(results), 'cell')}, {plural(pairs, 'pair')}, "
+                 f"{plural(violations, 'violation')} of the {limit:.3f} um minimum")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Measure the spacing of critical state nodes.")
+    parser.add_argument("--library", required=True, help="library name, used in the report's name")
+    parser.add_argument("--gds", required=True, nargs="+", action="extend", help="GDS files")
+    parser.add_argument("--nodes", required=True, help="folder of the NAME.nodes.yaml files")
+    parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
+    parser.add_argument("--out", help="report (default: build/decks/state-node/LIBRARY.txt)")
+    arguments = parser.parse_args(argv)
+    if not LIBRARY_NAME.match(arguments.library):
+        raise DeckError(f"--library {arguments.library!r}: not a library name")
+    out = pathlib.Path(arguments.out or f"build/decks/state-node/{arguments.library}.txt")
+    command = " ".join([COMMAND] + [shell_word(word) for word in argv])
+
+    # Drop an old report, so that a run that cannot finish leaves none behind
+    out.unlink(missing_ok=True)
+
+    # Read the inputs
+    rules = table.load(arguments.table)
+    limit = rules.own("state_node_spacing_min_um")
+    progress(f"table {arguments.table} loads, minimum {limit:.3f} um")
+    if not pathlib.Path(arguments.nodes).is_dir():
+        raise DeckError(f"--nodes {arguments.nodes}: no such folder")
+    cells = read_library(arguments.gds, None)
+    progress(f"{plural(len(cells), 'cell')} to check")
+
+    # Measure each cell's pairs
+    results = []
+    for name, layout, cell, source in cells:
+        pairs = rules.pairs(name)
+        if not pairs:
+            results.append((name, []))
+            continue
+        nodes_path, nodes = read_nodes(arguments.nodes, name, pairs)
+        progress(f"{name}: {plural(len(pairs), 'pair')}")
+        results.append((name, check_cell(layout, cell, pairs, nodes, nodes_path, limit, source)))
+
+    # Write the report
+    sources = [measure.show_path(path) for path in arguments.gds]
+    report = render(arguments.library, arguments.table, sources, arguments.nodes, command, results, limit)
+    write_text(out, report)
+    sys.stdout.write(report)
+    progress(f"wrote {out}")
+    return 1 if any(violation for _, lines in results for _, _, violation in lines) else 0
+
+
+if __name__ == "__main__":
+    table.main_guard(main)

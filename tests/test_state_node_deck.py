@@ -1,0 +1,148 @@
+"""State-node deck tests"""
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TABLE = ROOT / "rules/sg13g2_ncl.yaml"
+CELLS = ("RSTSYNC_1", "SYNC2R_1", "TH22R_1", "TH22_1", "TH22_2", "TH23_1", "TH33_1", "TH34W2_1")
+
+# List every pair of the library with its least distance in um
+LIBRARY_PAIRS = [
+    "RSTSYNC_1 a1 m1: 1.160 um",
+    "RSTSYNC_1 a2 m2: 1.160 um",
+    "RSTSYNC_1 x1 y1: 1.520 um",
+    "RSTSYNC_1 x2 y2: 1.520 um",
+    "SYNC2R_1 a1 m1: 1.160 um",
+    "SYNC2R_1 a2 m2: 1.160 um",
+    "SYNC2R_1 x1 y1: 1.520 um",
+    "SYNC2R_1 x2 y2: 1.520 um",
+    "TH22R_1 ZB Z: 0.680 um",
+    "TH22_1 ZB Z: 1.540 um",
+    "TH22_2 ZB Z: 1.540 um",
+    "TH23_1 ZB Z: 1.540 um",
+    "TH33_1 ZB Z: 2.040 um",
+    "TH34W2_1 ZB Z: 2.040 um",
+]
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("state_node_cases")
+    subprocess.run([sys.executable, str(ROOT / "tests/cases/state_node_cases.py"), str(folder)], check=True)
+    return folder
+
+
+def deck(*arguments, cwd=ROOT):
+    command = [sys.executable, "-m", "lullgate.decks.state_node", *map(str, arguments)]
+    print("run:", " ".join(command))
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, env=environment)
+
+
+def pair_lines(report):
+    return [line for line in report.splitlines() if line and not line.startswith("#") and " um" in line
+            and not line.startswith("state-node ")]
+
+
+def run_case(cases, tmp_path, name, table="table.yaml"):
+    return deck("--library", "cases", "--gds", cases / f"{name}.gds", "--nodes", cases / "nodes",
+                "--table", cases / table, "--out", tmp_path / "out.txt")
+
+
+# Check one grid step inside the limit and exactly at it
+
+def test_just_under_the_minimum(cases, tmp_path):
+    result = run_case(cases, tmp_path, "case_near")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert pair_lines(result.stdout) == [
+        "case_near ZB Z: 0.595 um, under 0.600 um, violation (ZB at 1.000, 0.500 um, Z at 1.595, 0.500 um)"]
+    assert result.stdout.splitlines()[-1] == "state-node cases: 1 cell, 1 pair, 1 violation of the 0.600 um minimum"
+    assert (tmp_path / "out.txt").read_text() == result.stdout
+
+
+def test_at_the_minimum(cases, tmp_path):
+    result = run_case(cases, tmp_path, "case_limit")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert pair_lines(result.stdout) == [
+        "case_limit ZB Z: 0.600 um, clean (ZB at 1.000, 0.500 um, Z at 1.600, 0.500 um)"]
+
+
+def test_shared_diffusion_is_a_violation(cases, tmp_path):
+    result = run_case(cases, tmp_path, "case_shared")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert pair_lines(result.stdout) == [] and "case_shared ZB Z: one net" in result.stdout
+
+
+# Compare two pairs of unequal spacing in both orders
+
+def test_pair_order_does_not_change_the_report(cases, tmp_path):
+    reports = []
+    for place, table in (("forward", "table.yaml"), ("reverse", "table_reverse.yaml")):
+        shutil.copy(cases / place / "case_two.gds", tmp_path / "case_two.gds")
+        shutil.rmtree(tmp_path / "nodes", ignore_errors=True)
+        shutil.copytree(cases / place / "nodes", tmp_path / "nodes")
+        shutil.copy(cases / table, tmp_path / "table.yaml")
+        result = deck("--library", "cases", "--gds", "case_two.gds", "--nodes", "nodes", "--table", "table.yaml",
+                      "--out", "out.txt", cwd=tmp_path)
+        assert result.returncode == 0, result.stdout + result.stderr
+        reports.append((tmp_path / "out.txt").read_text())
+    assert reports[0] == reports[1]
+    assert pair_lines(reports[0]) == [
+        "case_two a b: 1.281 um, clean (a at 0.700, 1.000 um, b at 1.500, 2.000 um)",
+        "case_two c d: 1.193 um, clean (c at 0.700, 2.500 um, d at 1.350, 3.500 um)",
+    ]
+
+
+# Refuse what cannot be checked
+
+@pytest.mark.parametrize("name, words", [
+    ("case_off_shape", "node ZB at 0.500, 2.500 um lies on no Metal1 or diffusion"),
+    ("case_unknown", "pair net Q is neither a node of"),
+    ("case_no_nodes", "case_no_nodes.nodes.yaml: no such file"),
+    ("garbled", "garbled.gds: cannot be read as GDS"),
+    ("missing", "missing.gds: no such file"),
+])
+def test_refuses(cases, tmp_path, name, words):
+    out = tmp_path / "out.txt"
+    out.write_text("old report\n")
+    result = run_case(cases, tmp_path, name)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "error: " in result.stderr and words in result.stderr, result.stderr
+    assert not out.exists()
+
+
+def test_refuses_a_broken_table(cases, tmp_path):
+    broken = tmp_path / "table.yaml"
+    broken.write_text((cases / "table.yaml").read_text().replace("state_node_spacing_min_um", "state_node_min"))
+    result = deck("--library", "cases", "--gds", cases / "case_limit.gds", "--nodes", cases / "nodes",
+                  "--table", broken, "--out", tmp_path / "out.txt")
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "own.state_node_min: unknown key" in result.stderr
+
+
+# Check the real cells
+
+def draw(generator, name, folder, environment=None):
+    run = subprocess.run([sys.executable, str(generator), "--table", str(TABLE), "--gds", str(folder / f"{name}.gds"),
+                          "--nodes", str(folder / f"{name}.nodes.yaml")],
+                         capture_output=True, text=True, cwd=ROOT, env=environment)
+    assert run.returncode == 0, run.stderr
+    return folder / f"{name}.gds"
+
+
+def test_library_distances(tmp_path):
+    gds = []
+    for name in CELLS:
+        print(f"drawing {name}")
+        gds.append(draw(ROOT / f"cells/{name}/{name}.py", name, tmp_path))
+    result = deck("--library", "lullgate", "--gds", *gds, "--nodes", tmp_path, "--out", tmp_path / "out.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = pair_lines(result.stdout)
+    assert [line.split(", ")[0] for line in lines] == LIBRARY_PAIRS, lines
+    assert result.stdout.splitlines()[-1] == "state-node lullgate: 8 cells, 14 pairs, 0 violations of the 0.600 um minimum"
