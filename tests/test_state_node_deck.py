@@ -146,3 +146,26 @@ def test_library_distances(tmp_path):
     lines = pair_lines(result.stdout)
     assert [line.split(", ")[0] for line in lines] == LIBRARY_PAIRS, lines
     assert result.stdout.splitlines()[-1] == "state-node lullgate: 8 cells, 14 pairs, 0 violations of the 0.600 um minimum"
+
+
+def test_planted_fault_is_caught(tmp_path):
+    patch = ROOT / "tests/faults/pair_inside_minimum.patch"
+    header = patch.read_text().split("\ndiff ", 1)[0]
+    assert "deliberate test bug" in header.lower()
+
+    # Apply the patch to a copy of the generator
+    copy = tmp_path / "copy"
+    (copy / "cells/TH22R_1").mkdir(parents=True)
+    shutil.copy(ROOT / "cells/TH22R_1/TH22R_1.py", copy / "cells/TH22R_1/TH22R_1.py")
+    print("patching a copy of cells/TH22R_1/TH22R_1.py")
+    applied = subprocess.run(["patch", "-p1", "--forward", "-d", str(copy), "-i", str(patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "FAILED" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
+
+    # Draw the patched cell and run the deck
+    gds = draw(copy / "cells/TH22R_1/TH22R_1.py", "TH22R_1", tmp_path, dict(os.environ, PYTHONPATH=str(ROOT)))
+    result = deck("--library", "lullgate", "--gds", gds, "--nodes", tmp_path, "--out", tmp_path / "out.txt")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert pair_lines(result.stdout) == [
+        "TH22R_1 ZB Z: 0.590 um, under 0.600 um, violation (ZB at 4.130, 2.060 um, Z at 4.720, 2.060 um)"]
