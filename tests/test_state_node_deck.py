@@ -169,3 +169,48 @@ def test_planted_fault_is_caught(tmp_path):
     assert result.returncode == 1, result.stdout + result.stderr
     assert pair_lines(result.stdout) == [
         "TH22R_1 ZB Z: 0.590 um, under 0.600 um, violation (ZB at 4.130, 2.060 um, Z at 4.720, 2.060 um)"]
+
+
+# Find the kit flip-flop's pairs through the kit's LVS
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+KIT_GDS = KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+@pytest.fixture(scope="module")
+def kit_lvs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("kit_lvs")
+    print("running the kit LVS of sg13g2_dfrbp_1")
+    run = subprocess.run([sys.executable, str(KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={KIT_GDS}",
+                          f"--netlist={KIT / 'libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl'}",
+                          "--topcell=sg13g2_dfrbp_1", f"--run_dir={folder / 'run'}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    shutil.copy(folder / "run/sg13g2_stdcell.lvsdb", folder / "sg13g2_dfrbp_1.lvsdb")
+    return folder
+
+
+def test_kit_flop_pairs(kit_lvs, tmp_path):
+    result = deck("--library", "sg13g2_stdcell", "--gds", KIT_GDS, "--lvs", kit_lvs, "--out", tmp_path / "out.txt")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert pair_lines(result.stdout) == [
+        "sg13g2_dfrbp_1 net5 net2: 1.215 um, clean (net5 at 8.795, 2.145 um, net2 at 10.010, 2.145 um)",
+        "sg13g2_dfrbp_1 net6 net4: 0.230 um, under 0.600 um, violation (net6 at 2.190, 2.525 um, "
+        "net4 at 1.960, 2.525 um)",
+    ]
+    assert "sg13g2_inv_1: no declared pair" in result.stdout
+    assert result.stdout.splitlines()[-1] == \
+        "state-node sg13g2_stdcell: 84 cells, 2 pairs, 1 violation of the 0.600 um minimum"
+
+
+@pytest.mark.parametrize("contents, words", [
+    (None, "sg13g2_dfrbp_1.lvsdb: no such file"),
+    (b"#%lvsdb-klayout\nnot a database\n", "holds no schematic circuit sg13g2_dfrbp_1"),
+])
+def test_kit_refuses_a_bad_cross_reference(tmp_path, contents, words):
+    folder = tmp_path / "lvs"
+    folder.mkdir()
+    if contents is not None:
+        (folder / "sg13g2_dfrbp_1.lvsdb").write_bytes(contents)
+    result = deck("--library", "sg13g2_stdcell", "--gds", KIT_GDS, "--lvs", folder, "--out", tmp_path / "out.txt")
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "error: " in result.stderr and words in result.stderr, result.stderr

@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 from lullgate import measure, table
-from lullgate.decks.template import plural, read_library, shell_word, write_text
+from lullgate.decks.template import plural, shell_word, write_text
 
 LAYERS = {
     "Activ": (1, 0),
@@ -61,6 +61,56 @@ def read_nodes(folder, name, declared):
     return path, nodes
 
 
+# Find the pair nets of a kit cell through its LVS cross-reference
+
+def read_cross_reference(folder, name, pairs):
+    """Return (path, {net: lvsdb layout net}) for the pair nets, named as in the kit's CDL."""
+    path = pathlib.Path(folder) / f"{name}.lvsdb"
+    if not path.is_file():
+        raise DeckError(f"{path}: no such file")
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(path))
+    except RuntimeError as error:
+        raise DeckError(f"{path}: cannot be read as an LVS database ({' '.join(str(error).split())})") from None
+    # Look names up without case, because the CDL reader writes them in capitals
+    reference = lvs.reference
+    circuits = [c for c in reference.each_circuit() if c.name.upper() == name.upper()] if reference else []
+    schematic = circuits[0] if circuits else None
+    if schematic is None:
+        raise DeckError(f"{path}: holds no schematic circuit {name}")
+
+    # Trust the cross-reference only when the cell matches its CDL
+    xref = lvs.xref()
+    matched = [pair for pair in xref.each_circuit_pair()
+               if pair.second() is not None and pair.second().name == schematic.name]
+    if not matched or matched[0].status() != db.NetlistCrossReference.Match:
+        raise DeckError(f"{path}: {name} does not match its CDL")
+
+    nets = {}
+    for pair in pairs:
+        for net_name in pair:
+            net = next((n for n in schematic.each_net() if n.name.upper() == net_name.upper()), None)
+            other = xref.other_net_for(net) if net is not None else None
+            if net is None:
+                raise DeckError(f"{path}: pair net {net_name} is not a net of {name} in the CDL")
+            if other is None:
+                raise DeckError(f"{path}: pair net {net_name} has no layout net in the cross-reference")
+            nets[net_name] = other
+    return path, lvs, nets
+
+
+def inside_point(polygon):
+    """A point one database unit inside an edge of the polygon."""
+    for edge in polygon.each_edge():
+        middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+        for dx, dy in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+            point = db.Point(middle.x + dx, middle.y + dy)
+            if polygon.inside(point) and not any(other.contains(point) for other in polygon.each_edge()):
+                return point
+    return None
+
+
 # Trace the nets of one cell
 
 class Nets:
@@ -91,6 +141,8 @@ class Nets:
         l2n.connect(self.metal1, via1)
         l2n.connect(metal2, via1)
         l2n.extract_netlist()
+        self.metal_shapes = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["Metal1"]))) \
+            if layout.find_layer(*LAYERS["Metal1"]) is not None else db.Region()
 
         # Read the port labels
         self.labels = {}
@@ -102,11 +154,27 @@ class Nets:
     def probe(self, x, y):
         """Return the net under a point on Metal1 or diffusion, or None."""
         point = db.DPoint(x, y)
+
+        # Take Metal1 first, because a node's strap can run over the diffusion of another net
         for region in (self.metal1, self.diffusion):
             net = self.l2n.probe_net(region, point)
             if net is not None:
                 return net
         return None
+
+    def metal_net(self, region):
+        """Return the own nets under a region of another extraction, if it lies on Metal1 only."""
+        found = {}
+        if region.is_empty() or not (region - self.metal_shapes).is_empty():
+            return found
+        for polygon in region.each_merged():
+            point = inside_point(polygon)
+            if point is None:
+                continue
+            net = self.probe(point.x * self.dbu, point.y * self.dbu)
+            if net is not None:
+                found[net.cluster_id] = net
+        return found
 
     def polygons(self, net):
         return list(self.l2n.shapes_of_net(net, self.diffusion, True).merged().each())
@@ -141,14 +209,41 @@ def least_distance(first, second):
     return best
 
 
+# Read the library
+
+def read_library(paths):
+    """Return (name, layout, cell, source) of every top cell, sorted by name."""
+    found = {}
+    for path in paths:
+        progress(f"reading {path}")
+        layout, tops = measure.read_layout(path)
+        for cell in tops:
+            if cell.name in found:
+                raise DeckError(f"cell {cell.name} is in more than one GDS ({found[cell.name][2]}, "
+                                f"{measure.show_path(path)})")
+            found[cell.name] = (layout, cell, measure.show_path(path))
+    return [(name, *found[name]) for name in sorted(found)]
+
+
 # Check one cell
 
-def check_cell(layout, cell, pairs, nodes, nodes_path, limit, source):
+def check_cell(layout, cell, pairs, nodes, nodes_path, limit, source, cross=None):
     """Return one (pair, text, violation) a pair, sorted by pair."""
     nets = Nets(layout, cell)
 
-    # Place every node of the file
+    # Map the nets of the kit's LVS onto the own extraction through their Metal1
     found = {}
+    if cross is not None:
+        lvs_path, lvs, lvs_nets = cross
+        for name, lvs_net in sorted(lvs_nets.items()):
+            own = {}
+            for layer_name in lvs.layer_names():
+                own.update(nets.metal_net(lvs.shapes_of_net(lvs_net, lvs.layer_by_name(layer_name), True)))
+            if len(own) != 1:
+                raise DeckError(f"{lvs_path}: net {name} covers {len(own)} Metal1 nets of {cell.name} in {source}")
+            found[name] = next(iter(own.values()))
+
+    # Place every node of the file
     for name, (x, y) in sorted(nodes.items()):
         net = nets.probe(x, y)
         if net is None:
@@ -182,7 +277,7 @@ def check_cell(layout, cell, pairs, nodes, nodes_path, limit, source):
         first, second = (resolve(name) for name in pair)
         label = f"{cell.name} {pair[0]} {pair[1]}"
 
-        # Refuse a shared net before measuring
+        # Report a shared net as a violation
         if first.cluster_id == second.cluster_id:
             results.append((pair, f"{label}: one net, the two nodes share their diffusion, violation", True))
             continue
@@ -206,9 +301,9 @@ def check_cell(layout, cell, pairs, nodes, nodes_path, limit, source):
 
 # Write the report
 
-def render(library, table_path, sources, nodes_folder, command, results, limit):
+def render(library, table_path, sources, folder, command, results, limit):
     lines = [f"# state-node deck on library {library}, table {table_path}, GDS {' '.join(sources)}, "
-             f"nodes {nodes_folder}; command: {command}", ""]
+             f"nets from {folder}; command: {command}", ""]
     pairs = violations = 0
     for name, lines_of_cell in results:
         if not lines_of_cell:
@@ -228,7 +323,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Measure the spacing of critical state nodes.")
     parser.add_argument("--library", required=True, help="library name, used in the report's name")
     parser.add_argument("--gds", required=True, nargs="+", action="extend", help="GDS files")
-    parser.add_argument("--nodes", required=True, help="folder of the NAME.nodes.yaml files")
+    sources = parser.add_mutually_exclusive_group(required=True)
+    sources.add_argument("--nodes", help="folder of the NAME.nodes.yaml files")
+    sources.add_argument("--lvs", help="folder of the NAME.lvsdb files of the kit's LVS, for kit cells")
     parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
     parser.add_argument("--out", help="report (default: build/decks/state-node/LIBRARY.txt)")
     arguments = parser.parse_args(argv)
@@ -244,9 +341,10 @@ def main(argv=None):
     rules = table.load(arguments.table)
     limit = rules.own("state_node_spacing_min_um")
     progress(f"table {arguments.table} loads, minimum {limit:.3f} um")
-    if not pathlib.Path(arguments.nodes).is_dir():
-        raise DeckError(f"--nodes {arguments.nodes}: no such folder")
-    cells = read_library(arguments.gds, None)
+    folder = arguments.nodes or arguments.lvs
+    if not pathlib.Path(folder).is_dir():
+        raise DeckError(f"--{'nodes' if arguments.nodes else 'lvs'} {folder}: no such folder")
+    cells = read_library(arguments.gds)
     progress(f"{plural(len(cells), 'cell')} to check")
 
     # Measure each cell's pairs
@@ -256,13 +354,17 @@ def main(argv=None):
         if not pairs:
             results.append((name, []))
             continue
-        nodes_path, nodes = read_nodes(arguments.nodes, name, pairs)
         progress(f"{name}: {plural(len(pairs), 'pair')}")
-        results.append((name, check_cell(layout, cell, pairs, nodes, nodes_path, limit, source)))
+        if arguments.lvs:
+            cross = read_cross_reference(arguments.lvs, name, pairs)
+            results.append((name, check_cell(layout, cell, pairs, {}, cross[0], limit, source, cross)))
+        else:
+            nodes_path, nodes = read_nodes(arguments.nodes, name, pairs)
+            results.append((name, check_cell(layout, cell, pairs, nodes, nodes_path, limit, source)))
 
     # Write the report
     sources = [measure.show_path(path) for path in arguments.gds]
-    report = render(arguments.library, arguments.table, sources, arguments.nodes, command, results, limit)
+    report = render(arguments.library, arguments.table, sources, folder, command, results, limit)
     write_text(out, report)
     sys.stdout.write(report)
     progress(f"wrote {out}")
