@@ -86,7 +86,7 @@ test:
 	$(TIMED) models -- $(MAKE) --no-print-directory modelcheck
 	$(TIMED) constraints -- $(MAKE) --no-print-directory constraints
 	$(TIMED) block -- $(MAKE) --no-print-directory block block-tb block-sta
-	$(TIMED) decks -- $(MAKE) --no-print-directory deck-template deck-template-kit
+	$(TIMED) decks -- $(MAKE) --no-print-directory deck-template deck-template-kit deck-state-node deck-state-node-kit
 	$(TIMED) signoff -- signoff run signoff/lullgate.toml
 	$(TIMED) abutment -- $(MAKE) --no-print-directory abutment-report
 	@$(MAKE) --no-print-directory pending
@@ -104,4 +104,4 @@ pending:
 clean:
 	rm -rf build
 
-include mk/template.mk mk/abutment.mk mk/models.mk mk/block.mk
+include mk/template.mk mk/abutment.mk mk/models.mk mk/block.mk mk/state_node.mk

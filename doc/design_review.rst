@@ -176,8 +176,11 @@ Findings R1 to R13
        latches by CDL net name, and the deck finds them through the
        cross-reference of the kit's LVS run. Every other kit cell is listed as
        having no declared pair (section Decks).
-     - Kit run of the state-node deck
-       (``project:deck:state-node:kit-sample``).
+     - ``make deck-state-node-kit`` in CI finds the pairs of sg13g2_dfrbp_1
+       through the kit's LVS of the cell against its CDL and lists the other
+       83 kit cells as having no declared pair. It reports net6 and net4 of
+       the kit's master latch 0.230 um apart, under the own 0.60 um minimum;
+       the kit run is reported, not gated.
    * - R12
      - With keeper_n_ratio_max at 0.25, a TH34W2 keeper of 0.53/1.0 um
        (ratio 0.246) left Z stuck at DATA at tt, and a keeper at ratio 0.200

@@ -214,3 +214,17 @@ def test_kit_refuses_a_bad_cross_reference(tmp_path, contents, words):
     result = deck("--library", "sg13g2_stdcell", "--gds", KIT_GDS, "--lvs", folder, "--out", tmp_path / "out.txt")
     assert result.returncode == 2, result.stdout + result.stderr
     assert "error: " in result.stderr and words in result.stderr, result.stderr
+
+
+def test_th22r_1_distance_against_the_generator_coordinates():
+    """Hand check: the ZB island of the PMOS keeper ends where its contact and enclosure end, and the Z drain starts at
+    the inverter gate's right edge, both from the generator's own column arithmetic and the kit's rule values."""
+    from lullgate import table as rule_table
+    k = rule_table.load().kit
+    contact, to_gate, in_activ, gate, poly_to_activ, space = k("Cnt_a"), k("Cnt_f"), k("Cnt_c"), k("Gat_a"), k("Gat_d"), k("Act_b")
+    keeper_right = 2.26 + 1.50
+    zb_island_end = keeper_right + poly_to_activ + in_activ + contact + in_activ
+    inverter = zb_island_end + space + in_activ + contact + to_gate + gate / 2
+    z_drain_start = inverter + gate / 2
+    print(f"hand: ZB island ends at {zb_island_end:.3f} um, Z drain starts at {z_drain_start:.3f} um")
+    assert round(z_drain_start - zb_island_end, 3) == 0.680

@@ -93,9 +93,10 @@ The decks add the checks that the kit does not make. Each reads a library (own o
 | Deck | Command | Checks |
 |---|---|---|
 | template | `make deck-template` (own cells, gated), `make deck-template-kit` (seven kit cells, reported), `make kit-report` (all 84 kit cells, summary in `doc/reports/template-sg13g2_stdcell.txt`) | Height, width in sites, rails, NWell and pSD edges, every signal pin on an x track with room for a Via1 landing, every gate a rectangle |
+| state-node | `make deck-state-node` (own cells, gated), `make deck-state-node-kit` (sg13g2_dfrbp_1 through the kit's LVS, reported) | The least edge-to-edge distance between the drain diffusions of each critical node pair, against the rule table's 0.60 um |
 | abutment | `make abutment-report`, after `signoff run` | Reads signoff's abutment check from report.json, states how many junctions were laid against the 2N² + 4NK + N wanted, and fails when an item failed or a junction was left out |
 
-The planted fault `tests/faults/pin_off_track.patch` moves the C pin of TH23_1 off its track. signoff's faults check applies it to a copy of the project and expects the template deck to report it.
+The planted fault `tests/faults/pin_off_track.patch` moves the C pin of TH23_1 off its track, and `tests/faults/pair_inside_minimum.patch` moves the output inverter of TH22R_1 so that ZB and Z come 0.59 um apart. signoff's faults check applies each to a copy of the project and expects the deck to report it.
 
 ## Routed block
 
@@ -137,4 +138,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The state-node deck, the LVS-side QA and their planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the five contention rows that stay open and the CI time on a 2-core machine.
+TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The LVS-side QA and its planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the five contention rows that stay open and the CI time on a 2-core machine.
