@@ -38,3 +38,9 @@ def test_off_grid_shape_is_refused(table):
     cell = Cell("probe", table, 4)
     with pytest.raises(LayoutError, match="off the"):
         cell.metal(0.1, 0.1, 0.4023, 0.4)
+
+
+def test_c_element_with_an_undrawn_finger_count_is_refused(table):
+    from lullgate import celement
+    with pytest.raises(ValueError, match="3 fingers"):
+        celement.draw("probe", table, 10, ("A", "B"), 3, 1.0)
