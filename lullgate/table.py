@@ -24,6 +24,22 @@ REQUIRED_RULES = (
     "Act_c", "Mn_a", "Mn_b", "Mn_c", "Mn_d", "V1_b",
 )
 
+# Kind of each rule, as the kit's rule deck describes it. A width, space or size of zero draws
+# nothing, while an enclosure, extension or area may be zero (M1_c is 0.0 in the kit).
+RULE_KINDS = {
+    "grid": "size", "Act_a": "width", "Act_b": "space", "Act_c": "extension", "Act_d": "area",
+    "Gat_a": "width", "Gat_b": "space", "Gat_c": "extension", "Gat_d": "space", "Gat_e": "area",
+    "Cnt_a": "size", "Cnt_b": "space", "Cnt_c": "enclosure", "Cnt_d": "enclosure", "Cnt_e": "space",
+    "Cnt_f": "space", "Cnt_g1": "space", "Cnt_g2": "enclosure",
+    "M1_a": "width", "M1_b": "space", "M1_c": "enclosure", "M1_c1": "enclosure", "M1_d": "area",
+    "NW_c": "enclosure", "NW_d": "space", "NW_e": "enclosure", "NW_f": "space",
+    "pSD_a": "width", "pSD_b": "space", "pSD_c": "enclosure", "pSD_c1": "enclosure", "pSD_d": "space",
+    "pSD_i": "enclosure", "pSD_j": "space", "pSD_k": "area",
+    "V1_a": "size", "V1_b": "space", "V1_c": "enclosure", "V1_c1": "enclosure",
+    "Mn_a": "width", "Mn_b": "space", "Mn_c": "enclosure", "Mn_d": "area",
+}
+NONZERO_KINDS = ("width", "space", "size")
+
 RULE_RANGE = (0.0, 1000.0)
 COUNT_LIMIT = 100000
 
@@ -268,6 +284,8 @@ def _check_kit(section):
     _check_keys("kit.rules", rules, REQUIRED_RULES)
     for name in REQUIRED_RULES:
         _check_number(f"kit.rules.{name}", rules[name], Number(*RULE_RANGE), {})
+        if rules[name] == 0 and RULE_KINDS[name] in NONZERO_KINDS:
+            raise TableError(f"kit.rules.{name}: 0 is not allowed, because a {RULE_KINDS[name]} rule must be above zero")
 
 
 def _check_own(section):

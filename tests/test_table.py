@@ -197,6 +197,40 @@ def test_rules_across_keys(real, tmp_path, keys, value, path):
     refused(tmp_path, data, f"{path}")
 
 
+# Refuse a kit rule of zero where it draws nothing
+
+def test_every_required_rule_has_a_kind():
+    assert sorted(table.RULE_KINDS) == sorted(table.REQUIRED_RULES)
+    assert set(table.RULE_KINDS.values()) == {"width", "space", "size", "enclosure", "extension", "area"}
+
+
+@pytest.mark.parametrize("name", table.REQUIRED_RULES)
+def test_zero_rule(real, tmp_path, name):
+    data = copy.deepcopy(real.data)
+    data["kit"]["rules"][name] = 0
+    if table.RULE_KINDS[name] in table.NONZERO_KINDS:
+        print(f"{name} = 0 ({table.RULE_KINDS[name]}): refused")
+        message = refused(tmp_path, data, f"kit.rules.{name}: 0 is not allowed", on_disk=True)
+        assert table.RULE_KINDS[name] in message
+    else:
+        print(f"{name} = 0 ({table.RULE_KINDS[name]}): accepted")
+        assert table.load(write(tmp_path, data)).kit(name) == 0.0
+
+
+def test_zero_gate_width_is_refused(real, tmp_path):
+    data = copy.deepcopy(real.data)
+    data["kit"]["rules"]["Gat_a"] = 0
+    refused(tmp_path, data, "kit.rules.Gat_a: 0 is not allowed, because a width rule must be above zero", on_disk=True)
+    data["kit"]["rules"]["Gat_a"] = 0.005
+    assert table.load(write(tmp_path, data)).kit("Gat_a") == 0.005
+
+
+def test_zero_metal_enclosure_is_accepted(real, tmp_path):
+    data = copy.deepcopy(real.data)
+    data["kit"]["rules"]["M1_c"] = 0
+    assert table.load(write(tmp_path, data)).kit("M1_c") == 0.0
+
+
 # Refuse bad files
 
 def test_missing_file(tmp_path):
