@@ -1,5 +1,6 @@
 """Layout primitives for lullgate cells"""
 
+import math
 import pathlib
 
 import klayout.db as db
@@ -37,6 +38,40 @@ class Cell:
         self.top = self.layout.create_cell(name)
         self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
         self.pins, self.nodes = {}, {}
+
+    # Devices and their rows
+
+    @staticmethod
+    def check_devices(name, table, widths=(), lengths=()):
+        """Refuse a device width under Act_a or a channel length under Gat_a, naming the constant."""
+        for kind, sizes, rule in (("width", dict(widths), "Act_a"), ("length", dict(lengths), "Gat_a")):
+            least = table.kit(rule)
+            for key, value in sizes.items():
+                number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                if not number or value < least - 1e-9:
+                    raise LayoutError(f"{name}: {key} = {value!r} um is not a device {kind}: "
+                                      f"it must be at least {rule} = {least:g} um")
+
+    @staticmethod
+    def rows(name, table, nmos_w, pmos_w):
+        """(bottom, top) of the NMOS and of the PMOS diffusion. The PMOS starts NW_c inside the NWell, and the
+        NMOS ends where the contact rows of the pads between them are one Metal1 space apart, the upper row
+        with an end cap below it."""
+        k, measured = table.kit, table.measured
+        p_bottom = measured("nwell_bottom_um") + k("NW_c")
+        n_top = p_bottom - 2 * (k("Cnt_e") + k("Cnt_a")) - k("M1_c1") - k("M1_b")
+        n_bottom, p_top = n_top - nmos_w, p_bottom + pmos_w
+
+        # Keep the gates inside their pSD and clear of the ties under the rails
+        psd, tap = measured("psd_edges_um"), measured("tap_height_um") / 2
+        tie = max(k("Act_b"), k("Gat_c") + k("Gat_d"))
+        lowest = max(psd[1] + max(k("pSD_j"), k("pSD_d")), measured("vss_rail_centre_um") + tap + tie)
+        highest = min(psd[3] - max(k("pSD_i"), k("pSD_c")), measured("vdd_rail_centre_um") - tap - tie)
+        if n_bottom < lowest - 1e-9:
+            raise LayoutError(f"{name}: an NMOS {nmos_w:g} um wide starts at {n_bottom:.3f} um, under the least {lowest:.3f} um")
+        if p_top > highest + 1e-9:
+            raise LayoutError(f"{name}: a PMOS {pmos_w:g} um wide ends at {p_top:.3f} um, over the most {highest:.3f} um")
+        return (n_bottom, n_top), (p_bottom, p_top)
 
     # Units and grid
 
@@ -131,6 +166,28 @@ class Cell:
                 self.pin(net, x1, y1, x2, y2, label_at=(track, (y1 + y2) / 2))
                 return track
         raise LayoutError(f"{self.name}: pin {net} in ({x1:g}, {y1:g}; {x2:g}, {y2:g}) covers no track with a Via1 landing")
+
+    def track_right(self, x):
+        """The first pin track at or right of x."""
+        pitch, offset = self.table.measured("pin_track_pitch_um"), self.table.measured("pin_track_offset_um")
+        return offset + math.ceil((x - offset) / pitch - 1e-9) * pitch
+
+    def track_left(self, x):
+        """The last pin track at or left of x."""
+        pitch, offset = self.table.measured("pin_track_pitch_um"), self.table.measured("pin_track_offset_um")
+        return offset + math.floor((x - offset) / pitch + 1e-9) * pitch
+
+    def corner(self, space, rise):
+        """The least offset, on the grid, of two shapes whose facing edges are rise apart across it, for
+        their corners to be space apart."""
+        run = math.sqrt(max(space ** 2 - rise ** 2, 0.0))
+        return math.ceil(run / self.grid - 1e-6) * self.grid
+
+    def least(self, side, other):
+        """The other side of a Metal1 box, at least other, that gives the box the kit's least area. It
+        grows in steps of two grid units, so that the centre of the box, and a pin's label, stay on the grid."""
+        steps = math.ceil(max(other, self.table.kit("M1_d") / side) / (2 * self.grid) - 1e-9)
+        return steps * 2 * self.grid
 
     def node(self, net, x, y):
         """A point on the Metal1 or diffusion of an internal net, for the decks and the upset study."""

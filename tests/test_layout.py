@@ -44,3 +44,78 @@ def test_c_element_with_an_undrawn_finger_count_is_refused(table):
     from lullgate import celement
     with pytest.raises(ValueError, match="3 fingers"):
         celement.draw("probe", table, 10, ("A", "B"), 3, 1.0)
+
+
+# Derive the rows and tracks from the table
+
+class Overridden:
+    """The real table with some kit rules replaced."""
+
+    def __init__(self, table, **rules):
+        self.table, self.rules = table, rules
+
+    def kit(self, rule):
+        return self.rules.get(rule, self.table.kit(rule))
+
+    def __getattr__(self, name):
+        return getattr(self.table, name)
+
+
+def test_rows_of_the_kit(table):
+    (n_bottom, n_top), (p_bottom, p_top) = Cell.rows("probe", table, 0.74, 1.12)
+    assert (n_bottom, n_top, p_bottom, p_top) == pytest.approx((0.49, 1.23, 2.06, 3.18))
+
+
+@pytest.mark.parametrize("nmos_w, pmos_w, words", [
+    (0.755, 1.12, "an NMOS 0.755 um wide starts at 0.475 um, under the least 0.480 um"),
+    (0.74, 1.125, "a PMOS 1.125 um wide ends at 3.185 um, over the most 3.180 um"),
+])
+def test_rows_just_past_the_ties(table, nmos_w, pmos_w, words):
+    Cell.rows("probe", table, 0.75, 1.12)
+    with pytest.raises(LayoutError, match=words):
+        Cell.rows("probe", Overridden(table, pSD_i=0.42), nmos_w, pmos_w)
+
+
+@pytest.mark.parametrize("rules", [{"pSD_j": 0.35, "pSD_d": 0.2}, {"pSD_j": 0.2, "pSD_d": 0.35},
+                                   {"Act_b": 0.38, "Gat_c": 0.1}, {"Act_b": 0.1, "Gat_c": 0.31}])
+def test_rows_take_the_largest_clearance(table, rules):
+    with pytest.raises(LayoutError, match="under the least 0.530 um"):
+        Cell.rows("probe", Overridden(table, **rules), 0.74, 1.12)
+
+
+@pytest.mark.parametrize("space, rise, offset", [(0.18, 0.09, 0.16), (0.18, 0.0, 0.18), (0.18, 0.18, 0.0), (0.18, 0.3, 0.0)])
+def test_corner_offset(table, space, rise, offset):
+    assert Cell("probe", table, 4).corner(space, rise) == pytest.approx(offset)
+
+
+@pytest.mark.parametrize("side, other, least", [(0.21, 0.0, 0.43), (0.40, 0.21, 0.23), (1.0, 0.21, 0.21), (0.43, 0.0, 0.21)])
+def test_least_metal(table, side, other, least):
+    assert Cell("probe", table, 4).least(side, other) == pytest.approx(least)
+
+
+@pytest.mark.parametrize("x, right, left", [(0.48, 0.48, 0.48), (0.481, 0.96, 0.48), (0.959, 0.96, 0.48), (0.0, 0.0, 0.0)])
+def test_tracks(table, x, right, left):
+    cell = Cell("probe", table, 4)
+    assert (cell.track_right(x), cell.track_left(x)) == pytest.approx((right, left))
+
+
+# Refuse device sizes
+
+@pytest.mark.parametrize("sizes, words", [
+    ({"lengths": {"KEEPER_L": -1.0}}, "probe: KEEPER_L = -1.0 um is not a device length: it must be at least Gat_a = 0.13 um"),
+    ({"lengths": {"KEEPER_L": 0}}, "probe: KEEPER_L = 0 um is not a device length"),
+    ({"lengths": {"KEEPER_L": 0.125}}, "probe: KEEPER_L = 0.125 um is not a device length"),
+    ({"widths": {"NMOS_W": 0.145}}, "probe: NMOS_W = 0.145 um is not a device width: it must be at least Act_a = 0.15 um"),
+    ({"widths": {"NMOS_W": 0.74, "PMOS_W": "1.12"}}, "probe: PMOS_W = '1.12' um is not a device width"),
+    ({"widths": {"NMOS_W": True}}, "probe: NMOS_W = True um is not a device width"),
+    ({"widths": {"NMOS_W": float("nan")}}, "probe: NMOS_W = nan um is not a device width"),
+    ({"widths": {"NMOS_W": None}}, "probe: NMOS_W = None um is not a device width"),
+])
+def test_device_size_is_refused(table, sizes, words):
+    with pytest.raises(LayoutError) as error:
+        Cell.check_devices("probe", table, **sizes)
+    assert str(error.value).startswith(words), str(error.value)
+
+
+def test_device_sizes_at_the_least_pass(table):
+    Cell.check_devices("probe", table, widths={"NMOS_W": 0.15, "KEEPER_W": 0.3}, lengths={"KEEPER_L": 0.13})
