@@ -9,6 +9,8 @@ NMOS_W, PMOS_W, KEEPER_W = 0.74, 1.12, 0.30
 
 def draw(name, table, sites, inputs, fingers, keeper_l):
     """A THnn gate: every input in series in both networks, a keeper of keeper_l, an inverter of one or two fingers."""
+    Cell.check_devices(name, table, widths={"NMOS_W": NMOS_W, "PMOS_W": PMOS_W, "KEEPER_W": KEEPER_W},
+                       lengths={"KEEPER_L": keeper_l})
     cell = Cell(name, table, sites)
     cell.template()
     k = table.kit
@@ -23,10 +25,7 @@ def draw(name, table, sites, inputs, fingers, keeper_l):
     half = strap / 2
 
     # Rows of the two diffusions
-    n_bottom = 0.49
-    n_top = n_bottom + NMOS_W
-    p_bottom = table.measured("nwell_bottom_um") + k("NW_c")
-    p_top = p_bottom + PMOS_W
+    (n_bottom, n_top), (p_bottom, p_top) = Cell.rows(name, table, NMOS_W, PMOS_W)
     n_rows = [n_bottom + in_activ + contact / 2, n_top - in_activ - contact / 2]
     p_rows = [p_bottom + in_activ + contact / 2, (p_bottom + p_top) / 2, p_top - in_activ - contact / 2]
 
@@ -37,7 +36,7 @@ def draw(name, table, sites, inputs, fingers, keeper_l):
 
     # Columns: rail | inputs | ZB | keeper | rail | inverter | Z, then | inverter | rail for a second finger
     x = {}
-    x["rail0"] = 0.20 + in_activ + contact / 2
+    x["rail0"] = table.own("side_margin_um") + in_activ + contact / 2
     x[inputs[0]] = x["rail0"] + contact / 2 + to_gate + gate / 2
 
     # Set the first pad left of its gate, so that the second pad fits at the least gate pitch

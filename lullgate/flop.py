@@ -15,9 +15,12 @@ BUFFER = (0.42, 0.64)
 OUTPUT = (0.74, 1.12)
 WIDE = (0.74, 1.12)
 
-# Row style of the gates
-N_BOTTOM = 0.49
-SIDE = 0.20
+
+def widths():
+    """Every device width above, by the name of its constant."""
+    sizes = {"CLOCK": CLOCK, "RESET": RESET, "BUFFER": BUFFER, "OUTPUT": OUTPUT, "WIDE": WIDE}
+    sizes.update({f"STAGES[{number}][{part!r}]": pair for number, stage in enumerate(STAGES) for part, pair in stage.items()})
+    return {f"{key}[{side}]": width for key, pair in sizes.items() for side, width in enumerate(pair)}
 
 
 class Geometry:
@@ -34,6 +37,7 @@ class Geometry:
         self.line = max(k("Mn_a"), self.via + 2 * k("Mn_c"))
         self.line_space, self.line_area = k("Mn_b"), k("Mn_d")
         self.grid = k("grid")
+        self.side = table.own("side_margin_um")
         self.site = table.measured("site_width_um")
         self.pitch = table.measured("pin_track_pitch_um")
         self.offset = table.measured("pin_track_offset_um")
@@ -55,10 +59,7 @@ class Geometry:
         self.island = 2 * self.edge + self.activ_space
 
         # Diffusion rows
-        self.n_bottom = N_BOTTOM
-        self.n_top = N_BOTTOM + WIDE[0]
-        self.p_bottom = table.measured("nwell_bottom_um") + k("NW_c")
-        self.p_top = self.p_bottom + WIDE[1]
+        (self.n_bottom, self.n_top), (self.p_bottom, self.p_top) = Cell.rows("flop", table, *WIDE)
         self.n0, self.n1 = self.n_bottom + self.edge, self.n_top - self.edge
         self.p1, self.p3 = self.p_bottom + self.edge, self.p_top - self.edge
         self.p2 = self.p3 - contact - self.contact_space
@@ -69,7 +70,7 @@ class Geometry:
         self.low = self.n_top + self.contact_to_activ + contact / 2
         self.high = self.p_bottom - self.contact_to_activ - contact / 2
         narrow = [size for stage in STAGES for size in stage.values() if size != WIDE]
-        self.narrow_n_top = N_BOTTOM + max(n for n, _ in narrow)
+        self.narrow_n_top = self.n_bottom + max(n for n, _ in narrow)
         self.narrow_p_bottom = self.p_top - max(p for _, p in narrow)
         self.clock_low = self.narrow_n_top + self.contact_to_activ + contact / 2
         self.clock_high = self.narrow_p_bottom - self.contact_to_activ - contact / 2
@@ -120,7 +121,7 @@ def plan(g):
     x = {}
 
     # Place the CLK inverter, its pin left of every line
-    x["clock_supply"] = SIDE + g.edge
+    x["clock_supply"] = g.side + g.edge
     x["clk_in"] = x["clock_supply"] + g.to_column
     x["ckb"] = x["clk_in"] + g.past_metal
 
@@ -188,6 +189,7 @@ class Flop:
     """A two-stage synchroniser with its clock, reset and output inverters."""
 
     def __init__(self, name, table, data, output):
+        Cell.check_devices(name, table, widths=widths())
         self.g = g = Geometry(table)
         self.data, self.output = data, output
         self.x = plan(g)
@@ -196,7 +198,7 @@ class Flop:
         # Size the cell around the output pin
         q = self.x["q"]
         self.out_right = max(q + g.half, g.on_track(q - g.half + g.long) + g.long)
-        sites = math.ceil((max(self.out_right, q + g.edge) + SIDE) / g.site - 1e-9)
+        sites = math.ceil((max(self.out_right, q + g.edge) + g.side) / g.site - 1e-9)
         self.cell = Cell(name, table, sites)
 
     # Primitives

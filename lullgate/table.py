@@ -126,6 +126,7 @@ OWN = {
     "upset_max_step_ps": Number(0.1, 1000.0),
     "constraint_bisection_steps": Number(1, 100, integer=True),
     "constraint_bisection_tolerance_pct": Number(0.01, 50.0),
+    "side_margin_um": Number(0.05, 1.0),
 }
 
 SCHEMA = {"measured": MEASURED, "kit": KIT, "own": OWN, "cells": "cells"}

@@ -1,5 +1,6 @@
 """Cell generators"""
 
+import importlib.util
 import pathlib
 import re
 import subprocess
@@ -81,3 +82,74 @@ def test_generator_refuses_a_missing_table(tmp_path):
     run, gds, _ = generate(CELLS[0], tmp_path, tmp_path / "nokit.yaml")
     assert run.returncode == 2
     assert "nokit.yaml" in run.stderr
+
+
+def test_generator_refuses_a_zero_gate_width(tmp_path):
+    text = (ROOT / "rules/sg13g2_ncl.yaml").read_text()
+    zero = tmp_path / "zero.yaml"
+    zero.write_text(re.sub(r"^(\s+)Gat_a: .*$", r"\1Gat_a: 0", text, count=1, flags=re.M))
+    run, gds, _ = generate("TH23_1", tmp_path, zero)
+    print(run.stderr)
+    assert run.returncode == 2
+    assert "kit.rules.Gat_a: 0 is not allowed" in run.stderr and "empty" not in run.stderr
+    assert not gds.exists()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_devices_keep_the_side_margin(cell, tmp_path):
+    run, gds, _ = generate(cell, tmp_path)
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    boundary = db.Region(top.shapes(layout.layer(189, 4))).bbox()
+    margin = round(yaml.safe_load((ROOT / "rules/sg13g2_ncl.yaml").read_text())["own"]["side_margin_um"]["value"] * 1000)
+
+    # Leave out the ties under the rails, which run the whole width
+    tie = round(yaml.safe_load((ROOT / "rules/sg13g2_ncl.yaml").read_text())["measured"]["tap_height_um"]["value"] * 500)
+    devices = db.Region(top.shapes(layout.layer(1, 0))) & db.Region(db.Box(boundary.left, tie, boundary.right, boundary.top - tie))
+    print(f"{cell}: Activ {devices.bbox().left - boundary.left} nm from the left, {boundary.right - devices.bbox().right} nm from the right")
+    assert devices.bbox().left - boundary.left >= margin
+    assert boundary.right - devices.bbox().right >= margin
+
+
+# Refuse device sizes in the generators
+
+def generator(cell):
+    """The generator of a cell as a module, so that a test can change its device sizes."""
+    spec = importlib.util.spec_from_file_location(f"generator_{cell}", ROOT / "cells" / cell / f"{cell}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("cell", ["TH23_1", "TH22_1"])
+@pytest.mark.parametrize("constant, value, words", [
+    ("KEEPER_L", -1.0, "KEEPER_L = -1.0 um is not a device length: it must be at least Gat_a = 0.13 um"),
+    ("KEEPER_L", 0.0, "KEEPER_L = 0.0 um is not a device length: it must be at least Gat_a = 0.13 um"),
+    ("KEEPER_L", 0.125, "KEEPER_L = 0.125 um is not a device length"),
+    ("KEEPER_W", 0.145, "KEEPER_W = 0.145 um is not a device width: it must be at least Act_a = 0.15 um"),
+    ("NMOS_W", 0.145, "NMOS_W = 0.145 um is not a device width: it must be at least Act_a = 0.15 um"),
+])
+def test_generator_refuses_a_device_size(cell, constant, value, words, monkeypatch):
+    from lullgate import celement
+    from lullgate import table as rule_table
+    from lullgate.layout import LayoutError
+
+    module = generator(cell)
+    owner = module if hasattr(module, constant) else celement
+    monkeypatch.setattr(owner, constant, value)
+    print(f"{cell}: {constant} = {value} in {owner.__name__}")
+    with pytest.raises(LayoutError) as error:
+        module.draw(rule_table.load())
+    assert str(error.value).startswith(f"{cell}: {words}"), str(error.value)
+
+
+def test_generator_refuses_an_nmos_too_wide_for_its_row(monkeypatch):
+    from lullgate import table as rule_table
+    from lullgate.layout import LayoutError
+
+    module = generator("TH23_1")
+    monkeypatch.setattr(module, "NMOS_W", 0.755)
+    with pytest.raises(LayoutError, match="TH23_1: an NMOS 0.755 um wide starts at 0.475 um"):
+        module.draw(rule_table.load())

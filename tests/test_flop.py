@@ -44,8 +44,20 @@ def test_real_table_draws_both_cells(table):
 
 def test_metal_space_just_past_the_rows_is_refused(table):
     gap = tightest_gap(table)
-    with pytest.raises(LayoutError, match="under the .* Metal1 space"):
+
+    # A wider Metal1 space also lowers the NMOS, which the rows refuse first
+    with pytest.raises(LayoutError, match="under the least"):
         flop.Geometry(Overridden(table, M1_b=round(gap + 0.005, 3)))
+
+
+@pytest.mark.parametrize("space, refused", [(0.24, False), (0.245, True)])
+def test_line_space_just_past_the_rows_is_refused(table, space, refused):
+    print(f"Mn_b = {space}, so the ck and ckb landings come {space - 0.21:.3f} um nearer the contact rows")
+    if refused:
+        with pytest.raises(LayoutError, match="ck landing above the NMOS contacts is 0.175 um, under the 0.18 um Metal1 space"):
+            flop.Geometry(Overridden(table, Mn_b=space))
+    else:
+        assert tightest_gap(Overridden(table, Mn_b=space)) == pytest.approx(0.18)
 
 
 def test_larger_metal_area_is_refused(table):
@@ -61,3 +73,24 @@ def test_larger_via_space_is_refused(table):
 def test_unknown_data_input_is_refused(table):
     with pytest.raises(LayoutError, match="neither D nor VDD"):
         flop.draw("SYNC2R_1", table, "nokit", "Q")
+
+
+@pytest.mark.parametrize("constant, value, words", [
+    ("RESET", (-0.42, 0.64), "RESET[0] = -0.42 um is not a device width: it must be at least Act_a = 0.15 um"),
+    ("RESET", (0.0, 0.64), "RESET[0] = 0.0 um is not a device width"),
+    ("RESET", (0.42, 0.145), "RESET[1] = 0.145 um is not a device width: it must be at least Act_a = 0.15 um"),
+    ("STAGES", ({"pass": (0.55, 0.84), "hold": (0.145, 0.84), "nand": (0.74, 1.12), "nor": (0.74, 1.12)},)
+     + flop.STAGES[1:], "STAGES[0]['hold'][0] = 0.145 um is not a device width"),
+])
+def test_device_width_is_refused(table, monkeypatch, constant, value, words):
+    monkeypatch.setattr(flop, constant, value)
+    print(f"{constant} = {value}")
+    with pytest.raises(LayoutError) as error:
+        flop.draw("SYNC2R_1", table, "D", "Q")
+    assert str(error.value).startswith(f"SYNC2R_1: {words}"), str(error.value)
+
+
+def test_widths_name_every_device():
+    names = flop.widths()
+    assert names["CLOCK[0]"] == 0.74 and names["STAGES[1]['nor'][1]"] == 0.64
+    assert len(names) == 2 * (5 + sum(len(stage) for stage in flop.STAGES))

@@ -231,6 +231,26 @@ def test_zero_metal_enclosure_is_accepted(real, tmp_path):
     assert table.load(write(tmp_path, data)).kit("M1_c") == 0.0
 
 
+# Refuse a bad layout key of the own section
+
+@pytest.mark.parametrize("key", ["side_margin_um"])
+def test_layout_key(real, tmp_path, key):
+    field = table.OWN[key]
+    for value, words in ((None, "missing key"), (field.low - 0.001, "is below the allowed"),
+                         (field.high + 0.001, "is above the allowed"), ("0.20", "is not a number"),
+                         (True, "is not a number"), (float("inf"), "is not a number"), ([0.2], "is not a number")):
+        data = copy.deepcopy(real.data)
+        if value is None:
+            del data["own"][key]
+        else:
+            data["own"][key]["value"] = value
+        print(f"own.{key} = {value!r}")
+        refused(tmp_path, data, f"own.{key}: {words}" if value is None else f"own.{key}: ", on_disk=True)
+        if value is not None:
+            refused(tmp_path, data, words, on_disk=True)
+    assert real.own(key) == 0.20
+
+
 # Refuse bad files
 
 def test_missing_file(tmp_path):

@@ -15,6 +15,8 @@ NMOS_W, PMOS_W, KEEPER_W, KEEPER_L = 0.74, 1.12, 0.30, 1.50
 
 
 def draw(table):
+    Cell.check_devices(NAME, table, widths={"NMOS_W": NMOS_W, "PMOS_W": PMOS_W, "KEEPER_W": KEEPER_W},
+                       lengths={"KEEPER_L": KEEPER_L})
     cell = Cell(NAME, table, SITES)
     cell.template()
     k = table.kit
@@ -22,15 +24,13 @@ def draw(table):
     gate, gate_space, endcap, poly_to_activ = k("Gat_a"), k("Gat_b"), k("Gat_c"), k("Gat_d")
     on_poly, poly_to_contact_activ = k("Cnt_d"), k("Cnt_e")
     metal_space, endcap_metal, activ_space = k("M1_b"), k("M1_c1"), k("Act_b")
+    long, short = k("V1_a") / 2 + k("V1_c1"), k("V1_a") / 2 + k("V1_c")
     pad = contact + 2 * on_poly
     strap = contact + 2 * endcap_metal
     half = strap / 2
 
     # Rows of the two diffusions
-    n_bottom = 0.49
-    n_top = n_bottom + NMOS_W
-    p_bottom = table.measured("nwell_bottom_um") + k("NW_c")
-    p_top = p_bottom + PMOS_W
+    (n_bottom, n_top), (p_bottom, p_top) = Cell.rows(NAME, table, NMOS_W, PMOS_W)
     n_rows = [n_bottom + in_activ + contact / 2, n_top - in_activ - contact / 2]
     p_rows = [p_bottom + in_activ + contact / 2, (p_bottom + p_top) / 2, p_top - in_activ - contact / 2]
 
@@ -40,13 +40,19 @@ def draw(table):
 
     # Columns: rail | RESET_B | ZB (PMOS) | B | A | ZB (NMOS) | keeper | rail | inverter | Z
     x = {}
-    x["rail0"] = 0.20 + in_activ + contact / 2
+    x["rail0"] = table.own("side_margin_um") + in_activ + contact / 2
     x["RB"] = x["rail0"] + contact / 2 + to_gate + gate / 2
     x["zb_p"] = x["RB"] + gate / 2 + to_gate + contact / 2
     x["B"] = x["zb_p"] + contact / 2 + to_gate + gate / 2
-    x["A"] = x["B"] + 0.485
+
+    # Set the A pad on the high row a poly space from the B pad on the low row, corner to corner
+    corner = cell.corner(gate_space, (high - pad / 2) - (low + pad / 2))
+    x["A"] = x["B"] + max(pad / 2 + gate_space + gate / 2, pad + corner)
     a_contact = x["A"]
-    a_pin_right = a_contact + contact / 2 + endcap_metal
+
+    # Run the A pin from a landing on the track left of its contact, past the contact to the least area
+    a_pin_left = min(cell.track_left(a_contact) - long, a_contact - contact / 2 - endcap_metal)
+    a_pin_right = max(a_contact + contact / 2 + endcap_metal, a_pin_left + cell.least(contact + endcap_metal, 0))
     x["zb_n"] = a_pin_right + metal_space + half
     keeper_left = x["zb_n"] + contact / 2 + in_activ + poly_to_activ
     keeper_right = keeper_left + KEEPER_L
@@ -54,8 +60,10 @@ def draw(table):
     zb_k_end = x["zb_k"] + contact / 2 + in_activ
     x["rail1"] = zb_k_end + activ_space + in_activ + contact / 2
     x["inv"] = x["rail1"] + contact / 2 + to_gate + gate / 2
-    inv_contact = x["inv"] - 0.10
-    x["out"] = max(x["inv"] + gate / 2 + to_gate + contact / 2, inv_contact + contact / 2 + metal_space + half)
+    x["out"] = x["inv"] + gate / 2 + to_gate + contact / 2
+
+    # Set the inverter pad left of its gate, so that ZB drops to it a Metal1 space from the Z strap
+    inv_contact = x["out"] - half - metal_space - contact / 2
 
     # NMOS diffusion: VSS [RESET_B] [B] [A] ZB [keeper] VSS [inverter] Z
     n_neck = (n_top - KEEPER_W, n_top)
@@ -109,16 +117,18 @@ def draw(table):
     cell.metal(x["zb_p"] - half, bottom_row[0], inv_contact + contact / 2, bottom_row[1])
     cell.metal(inv_contact - contact / 2, high - contact / 2 - endcap_metal, inv_contact + contact / 2, bottom_row[1])
 
-    # Z net
-    out_right = x["out"] + half + 0.35
+    # Z net, its strap wide enough for a Via1 landing across it on a track
+    out_right = max(x["out"] + half, cell.track_right(x["out"] - half + short) + short)
     cell.metal(x["out"] - half, n_rows[0] - contact / 2, out_right, p_rows[2] + contact / 2)
     cell.metal(keeper_contact - contact / 2 - endcap_metal, low - contact / 2, x["out"], low + contact / 2)
 
     # Input pins
     pin_high = (high - contact / 2 - endcap_metal, high + contact / 2)
-    rb_pin = (x["RB"] - contact / 2 - endcap_metal - 0.14, pin_high[0], x["RB"] + contact / 2 + endcap_metal + 0.03, pin_high[1])
-    b_pin = (x["B"] - contact / 2 - 0.18, n_rows[1] - contact / 2, x["B"] + contact / 2 + endcap_metal, low + contact / 2)
-    a_pin = (x["B"] + gate / 2 + 0.115, pin_high[0], a_pin_right, pin_high[1])
+    rb_left = min(cell.track_left(x["RB"]) - long, x["RB"] - contact / 2 - endcap_metal)
+    rb_right = max(x["RB"] + contact / 2 + endcap_metal, rb_left + cell.least(pin_high[1] - pin_high[0], 0))
+    rb_pin = (rb_left, pin_high[0], rb_right, pin_high[1])
+    b_pin = (cell.track_left(x["B"]) - short, n_rows[1] - contact / 2, x["B"] + contact / 2 + endcap_metal, low + contact / 2)
+    a_pin = (a_pin_left, pin_high[0], a_pin_right, pin_high[1])
     for net, box in (("RESET_B", rb_pin), ("B", b_pin), ("A", a_pin)):
         cell.metal(*box)
         cell.track_pin(net, *box)

@@ -15,6 +15,8 @@ NMOS_W, PMOS_W, KEEPER_W, KEEPER_L = 0.74, 1.12, 0.30, 1.00
 
 
 def draw(table):
+    Cell.check_devices(NAME, table, widths={"NMOS_W": NMOS_W, "PMOS_W": PMOS_W, "KEEPER_W": KEEPER_W},
+                       lengths={"KEEPER_L": KEEPER_L})
     cell = Cell(NAME, table, SITES)
     cell.template()
     k = table.kit
@@ -22,14 +24,12 @@ def draw(table):
     gate, gate_space, endcap, poly_to_activ = k("Gat_a"), k("Gat_b"), k("Gat_c"), k("Gat_d")
     on_poly, poly_to_contact_activ = k("Cnt_d"), k("Cnt_e")
     metal_space, endcap_metal = k("M1_b"), k("M1_c1")
+    long, short = k("V1_a") / 2 + k("V1_c1"), k("V1_a") / 2 + k("V1_c")
     pad = contact + 2 * on_poly
     strap = contact + 2 * endcap_metal
 
     # Rows of the two diffusions
-    n_bottom = 0.49
-    n_top = n_bottom + NMOS_W
-    p_bottom = table.measured("nwell_bottom_um") + k("NW_c")
-    p_top = p_bottom + PMOS_W
+    (n_bottom, n_top), (p_bottom, p_top) = Cell.rows(NAME, table, NMOS_W, PMOS_W)
     n_rows = [n_bottom + in_activ + contact / 2, n_top - in_activ - contact / 2]
     p_rows = [p_bottom + in_activ + contact / 2, (p_bottom + p_top) / 2, p_top - in_activ - contact / 2]
 
@@ -39,7 +39,7 @@ def draw(table):
 
     # Columns, left to right
     x = {}
-    x["n0"] = 0.20 + in_activ + contact / 2
+    x["n0"] = table.own("side_margin_um") + in_activ + contact / 2
     x["A1"] = x["n0"] + contact / 2 + to_gate + gate / 2
     x["B1"] = x["A1"] + pad / 2 + gate_space + gate / 2
     x["n2"] = x["B1"] + gate / 2 + to_gate + contact / 2
@@ -97,9 +97,8 @@ def draw(table):
     for y in p_rows:
         cell.contact(vdd_left, y)
 
-    # Gate contacts
-    b_contact = x["n2"] + 0.08
-    c_contact = x["n4"]
+    # Gate contacts, B and C in the middle of their bridges
+    b_contact, c_contact = x["n2"], x["n4"]
     keeper_contact = x["n6"] + strap / 2 + metal_space + endcap_metal + contact / 2
     for point in ((x["A1"], low), (x["A2"], low), (b_contact, high), (c_contact, high),
                   (keeper_contact, low), (inv_contact, high)):
@@ -120,22 +119,28 @@ def draw(table):
     cell.metal(x["n6"] - half, n_rows[0] - contact / 2, x["n6"] + half, p_rows[2] + contact / 2)
     cell.metal(x["n6"] - half, high - contact / 2, inv_contact + contact / 2 + endcap_metal, high + contact / 2)
 
-    # Z net
-    out_right = x["out"] + half + 0.10
+    # Z net, its strap wide enough for a Via1 landing across it on a track
+    out_right = max(x["out"] + half, cell.track_right(x["out"] - half + short) + short)
     cell.metal(x["out"] - half, n_rows[0] - contact / 2, out_right, p_rows[2] + contact / 2)
     cell.metal(keeper_contact - contact / 2 - endcap_metal, low - contact / 2, x["out"], low + contact / 2)
 
     # A net and its pin
     a_left = x["A1"] - contact / 2 - endcap_metal
     cell.metal(a_left, low - contact / 2, a_pad_right, low + contact / 2)
-    a_pin = (0.335, low - contact / 2, x["A1"] + contact / 2 + endcap_metal, low - contact / 2 + 0.23)
+    a_pin_left, a_pin_right = min(cell.track_left(x["A1"]) - long, a_left), x["A1"] + contact / 2 + endcap_metal
+    a_pin = (a_pin_left, low - contact / 2, a_pin_right, low - contact / 2 + cell.least(a_pin_right - a_pin_left, 2 * short))
     cell.metal(*a_pin)
     cell.track_pin("A", *a_pin)
 
-    # B and C pads with their pins
+    # B and C pins from the contact to a landing on the next track, widened to the least area
     pin_bottom, pin_top = high - contact / 2 - endcap_metal, high + contact / 2
-    b_pin = (b_contact - contact / 2 - endcap_metal - 0.10, pin_bottom, b_contact + contact / 2 + 0.17, pin_top)
-    c_pin = (c_contact - contact / 2 - endcap_metal, pin_bottom, c_contact + contact / 2 + 0.39, pin_top)
+
+    def pin_box(centre):
+        right = max(centre + contact / 2 + endcap_metal, cell.track_right(centre) + long)
+        left = min(centre - contact / 2 - endcap_metal, right - cell.least(pin_top - pin_bottom, 0))
+        return left, pin_bottom, right, pin_top
+
+    b_pin, c_pin = pin_box(b_contact), pin_box(c_contact)
     for net, box in (("B", b_pin), ("C", c_pin)):
         cell.metal(*box)
         cell.track_pin(net, *box)

@@ -15,6 +15,8 @@ NMOS_W, PMOS_W, KEEPER_W, KEEPER_L = 0.74, 1.12, 0.30, 1.50
 
 
 def draw(table):
+    Cell.check_devices(NAME, table, widths={"NMOS_W": NMOS_W, "PMOS_W": PMOS_W, "KEEPER_W": KEEPER_W},
+                       lengths={"KEEPER_L": KEEPER_L})
     cell = Cell(NAME, table, SITES)
     cell.template()
     k = table.kit
@@ -22,16 +24,14 @@ def draw(table):
     gate, gate_space, endcap, poly_to_activ = k("Gat_a"), k("Gat_b"), k("Gat_c"), k("Gat_d")
     on_poly, poly_to_contact_activ = k("Cnt_d"), k("Cnt_e")
     metal_space, endcap_metal = k("M1_b"), k("M1_c1")
+    long, short = k("V1_a") / 2 + k("V1_c1"), k("V1_a") / 2 + k("V1_c")
     pad = contact + 2 * on_poly
     strap = contact + 2 * endcap_metal
     half = strap / 2
-    pad_pitch = pad / 2 + gate_space + gate / 2 + 0.005
+    pad_pitch = pad / 2 + gate_space + gate / 2
 
     # Rows of the two diffusions
-    n_bottom = 0.49
-    n_top = n_bottom + NMOS_W
-    p_bottom = table.measured("nwell_bottom_um") + k("NW_c")
-    p_top = p_bottom + PMOS_W
+    (n_bottom, n_top), (p_bottom, p_top) = Cell.rows(NAME, table, NMOS_W, PMOS_W)
     n_rows = [n_bottom + in_activ + contact / 2, n_top - in_activ - contact / 2]
     p_rows = [p_bottom + in_activ + contact / 2, (p_bottom + p_top) / 2, p_top - in_activ - contact / 2]
     bottom_row = (p_rows[0] - contact / 2, p_rows[0] + contact / 2)
@@ -42,9 +42,12 @@ def draw(table):
 
     # Columns: ZB [B] [C] [D] VSS [D] n1 [C] VSS [B] n1 [A] ZB [keeper] rail [inverter] Z
     x = {}
-    x["zb0"] = 0.20 + in_activ + contact / 2
+    x["zb0"] = table.own("side_margin_um") + in_activ + contact / 2
     x["B1"] = x["zb0"] + half + metal_space + half
-    x["C1"] = x["B1"] + pad_pitch + 0.06
+
+    # Set the C pad on the low row a poly space from the B pad on the high row, corner to corner
+    corner = cell.corner(gate_space, (high - pad / 2) - (low + pad / 2))
+    x["C1"] = x["B1"] + max(pad_pitch, pad + corner)
     x["D1"] = x["C1"] + pad_pitch
     x["vss3"] = x["D1"] + gate / 2 + to_gate + contact / 2
     x["D2"] = x["vss3"] + contact / 2 + to_gate + gate / 2
@@ -92,8 +95,8 @@ def draw(table):
     cell.poly(inv_pad_left, high - pad / 2, inv_pad_left + pad, high + pad / 2)
 
     # D: the short gate rises into a strip that joins the long one and climbs to a pad clear of the PMOS
-    strip = (high - 0.04, high + 0.09)
-    d_riser = x["C1"] + 0.01
+    strip = (low + pad / 2 + gate_space, low + pad / 2 + gate_space + gate)
+    d_riser = x["C1"]
     d_pad_y = bottom_row[1] + metal_space + contact / 2 + endcap_metal
     cell.poly(x["D1"] - gate / 2, n_end, x["D1"] + gate / 2, strip[1])
     cell.poly(d_riser - gate / 2, strip[0], x["D2"] + gate / 2, strip[1])
@@ -129,8 +132,8 @@ def draw(table):
     cell.metal(x["zb7"] - half, n_rows[0] - contact / 2, x["zb7"] + half, p_rows[2] + contact / 2)
     cell.metal(x["zb7"] - half, high - contact / 2, inv_contact + contact / 2 + endcap_metal, high + contact / 2)
 
-    # Z net
-    out_right = x["out"] + half + 0.135
+    # Z net, its strap wide enough for a Via1 landing across it on a track
+    out_right = max(x["out"] + half, cell.track_right(x["out"] - half + short) + short)
     cell.metal(x["out"] - half, n_rows[0] - contact / 2, out_right, p_rows[2] + contact / 2)
     cell.metal(keeper_contact - contact / 2 - endcap_metal, low - contact / 2, x["out"], low + contact / 2)
 
@@ -139,17 +142,13 @@ def draw(table):
     cell.metal(x["C1"] - contact / 2 - endcap_metal, low - contact / 2, x["C2"] + contact / 2 + endcap_metal, low + contact / 2)
 
     # Input pins
-    pitch = table.measured("pin_track_pitch_um")
-    b_track = round(x["C2"] / pitch + 0.5) * pitch
-    c_track = round(x["vss3"] / pitch) * pitch
-    a_track = round((x["n6"] - 0.05) / pitch) * pitch
-    d_track = round((d_riser - 0.1) / pitch) * pitch
-    landing_x, landing_y = 0.145, 0.105
-    b_pin = (b_track - landing_x, high + contact / 2 - 2 * landing_y, b_track + landing_x, high + contact / 2)
-    c_pin = (c_track - landing_x, low + contact / 2 - 2 * landing_y, c_track + landing_x, low + contact / 2)
-    a_pin = (a_track - landing_x, low - contact / 2, a_pad_right, low - contact / 2 + 2 * landing_y)
-    d_pin = (d_track - landing_x, d_pad_y - contact / 2 - endcap_metal, d_riser + contact / 2 + endcap_metal,
-             d_pad_y - contact / 2 - endcap_metal + 2 * landing_y)
+    b_track, c_track = cell.track_right(x["C2"]), cell.track_right(x["vss3"])
+    a_track, d_track = cell.track_left(x["n6"]), cell.track_left(d_riser)
+    b_pin = (b_track - long, high + contact / 2 - 2 * short, b_track + long, high + contact / 2)
+    c_pin = (c_track - long, low + contact / 2 - 2 * short, c_track + long, low + contact / 2)
+    a_pin = (a_track - long, low - contact / 2, a_pad_right, low - contact / 2 + 2 * short)
+    d_pin = (d_track - long, d_pad_y - contact / 2 - endcap_metal, d_riser + contact / 2 + endcap_metal,
+             d_pad_y - contact / 2 - endcap_metal + 2 * short)
     for net, box in (("A", a_pin), ("B", b_pin), ("C", c_pin), ("D", d_pin)):
         cell.metal(*box)
         cell.track_pin(net, *box)
