@@ -168,7 +168,7 @@ def test_planted_fault_is_caught(tmp_path):
     result = deck("--library", "lullgate", "--gds", gds, "--nodes", tmp_path, "--out", tmp_path / "out.txt")
     assert result.returncode == 1, result.stdout + result.stderr
     assert pair_lines(result.stdout) == [
-        "TH22R_1 ZB Z: 0.590 um, under 0.600 um, violation (ZB at 4.130, 2.060 um, Z at 4.720, 2.060 um)"]
+        "TH22R_1 ZB Z: 0.590 um, under 0.600 um, violation (ZB at 4.125, 2.060 um, Z at 4.715, 2.060 um)"]
 
 
 # Find the kit flip-flop's pairs through the kit's LVS
@@ -222,7 +222,7 @@ def test_th22r_1_distance_against_the_generator_coordinates():
     from lullgate import table as rule_table
     k = rule_table.load().kit
     contact, to_gate, in_activ, gate, poly_to_activ, space = k("Cnt_a"), k("Cnt_f"), k("Cnt_c"), k("Gat_a"), k("Gat_d"), k("Act_b")
-    keeper_right = 2.26 + 1.50
+    keeper_right = 2.255 + 1.50
     zb_island_end = keeper_right + poly_to_activ + in_activ + contact + in_activ
     inverter = zb_island_end + space + in_activ + contact + to_gate + gate / 2
     z_drain_start = inverter + gate / 2
