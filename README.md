@@ -59,13 +59,13 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 
 ## Cells
 
-The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The figures of TH23_1, TH34W2_1 and TH22R_1 come from the CI run of commit 74fdbfe, those of the synchronisers from the run on commit fa4ad8b and those of TH22_1, TH22_2 and TH33_1 from the run on commit c4a3022, which added them to the configuration; no layout has changed since its figures were taken. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
+The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The areas of TH23_1, TH34W2_1 and TH22R_1 come from the CI run of commit 74fdbfe, those of the synchronisers from the run on commit fa4ad8b and those of TH22_1, TH22_2 and TH33_1 from the run on commit c4a3022, which added them to the configuration. The wiring capacitance of TH23_1, TH34W2_1 and TH22R_1 comes from `signoff run signoff/lullgate.toml --only drawn` on commit 297cc65, which moved some of their pins and wires when it derived their last layout numbers from the rule table. The other figures come from the same runs as the areas, and no other layout has changed since its figures were taken. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
 
 | Cell | Function | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices |
 |---|---|---|---|---|---|
-| TH23_1 | Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 4.027 | 13 |
-| TH34W2_1 | Z rises when 2A + B + C + D >= 3, falls when all four are 0, and holds otherwise | 7.20 by 3.78 (15 sites) | 27.216 | 5.475 | 15 |
-| TH22R_1 | Z rises when A and B are 1 and RESET_B is 1, falls when A and B are 0 or RESET_B is 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 3.461 | 10 |
+| TH23_1 | Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 4.022 | 13 |
+| TH34W2_1 | Z rises when 2A + B + C + D >= 3, falls when all four are 0, and holds otherwise | 7.20 by 3.78 (15 sites) | 27.216 | 5.456 | 15 |
+| TH22R_1 | Z rises when A and B are 1 and RESET_B is 1, falls when A and B are 0 or RESET_B is 0, and holds otherwise | 5.76 by 3.78 (12 sites) | 21.773 | 3.464 | 10 |
 | TH22_1 | Z rises when A and B are 1, falls when both are 0, and holds otherwise (C-element) | 3.84 by 3.78 (8 sites) | 14.515 | 2.629 | 8 |
 | TH22_2 | As TH22_1, with an output inverter of two fingers | 4.32 by 3.78 (9 sites) | 16.330 | 3.045 | 10 |
 | TH33_1 | Z rises when A, B and C are 1, falls when all three are 0, and holds otherwise | 4.80 by 3.78 (10 sites) | 18.144 | 3.164 | 10 |
@@ -114,13 +114,13 @@ The run of `make block` on commit c4a3022 gave an instance area of 925 um² (49 
 
 ## Rule table
 
-The cells read every dimension from `rules/sg13g2_ncl.yaml`. The loader refuses a table with a missing key, an unknown key, a wrong type or a value out of range, and its message names the key. A command that hits such an error exits 2.
+The cells read every dimension from `rules/sg13g2_ncl.yaml`. Only the device sizes (W and L) and the width in sites are constants of each generator, and a generator refuses a width under Act_a or a length under Gat_a with a message that names the constant. The loader refuses a table with a missing key, an unknown key, a wrong type or a value out of range, and a kit width, space or size of zero (an enclosure, extension or area may be zero). Its message names the key. A command that hits such an error exits 2.
 
 | Section | Contents | Source |
 |---|---|---|
 | `measured` | Row height, site width, rails, tap height, NWell and pSD edges and pin tracks, each with the number of kit cells that agree and the spread of values | Generated |
 | `kit` | The kit's DRC rule values that the generators use, by kit rule name (Act_a, Cnt_f, M1_b and so on) | Generated |
-| `own` | State-node spacing, keeper strength bounds, critical-charge target and upset and bisection settings, each with a one-line reason | Typed |
+| `own` | State-node spacing, keeper strength bounds, critical-charge target, upset and bisection settings and the side margin of the cells, each with a one-line reason | Typed |
 | `cells` | Critical node pairs of own cells by schematic net name, and of kit sequential cells by the kit's CDL net names | Typed |
 
 The `measured` and `kit` sections are written by `python3 -m lullgate.measure` and must never be edited by hand. To regenerate them, run:
