@@ -103,10 +103,11 @@ def test_devices_keep_the_side_margin(cell, tmp_path):
     layout.read(str(gds))
     top = layout.cell(cell)
     boundary = db.Region(top.shapes(layout.layer(189, 4))).bbox()
-    margin = round(yaml.safe_load((ROOT / "rules/sg13g2_ncl.yaml").read_text())["own"]["side_margin_um"]["value"] * 1000)
+    rules = yaml.safe_load((ROOT / "rules/sg13g2_ncl.yaml").read_text())
+    margin = round(rules["own"]["side_margin_um"]["value"] * 1000)
 
     # Leave out the ties under the rails, which run the whole width
-    tie = round(yaml.safe_load((ROOT / "rules/sg13g2_ncl.yaml").read_text())["measured"]["tap_height_um"]["value"] * 500)
+    tie = round(rules["measured"]["tap_height_um"]["value"] * 500)
     devices = db.Region(top.shapes(layout.layer(1, 0))) & db.Region(db.Box(boundary.left, tie, boundary.right, boundary.top - tie))
     print(f"{cell}: Activ {devices.bbox().left - boundary.left} nm from the left, {boundary.right - devices.bbox().right} nm from the right")
     assert devices.bbox().left - boundary.left >= margin

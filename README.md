@@ -114,7 +114,7 @@ The run of `make block` on commit c4a3022 gave an instance area of 925 um² (49 
 
 ## Rule table
 
-The cells read every dimension from `rules/sg13g2_ncl.yaml`. Only the device sizes (W and L) and the width in sites are constants of each generator, and a generator refuses a width under Act_a or a length under Gat_a with a message that names the constant. The loader refuses a table with a missing key, an unknown key, a wrong type or a value out of range, and a kit width, space or size of zero (an enclosure, extension or area may be zero). Its message names the key. A command that hits such an error exits 2.
+The cells read every dimension from `rules/sg13g2_ncl.yaml`. Only the device sizes (W and L) and the width in sites of each gate are constants of the generators, and a generator refuses a width under Act_a or a length under Gat_a with a message that names the constant. The loader refuses a table with a missing key, an unknown key, a wrong type or a value out of range, and a kit width, space or size of zero (an enclosure, extension or area may be zero). Its message names the key. A command that hits such an error exits 2.
 
 | Section | Contents | Source |
 |---|---|---|
