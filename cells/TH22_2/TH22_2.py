@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
 """TH22_2 layout generator"""
 
-import pathlib
-import sys
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-
-from lullgate import celement  # noqa: E402
-from lullgate import table as rule_table  # noqa: E402
-from lullgate.layout import command  # noqa: E402
+from lullgate import celement
+from lullgate import table as rule_table
+from lullgate.layout import command
 
 NAME = "TH22_2"
 SITES = 9

@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
 """TH23_1 layout generator"""
 
-import pathlib
-import sys
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-
-from lullgate import table as rule_table  # noqa: E402
-from lullgate.layout import Cell, command  # noqa: E402
+from lullgate import table as rule_table
+from lullgate.layout import Cell, command
 
 NAME = "TH23_1"
 SITES = 12
