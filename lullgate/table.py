@@ -6,9 +6,10 @@ import math
 import pathlib
 import re
 import sys
-import traceback
 
 import yaml
+
+from lullgate import cli
 
 DEFAULT_PATH = "rules/sg13g2_ncl.yaml"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -28,7 +29,7 @@ RULE_RANGE = (0.0, 1000.0)
 COUNT_LIMIT = 100000
 
 
-class TableError(Exception):
+class TableError(cli.CannotRun):
     """A rule table or kit input that cannot be used. The message names the key path."""
 
 
@@ -435,23 +436,8 @@ def validate(data, path=DEFAULT_PATH):
     return data
 
 
-def main_guard(function):
-    """Run a command-line entry point and exit with its return value (None is 0).
-
-    A TableError prints "error: <message>" and exits 2. Any other exception is
-    a crash of the check, so it also exits 2, after its traceback, because exit 1
-    means a violation to the decks.
-    """
-    try:
-        result = function()
-    except TableError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(2)
-    except Exception as error:
-        traceback.print_exc()
-        print(f"error: crashed: {error}", file=sys.stderr)
-        sys.exit(2)
-    sys.exit(result or 0)
+# Keep the entry guard under its old name
+main_guard = cli.main_guard
 
 
 def main(argv=None):
