@@ -1,14 +1,15 @@
 """Abutment report"""
 
-import argparse
 import glob
 import json
 import os
 import re
-import shlex
 import sys
 import textwrap
 import tomllib
+
+from lullgate import cli
+from lullgate.decks import common
 
 ITEM_STATES = {"pass", "fail", "error"}
 CHECK_STATES = {"pass", "fail", "error", "open", "n/a"}
@@ -27,8 +28,8 @@ LEFT_OUT = re.compile(
 JUNCTION_WORD = re.compile(r"junction", re.I)
 
 
-class CannotRun(Exception):
-    pass
+class CannotRun(common.DeckError):
+    """A report or configuration that the abutment report cannot read."""
 
 
 def number(text):
@@ -68,6 +69,8 @@ def read_config(path, root, seen=()):
         raise CannotRun(f"{path} includes itself")
     seen = seen + (os.path.abspath(path),)
     variables = config.get("vars", {})
+    if not isinstance(variables, dict):
+        raise CannotRun(f"{path}: [vars] must be a table")
     library = config.get("library", {})
     entries = config.get("cell", [])
     if not isinstance(library, dict) or not isinstance(entries, list):
@@ -305,21 +308,17 @@ def judge(args, command):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python3 -m lullgate.decks.abutment",
-                                     description="Write the report of signoff's abutment check.")
+    parser = common.parser("abutment", "Write the report of signoff's abutment check.", gds=False)
     parser.add_argument("--report", required=True, help="signoff's report, build/signoff/NAME/report.json")
-    parser.add_argument("--library", required=True, help="library name, as in the report")
-    parser.add_argument("--out", required=True, help="text to write, build/decks/abutment/NAME.txt")
     parser.add_argument("--config", help="signoff configuration (default signoff/LIBRARY.toml)")
     parser.add_argument("--root", default=".", help="project root for included files (default .)")
     args = parser.parse_args(argv)
     if args.config is None:
         args.config = os.path.join("signoff", f"{args.library}.toml")
+    out, command = common.start("abutment", args, argv)
+    cli.progress("abutment", f"reading {args.report} and {args.config}")
 
-    print(f"abutment: reading {args.report} and {args.config}", file=sys.stderr)
-    command = shlex.join(["python3", "-m", "lullgate.decks.abutment", *argv])
-
-    # Report a crash as a check that cannot run, because Python's own exit status 1 would read as a failed item
+    # Report a crash as a check that cannot run before the traceback, because exit 1 would read as a failed item
     try:
         lines, status = judge(args, command)
     except Exception as error:
@@ -327,20 +326,13 @@ def main(argv=None):
         lines = [f"Abutment report of {args.library}", "", f"report:         {args.report}",
                  f"command:        {command}", "", f"cannot run: {reason}", "",
                  f"ABUTMENT CANNOT RUN {args.library}: {reason}"]
-        status = 2
+        common.write_text(out, "\n".join(lines) + "\n")
+        raise
 
-    # Write the text in one step
-    folder = os.path.dirname(args.out)
-    if folder:
-        os.makedirs(folder, exist_ok=True)
-    temporary = args.out + ".tmp"
-    with open(temporary, "w", encoding="utf-8", newline="\n") as handle:
-        handle.write("\n".join(lines) + "\n")
-    os.replace(temporary, args.out)
-
-    print(f"abutment: {lines[-1]} -> {args.out}", file=sys.stderr)
+    common.write_text(out, "\n".join(lines) + "\n")
+    cli.progress("abutment", f"{lines[-1]} -> {out}")
     return status
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.main_guard(main)

@@ -1,35 +1,19 @@
 """State-node spacing deck"""
 
-import argparse
 import math
 import pathlib
-import re
 import sys
 
 import klayout.db as db
 
-from lullgate import measure, table
-from lullgate.decks.template import plural, shell_word, write_text
-
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1 text": (8, 25),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-}
-LIBRARY_NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
-COMMAND = "python3 -m lullgate.decks.state_node"
-
-
-class DeckError(table.TableError):
-    """An input that the deck cannot check."""
+from lullgate import cli, kit, table
+from lullgate.decks import common
+from lullgate.decks.common import DeckError, plural
+from lullgate.kit import LAYERS
 
 
 def progress(message):
-    print(f"state-node: {message}", file=sys.stderr, flush=True)
+    cli.progress("state-node", message)
 
 
 # Read the nodes file of a cell
@@ -146,7 +130,7 @@ class Nets:
 
         # Read the port labels
         self.labels = {}
-        index = layout.find_layer(*LAYERS["Metal1 text"])
+        index = layout.find_layer(*LAYERS["Metal1.text"])
         if index is not None:
             for text in db.Texts(cell.begin_shapes_rec(index)).each():
                 self.labels.setdefault(text.string, []).append(db.DPoint(text.x * self.dbu, text.y * self.dbu))
@@ -207,22 +191,6 @@ def least_distance(first, second):
                         if best is None or key < best:
                             best = key
     return best
-
-
-# Read the library
-
-def read_library(paths):
-    """Return (name, layout, cell, source) of every top cell, sorted by name."""
-    found = {}
-    for path in paths:
-        progress(f"reading {path}")
-        layout, tops = measure.read_layout(path)
-        for cell in tops:
-            if cell.name in found:
-                raise DeckError(f"cell {cell.name} is in more than one GDS ({found[cell.name][2]}, "
-                                f"{measure.show_path(path)})")
-            found[cell.name] = (layout, cell, measure.show_path(path))
-    return [(name, *found[name]) for name in sorted(found)]
 
 
 # Check one cell
@@ -320,22 +288,12 @@ def render(library, table_path, sources, folder, command, results, limit):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Measure the spacing of critical state nodes.")
-    parser.add_argument("--library", required=True, help="library name, used in the report's name")
-    parser.add_argument("--gds", required=True, nargs="+", action="extend", help="GDS files")
+    parser = common.parser("state-node", "Measure the spacing of critical state nodes.")
     sources = parser.add_mutually_exclusive_group(required=True)
     sources.add_argument("--nodes", help="folder of the NAME.nodes.yaml files")
     sources.add_argument("--lvs", help="folder of the NAME.lvsdb files of the kit's LVS, for kit cells")
-    parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
-    parser.add_argument("--out", help="report (default: build/decks/state-node/LIBRARY.txt)")
     arguments = parser.parse_args(argv)
-    if not LIBRARY_NAME.match(arguments.library):
-        raise DeckError(f"--library {arguments.library!r}: not a library name")
-    out = pathlib.Path(arguments.out or f"build/decks/state-node/{arguments.library}.txt")
-    command = " ".join([COMMAND] + [shell_word(word) for word in argv])
-
-    # Drop an old report, so that a run that cannot finish leaves none behind
-    out.unlink(missing_ok=True)
+    out, command = common.start("state-node", arguments, argv)
 
     # Read the inputs
     rules = table.load(arguments.table)
@@ -344,7 +302,7 @@ def main(argv=None):
     folder = arguments.nodes or arguments.lvs
     if not pathlib.Path(folder).is_dir():
         raise DeckError(f"--{'nodes' if arguments.nodes else 'lvs'} {folder}: no such folder")
-    cells = read_library(arguments.gds)
+    cells = common.read_library(arguments.gds, report=progress)
     progress(f"{plural(len(cells), 'cell')} to check")
 
     # Measure each cell's pairs
@@ -363,13 +321,13 @@ def main(argv=None):
             results.append((name, check_cell(layout, cell, pairs, nodes, nodes_path, limit, source)))
 
     # Write the report
-    sources = [measure.show_path(path) for path in arguments.gds]
+    sources = [kit.show(path) for path in arguments.gds]
     report = render(arguments.library, arguments.table, sources, folder, command, results, limit)
-    write_text(out, report)
+    common.write_text(out, report)
     sys.stdout.write(report)
     progress(f"wrote {out}")
-    return 1 if any(violation for _, lines in results for _, _, violation in lines) else 0
+    return common.verdict(any(violation for _, lines in results for _, _, violation in lines))
 
 
 if __name__ == "__main__":
-    table.main_guard(main)
+    cli.main_guard(main)

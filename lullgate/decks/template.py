@@ -1,29 +1,20 @@
 """Row template deck"""
 
-import argparse
 import collections
-import os
-import pathlib
-import re
-import shlex
 import sys
 
 import klayout.db as db
 
-from lullgate import measure, table
+from lullgate import cli, kit, measure, table
+from lullgate.decks import common
+from lullgate.decks.common import DeckError, plural
+from lullgate.kit import LAYERS
 
-LAYERS = dict(measure.LAYERS, GatPoly=(5, 0))
-NEEDED = ("prBoundary", "Metal1", "NWell", "pSD")
-LIBRARY_NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
-COMMAND = "python3 -m lullgate.decks.template"
+NEEDED = ("prBoundary.boundary", "Metal1", "NWell", "pSD")
 
 # List the rules in report order
 RULES = ("height", "width", "rail", "nwell_bottom", "nwell_step", "psd", "pin_label",
          "pin_no_track", "pin_no_landing", "gate")
-
-
-class DeckError(table.TableError):
-    """An input that the deck cannot check."""
 
 
 # Keep a shorter note for the kit summary with each report line
@@ -31,7 +22,7 @@ Finding = collections.namedtuple("Finding", "rule key text note")
 
 
 def progress(message):
-    print(f"template: {message}", file=sys.stderr, flush=True)
+    cli.progress("template", message)
 
 
 # Convert the row template to database units
@@ -96,9 +87,9 @@ def check_cell(layout, cell, template, source):
     for name in NEEDED:
         if region(name).is_empty():
             raise DeckError(f"{source}: cell {cell.name}: no {name} ({'/'.join(map(str, LAYERS[name]))}) shape")
-    boundary = region("prBoundary").merged()
+    boundary = region("prBoundary.boundary").merged()
     if boundary.count() != 1 or not boundary[0].is_box():
-        raise DeckError(f"{source}: cell {cell.name}: prBoundary (189/4) is not one rectangle")
+        raise DeckError(f"{source}: cell {cell.name}: prBoundary.boundary (189/4) is not one rectangle")
 
     # Work from the boundary's lower left corner
     frame = boundary.bbox()
@@ -184,12 +175,12 @@ def check_cell(layout, cell, template, source):
 
     # Check the signal pins
     texts = []
-    text_layer = layout.find_layer(*LAYERS["Metal1 text"])
+    text_layer = layout.find_layer(*LAYERS["Metal1.text"])
     if text_layer is not None:
         for text in db.Texts(cell.begin_shapes_rec(text_layer)).transformed(shift).each():
             if text.string not in measure.SUPPLY_NAMES:
                 texts.append((text.string, db.Point(text.x, text.y)))
-    pin_shapes = list(local("Metal1 pin").each())
+    pin_shapes = list(local("Metal1.pin").each())
     metal_shapes = list(metal.each())
     seen = set()
     for name, point in sorted(texts, key=lambda item: (item[0], item[1].x, item[1].y)):
@@ -240,45 +231,7 @@ def check_cell(layout, cell, template, source):
     return sorted(findings, key=lambda finding: (RULES.index(finding.rule), finding.key, finding.text))
 
 
-# Read the library
-
-def parse_cells(text):
-    names = [name.strip() for name in text.split(",")]
-    if not all(names):
-        raise DeckError(f"--cells {text!r}: empty cell name")
-    return sorted(set(names))
-
-
-def read_library(paths, names):
-    """Return (name, layout, cell, source) of each cell to check, sorted by name."""
-    layouts = []
-    for path in paths:
-        progress(f"reading {path}")
-        layout, tops = measure.read_layout(path)
-        layouts.append((measure.show_path(path), layout, tops))
-
-    # Pick the named cells, or every top cell
-    found = collections.defaultdict(list)
-    for source, layout, tops in layouts:
-        chosen = tops if names is None else [layout.cell(name) for name in names if layout.has_cell(name)]
-        for cell in chosen:
-            found[cell.name].append((layout, cell, source))
-    if names is not None:
-        absent = [name for name in names if name not in found]
-        if absent:
-            files = ", ".join(source for source, _, _ in layouts)
-            raise DeckError(f"{files}: no cell named {', '.join(absent)}")
-    for name, places in sorted(found.items()):
-        if len(places) > 1:
-            raise DeckError(f"cell {name} is in more than one GDS ({', '.join(p[2] for p in places)})")
-    return [(name, *found[name][0]) for name in sorted(found)]
-
-
 # Write the reports
-
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
-
 
 def render(library, table_path, sources, command, results):
     lines = [f"# template deck on library {library}, table {table_path}, "
@@ -350,45 +303,18 @@ def render_summary(library, command, report_path, results):
     return "\n".join(lines) + "\n"
 
 
-def shell_word(word):
-    """Quote a word for the shell, leaving $PDK_ROOT outside the quotes so that it still expands."""
-    shown = measure.show_path(word)
-    if shown.startswith("$PDK_ROOT") and shown != word:
-        return "$PDK_ROOT" + shlex.quote(shown[len("$PDK_ROOT"):])
-    return shlex.quote(shown)
-
-
-def write_text(path, text):
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Check cells against the row template.")
-    parser.add_argument("--library", required=True, help="library name, used in the report's name")
-    parser.add_argument("--gds", required=True, nargs="+", action="extend", help="GDS files")
-    parser.add_argument("--cells", help="comma-separated cells to check (default: every top cell)")
-    parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
-    parser.add_argument("--out", help="report (default: build/decks/template/LIBRARY.txt)")
+    parser = common.parser("template", "Check cells against the row template.", cells=True)
     parser.add_argument("--summary", help="also write a short summary grouped by rule")
     arguments = parser.parse_args(argv)
-    if not LIBRARY_NAME.match(arguments.library):
-        raise DeckError(f"--library {arguments.library!r}: not a library name")
-    out = pathlib.Path(arguments.out or f"build/decks/template/{arguments.library}.txt")
-    command = " ".join([COMMAND] + [shell_word(word) for word in argv])
-
-    # Drop an old report, so that a run that cannot finish leaves none behind
-    out.unlink(missing_ok=True)
+    out, command = common.start("template", arguments, argv)
 
     # Read the inputs
     rules = table.load(arguments.table)
     progress(f"table {arguments.table} loads")
-    names = parse_cells(arguments.cells) if arguments.cells is not None else None
-    cells = read_library(arguments.gds, names)
+    names = common.parse_cells(arguments.cells) if arguments.cells is not None else None
+    cells = common.read_library(arguments.gds, names, progress)
     progress(f"{plural(len(cells), 'cell')} to check")
 
     # Check each cell
@@ -399,16 +325,16 @@ def main(argv=None):
         results.append((name, findings))
 
     # Write the report
-    sources = [measure.show_path(path) for path in arguments.gds]
+    sources = [kit.show(path) for path in arguments.gds]
     report = render(arguments.library, arguments.table, sources, command, results)
-    write_text(out, report)
+    common.write_text(out, report)
     sys.stdout.write(report)
     progress(f"wrote {out}")
     if arguments.summary:
-        write_text(arguments.summary, render_summary(arguments.library, command, out, results))
+        common.write_text(arguments.summary, render_summary(arguments.library, command, out, results))
         progress(f"wrote {arguments.summary}")
-    return 1 if any(findings for _, findings in results) else 0
+    return common.verdict(any(findings for _, findings in results))
 
 
 if __name__ == "__main__":
-    table.main_guard(main)
+    cli.main_guard(main)
