@@ -1,22 +1,19 @@
 """Constraint bench of the synchronisers"""
 
-import argparse
 import dataclasses
 import multiprocessing
 import os
 import pathlib
-import sys
 
-from lullgate import specify
+from lullgate import cli, kit, library, specify
 from lullgate.char import run, seq, sync, timed
 
-COMMAND = "python3 -m lullgate.constraints"
 TYPES = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
 MARGIN = 0.05          # past the Liberty value, where the first stage must do what the constraint promises
 SHORT = 0.30           # short of it, where it must not
 
 
-class BenchError(Exception):
+class BenchError(cli.CannotRun):
     """An input or a run that the bench cannot use."""
 
 
@@ -91,7 +88,7 @@ def verdicts(job):
             trial = timed.constraint_trial(cell, check.kind, check.edge, *check.slews, offset, sync.LIGHT)
             waves, timing = sync.simulate(walk, [trial.copy], folder / name, timed.JUDGE_AFTER[walk.corner.name], (timed.WATCHED,))
             found.append(timed.judge(waves, [trial], timing, walk.corner))
-    except (run.RunError, ValueError) as error:
+    except (cli.CannotRun, ValueError) as error:
         return check, f"{error}"
     return check, found
 
@@ -109,21 +106,23 @@ def line(check, corner, found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Check the synchronisers' setup, hold, recovery and removal in "
-                                     "Liberty against ngspice, judged at the first stage after one clock edge.")
+    parser = cli.parser("lullgate.constraints", "Check the synchronisers' setup, hold, recovery and removal in "
+                        "Liberty against ngspice, judged at the first stage after one clock edge.")
     parser.add_argument("--lib", required=True, help="Liberty file of the corner")
     parser.add_argument("--corner", required=True, choices=sorted(run.CORNERS))
-    parser.add_argument("--cells", default=",".join(seq.SYNCHRONISERS), help="comma-separated synchronisers")
+    parser.add_argument("--cells", help="comma-separated synchronisers (default: those of the library)")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--build", default="build/constraints")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
+    kit.require("constraints")
     corner = run.CORNERS[arguments.corner]
     build = pathlib.Path(arguments.build)
 
     # Read the checks and walk each cell through its states
     checks, walks = [], {}
-    for name in [name for name in arguments.cells.split(",") if name]:
+    names = library.synchronisers() if arguments.cells is None else [name for name in arguments.cells.split(",") if name]
+    for name in names:
         seq.synchroniser(name)
         netlist = pathlib.Path(arguments.netlists) / f"{name}.spice"
         if not netlist.is_file():
@@ -145,16 +144,8 @@ def main(argv=None):
             failed += not ok
             print(text, flush=True)
     print(f"constraints {corner.name}: {len(checks) - failed} of {len(checks)} checks pass", flush=True)
-    return 1 if failed else 0
-
-
-def guarded(argv=None):
-    try:
-        return main(argv)
-    except (BenchError, specify.CannotRun, run.RunError, ValueError, KeyError) as error:
-        print(f"constraints: cannot run: {error}", file=sys.stderr, flush=True)
-        return 2
+    return cli.VIOLATION if failed else cli.CLEAN
 
 
 if __name__ == "__main__":
-    sys.exit(guarded())
+    cli.main_guard(main)

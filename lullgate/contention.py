@@ -1,30 +1,16 @@
 """Keeper contention bench"""
 
-import argparse
 import dataclasses
 import itertools
-import math
 import os
 import pathlib
-import re
-import subprocess
-import sys
 
 import numpy
 
-from lullgate import table
+from lullgate import cli, kit, library, spice, table
+from lullgate.spice import Device
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODELS = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
-
-CELLS = ("TH23_1", "TH34W2_1", "TH22R_1", "TH22_1", "TH22_2", "TH33_1")
-CORNERS = {
-    "tt": ("mos_tt", 1.20, 25),
-    "ss": ("mos_ss", 1.08, 125),
-    "ff": ("mos_ff", 1.32, -40),
-    "fs": ("mos_fs", 1.20, 25),
-    "sf": ("mos_sf", 1.20, 25),
-}
 SIZES = {"bound": 1.0, "twice": 2.0}
 
 SLEW_PS = 100.0
@@ -37,133 +23,25 @@ PRINT_STEP_PS = 1.0
 MAX_STEP_PS = 5.0
 SETTLED_SHARE = 0.1
 TIMEOUT_S = 120
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 TIE = 1e-9
 
 
-class ContentionError(table.TableError):
+class ContentionError(cli.CannotRun):
     """A netlist, a tool or a run that the bench cannot use."""
 
 
 # Read netlists
 
-@dataclasses.dataclass(frozen=True)
-class Device:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    width_um: float
-    length_um: float
-    line: int
-
-    @property
-    def ends(self):
-        return {self.drain, self.source}
-
-    @property
-    def ratio(self):
-        return self.width_um / self.length_um
-
-
-@dataclasses.dataclass
-class Circuit:
-    name: str
-    ports: list
-    devices: list
-    lines: list
-    path: pathlib.Path
-
-    def port(self, name):
-        for port in self.ports:
-            if port.lower() == name.lower():
-                return port.lower()
-        raise ContentionError(f"{self.path}: {self.name} has no port {name}")
-
-
-def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(text)
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SCALE[match.group(2).lower()]
-    return value
-
-
-def logical_lines(text):
-    """Join continuation lines; keep comments and blank lines as they are."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
-def parse_device(fields, where, number, index):
-    """A MOSFET line as 'X|M name d g s b model key=value ...'; index is its line in the subcircuit."""
-    positional = [field for field in fields if "=" not in field]
-    parameters = {}
-    for field in fields:
-        if "=" in field:
-            key, _, value = field.partition("=")
-            parameters[key.lower()] = value
-    if len(positional) != 6:
-        raise ContentionError(f"{where}: line {number + 1}: {fields[0]} is not a four-terminal MOSFET")
-    model = positional[5].lower()
-    kind = "n" if "nmos" in model else "p" if "pmos" in model else None
-    if kind is None:
-        raise ContentionError(f"{where}: line {number + 1}: {fields[0]} is a {positional[5]}, not a MOSFET")
-    try:
-        width = spice_number(parameters["w"]) * spice_number(parameters.get("m", "1")) * 1e6
-        length = spice_number(parameters["l"]) * 1e6
-    except (KeyError, ValueError):
-        raise ContentionError(f"{where}: line {number + 1}: {fields[0]} has no readable w and l") from None
-    if width <= 0 or length <= 0:
-        raise ContentionError(f"{where}: line {number + 1}: {fields[0]} has w or l not above zero")
-    drain, gate, source = (net.lower() for net in positional[1:4])
-    return Device(fields[0], kind, drain, gate, source, width, length, index)
-
-
 def read_circuit(path, cell):
-    """The subcircuit named cell from a flat netlist."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ContentionError(f"{path}: missing; run signoff extract signoff/lullgate.toml {cell}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ContentionError(f"{path}: cannot be read ({error})") from None
-
-    lines = logical_lines(text)
-    start = end = None
-    for number, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
-            start = number
-        elif start is not None and fields and fields[0].lower() == ".ends":
-            end = number
-            break
-    if start is None or end is None:
-        raise ContentionError(f"{path}: no .subckt {cell} closed by .ends")
-
-    ports = [field for field in lines[start].split()[2:] if "=" not in field]
-    devices = []
-    for number in range(start + 1, end):
-        fields = lines[number].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        letter = fields[0][0].lower()
-        if letter in "xm":
-            devices.append(parse_device(fields, path, number, number - start))
-        elif letter != "c":
-            raise ContentionError(f"{path}: line {number + 1}: {fields[0]} is neither a MOSFET nor a capacitor")
-    return Circuit(cell, ports, devices, lines[start:end + 1], path)
+    """The subcircuit named cell, refused unless it holds only MOSFETs and capacitors."""
+    circuit = spice.read_subckt(path, cell, f"run signoff extract signoff/lullgate.toml {cell}")
+    for element in circuit.elements:
+        where = f"{circuit.path}: {circuit.name}: {element.name}"
+        if element.name[0].lower() == "x":
+            raise ContentionError(f"{where} is a {element.model}, not a MOSFET")
+        if element.name[0].lower() != "c":
+            raise ContentionError(f"{where} is neither a MOSFET nor a capacitor")
+    return circuit
 
 
 # Find the keepers
@@ -318,7 +196,7 @@ def keeper_ratio(device, fought):
 @dataclasses.dataclass(frozen=True)
 class Plan:
     cell: str
-    circuit: Circuit
+    circuit: spice.Subckt
     keepers: Keepers
     set_path: Path
     reset_path: Path
@@ -379,21 +257,21 @@ def source(pin, start, finish, vdd):
 
 
 def deck(plan, corner, size):
-    model, vdd, temp = CORNERS[corner]
+    vdd = corner.vdd
     circuit = plan.circuit
     sources = [source(pin, plan.reset_path.levels[pin], plan.set_path.levels[pin], vdd) for pin in inputs(circuit)]
     nodes = " ".join("vdd" if port.upper() == "VDD" else "0" if port.upper() == "VSS" else port.lower()
                      for port in circuit.ports)
     state = f"x1.{plan.keepers.state}"
-    return f"""* {plan.cell} keeper contention, {corner}, keepers at {SIZES[size]:g} x bound
-.lib {MODELS}/models/cornerMOSlv.lib {model}
+    return f"""* {plan.cell} keeper contention, {corner.name}, keepers at {SIZES[size]:g} x bound
+{kit.model_line(corner)}
 .include cell.spice
-.temp {temp}
-VDD vdd 0 {vdd}
+.temp {corner.temp:g}
+VDD vdd 0 {vdd:g}
 {chr(10).join(sources)}
 X1 {nodes} {plan.cell}
 CL z 0 {LOAD_FF:g}f
-.ic v(z)=0 v({state})={vdd}
+.ic v(z)=0 v({state})={vdd:g}
 .tran {PRINT_STEP_PS:g}p {STOP_PS:g}p 0 {MAX_STEP_PS:g}p
 .control
 set wr_singlescale
@@ -405,63 +283,19 @@ wrdata waves.txt v(z) v({state})
 """
 
 
-def spiceinit():
-    osdi = MODELS / "osdi/psp103.osdi"
-    if not osdi.is_file():
-        raise ContentionError(f"{osdi}: missing; the kit's PSP model is needed")
-    return f"set num_threads=1\nosdi '{osdi}'\n"
-
-
 def simulate(plan, corner, size, folder, ngspice="ngspice"):
     """Run one deck in its own folder; return (time_ps, z) arrays of a run that reached the stop time."""
-    library = MODELS / "models/cornerMOSlv.lib"
-    if not library.is_file():
-        raise ContentionError(f"{library}: missing")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(sized_netlist(plan, SIZES[size]))
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck(plan, corner, size))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
-
-    where = f"{plan.cell} {corner} {size}"
+    where = f"{plan.cell} {corner.name} {size}"
     try:
-        run = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise ContentionError(f"{ngspice}: not found") from None
-    except subprocess.TimeoutExpired:
-        raise ContentionError(f"{where}: ngspice ran past {TIMEOUT_S} s in {folder}") from None
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    errors = [line for line in (run.stdout + run.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation(s) aborted" in line]
-    if run.returncode or errors:
-        raise ContentionError(f"{where}: ngspice failed (exit {run.returncode}): "
-                              f"{errors[0].strip() if errors else 'see ' + str(folder / 'run.log')}")
-    return read_waves(waves, where)
-
-
-def read_waves(path, where):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ContentionError(f"{where}: ngspice wrote no {path}") from None
-    lines = text.splitlines()
-    if not lines or lines[0].split()[:2] != ["time", "v(z)"]:
-        raise ContentionError(f"{where}: {path} does not start with the time and v(z) columns")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise ContentionError(f"{where}: {path}: line {number} is not numbers") from None
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
-            raise ContentionError(f"{where}: {path}: line {number} is not three finite numbers")
-        rows.append(row)
-    data = numpy.array(rows).reshape(-1, 3)
-    if len(data) < 10 or data[-1, 0] * 1e12 < STOP_PS - PRINT_STEP_PS or numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise ContentionError(f"{where}: {path} does not run from 0 to {STOP_PS:g} ps")
-    return data[:, 0] * 1e12, data[:, 1]
+        spice.run(folder, deck(plan, corner, size), STOP_PS / MAX_STEP_PS, TIMEOUT_S, ngspice)
+        found = spice.read_waves(waves, ["v(z)"], STOP_PS * 1e-12, PRINT_STEP_PS * 1e-12)
+    except spice.RunError as error:
+        raise ContentionError(f"{where}: {error}") from None
+    return found["time"] * 1e12, found["v(z)"]
 
 
 # Judge a run
@@ -477,40 +311,24 @@ class Verdict:
         return self.result == "works"
 
 
-def crossing(time, wave, level, after, rising):
-    """First time after `after` at which wave crosses level in the given direction, or None."""
-    for i in range(1, len(time)):
-        if time[i] <= after:
-            continue
-        before, now = wave[i - 1], wave[i]
-        if (before < level <= now) if rising else (before > level >= now):
-            share = (level - before) / (now - before)
-            return time[i - 1] + share * (time[i] - time[i - 1])
-    return None
-
-
-def value_at(time, wave, at):
-    return float(numpy.interp(at, time, wave))
-
-
 def judge(time, z, vdd):
     """Reach DATA within the window after the set edge and return to NULL within it after the reset edge."""
     half, near = vdd / 2, SETTLED_SHARE * vdd
-    if value_at(time, z, SET_AT_PS) > near:
+    if spice.value_at(time, z, SET_AT_PS) > near:
         return Verdict("not at NULL before the set edge")
 
-    rise = crossing(time, z, half, SET_AT_PS, rising=True)
+    rise = spice.crossing(time, z, half, True, SET_AT_PS)
     set_ps = None if rise is None else rise - (SET_AT_PS + SLEW_PS / 2)
     if rise is None or rise > RESET_AT_PS:
         return Verdict("stuck at NULL")
-    if set_ps > WINDOW_PS or value_at(time, z, RESET_AT_PS) < vdd - near:
+    if set_ps > WINDOW_PS or spice.value_at(time, z, RESET_AT_PS) < vdd - near:
         return Verdict("sets late", set_ps)
 
-    fall = crossing(time, z, half, RESET_AT_PS, rising=False)
+    fall = spice.crossing(time, z, half, False, RESET_AT_PS)
     reset_ps = None if fall is None else fall - (RESET_AT_PS + SLEW_PS / 2)
     if fall is None:
         return Verdict("stuck at DATA", set_ps)
-    if reset_ps > WINDOW_PS or value_at(time, z, STOP_PS) > near:
+    if reset_ps > WINDOW_PS or spice.value_at(time, z, STOP_PS) > near:
         return Verdict("resets late", set_ps, reset_ps)
     return Verdict("works", set_ps, reset_ps)
 
@@ -523,7 +341,7 @@ def figure(name, value):
 
 
 def progress(text):
-    print(f"contention: {text}", file=sys.stderr, flush=True)
+    cli.progress("contention", text)
 
 
 def netlist_path(cell):
@@ -545,19 +363,19 @@ def choose(text, known, what):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lullgate.contention",
-                                     description="Simulate each gate with its keepers at and at twice the bound.")
-    parser.add_argument("--cells", default=",".join(CELLS), help="comma-separated cells")
-    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
+    parser = cli.parser("lullgate.contention", "Simulate each gate with its keepers at and at twice the bound.")
+    parser.add_argument("--cells", help="comma-separated cells (default: the gates of the library)")
+    parser.add_argument("--corners", default=",".join(kit.CORNERS), help="comma-separated corners")
     parser.add_argument("--netlist", help="netlist to simulate (default $SIGNOFF_NETLIST, else build/extracted/CELL.spice)")
     parser.add_argument("--schematic", help="schematic whose networks set the bound (default cells/CELL/CELL.spice)")
     parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
     parser.add_argument("--out", help="folder of the runs (default $SIGNOFF_DIR/contention, else build/contention)")
     parser.add_argument("--ngspice", default="ngspice", help="simulator")
     arguments = parser.parse_args(argv)
+    kit.require("contention")
 
-    corners = choose(arguments.corners, tuple(CORNERS), "corners")
-    cells = [cell.strip() for cell in arguments.cells.split(",") if cell.strip()]
+    corners = [kit.CORNERS[name] for name in choose(arguments.corners, tuple(kit.CORNERS), "corners")]
+    cells = library.gates() if arguments.cells is None else [cell.strip() for cell in arguments.cells.split(",") if cell.strip()]
     if not cells:
         raise ContentionError("--cells: empty")
     rules = table.load(arguments.table)
@@ -588,30 +406,29 @@ def main(argv=None):
         figure(f"{prefix}_keeper_p_bound_w_um", current.p_bound_um)
         figure(f"{prefix}_keeper_n_bound_w_um", current.n_bound_um)
         for corner in corners:
-            vdd = CORNERS[corner][1]
             verdicts = {}
             for size in SIZES:
-                folder = out / current.cell / f"{corner}_{size}"
+                folder = out / current.cell / f"{corner.name}_{size}"
                 try:
                     time, z = simulate(current, corner, size, folder, arguments.ngspice)
                 except ContentionError as error:
                     failures.append(str(error))
                     progress(f"error: {error}")
                     continue
-                verdict = judge(time, z, vdd)
+                verdict = judge(time, z, corner.vdd)
                 verdicts[size] = verdict
                 delays = ", ".join(f"{label} {value:.0f} ps" for label, value in
                                    (("set", verdict.set_ps), ("reset", verdict.reset_ps)) if value is not None)
-                progress(f"{current.cell} {corner} {size}: {verdict.result}" + (f" ({delays})" if delays else ""))
+                progress(f"{current.cell} {corner.name} {size}: {verdict.result}" + (f" ({delays})" if delays else ""))
             if len(verdicts) != len(SIZES):
                 continue
             for size, verdict in verdicts.items():
-                figure(f"{prefix}_{corner}_{size}_works", int(verdict.works))
+                figure(f"{prefix}_{corner.name}_{size}_works", int(verdict.works))
                 if verdict.set_ps is not None:
-                    figure(f"{prefix}_{corner}_{size}_set_ps", verdict.set_ps)
+                    figure(f"{prefix}_{corner.name}_{size}_set_ps", verdict.set_ps)
                 if verdict.reset_ps is not None:
-                    figure(f"{prefix}_{corner}_{size}_reset_ps", verdict.reset_ps)
-            rows.append((current.cell, corner, verdicts))
+                    figure(f"{prefix}_{corner.name}_{size}_reset_ps", verdict.reset_ps)
+            rows.append((current.cell, corner.name, verdicts))
 
     # Print the table
     progress("cell      corner  bound                     twice")
@@ -624,8 +441,8 @@ def main(argv=None):
         progress(f"{cell:9s} {corner:7s} {cells_text[0]:25s} {cells_text[1]}")
     if failures:
         raise ContentionError(f"{len(failures)} runs did not complete; first: {failures[0]}")
-    return 0
+    return cli.CLEAN
 
 
 if __name__ == "__main__":
-    table.main_guard(main)
+    cli.main_guard(main)

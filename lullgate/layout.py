@@ -5,22 +5,11 @@ import pathlib
 import klayout.db as db
 import yaml
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
-}
+from lullgate import cli
+from lullgate.kit import LAYERS
 
 
-class LayoutError(Exception):
+class LayoutError(cli.CannotRun):
     pass
 
 
@@ -69,7 +58,7 @@ class Cell:
         psd = t.measured("psd_edges_um")
         contact = t.kit("Cnt_a")
 
-        self.box("prBoundary", 0, 0, width, height)
+        self.box("prBoundary.boundary", 0, 0, width, height)
 
         # Rails with their pins
         for net, centre in (("VSS", vss), ("VDD", vdd)):
@@ -163,7 +152,7 @@ def command(name, draw):
 
     from . import table as rule_table
 
-    parser = argparse.ArgumentParser(description=f"Draw {name} from the rule table")
+    parser = argparse.ArgumentParser(prog=f"python3 cells/{name}/{name}.py", description=f"Draw {name} from the rule table")
     parser.add_argument("--table", default="rules/sg13g2_ncl.yaml")
     parser.add_argument("--gds", default=f"build/gds/{name}.gds")
     parser.add_argument("--nodes", default=f"build/cells/{name}.nodes.yaml")

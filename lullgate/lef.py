@@ -1,18 +1,13 @@
 """Cell LEF writer"""
 
-import argparse
 import os
 import re
 import sys
 
 import klayout.db as db
 
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-BOUNDARY = (189, 4)
+from lullgate import cli, spice
+from lullgate.kit import LAYERS
 
 SUPPLY_PINS = {
     "VDD": "POWER",
@@ -31,61 +26,14 @@ VERILOG_TYPES = {
 }
 
 
-class LefError(Exception):
+class LefError(cli.CannotRun):
     pass
 
 
 # Schematic ports
 
 def read_subckt_ports(path, name):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise LefError(f"{path}: spice file not found")
-    except (OSError, UnicodeDecodeError) as error:
-        raise LefError(f"{path}: cannot read spice file ({error})")
-
-    # Drop inline comments
-    cleaned = []
-    for line in lines:
-        line = re.split(r"\s[$;]|//", line, maxsplit=1)[0]
-        cleaned.append(line.strip())
-
-    # Find the .subckt NAME line
-    starts = [
-        i for i, line in enumerate(cleaned)
-        if len(line.split()) >= 2
-        and line.split()[0].lower() == ".subckt"
-        and line.split()[1] == name
-    ]
-    if not starts:
-        raise LefError(f"{path}: no '.subckt {name}' line")
-    if len(starts) > 1:
-        raise LefError(f"{path}: '.subckt {name}' is defined {len(starts)} times")
-
-    # Join continuation lines
-    tokens = cleaned[starts[0]].split()[2:]
-    for line in cleaned[starts[0] + 1:]:
-        if line == "" or line.startswith("*"):
-            continue
-        if not line.startswith("+"):
-            break
-        tokens += line[1:].split()
-
-    # Stop at parameters
-    ports = []
-    for token in tokens:
-        if "=" in token or token.lower() == "params:":
-            break
-        ports.append(token)
-
-    if not ports:
-        raise LefError(f"{path}: '.subckt {name}' has no ports")
-    repeated = sorted({p for p in ports if ports.count(p) > 1})
-    if repeated:
-        raise LefError(f"{path}: '.subckt {name}' lists port {', '.join(repeated)} more than once")
-    return ports
+    return spice.read_subckt(path, name).ports
 
 
 # Verilog port directions
@@ -288,12 +236,12 @@ def read_layout(path):
         "layout": layout,
         "name": top.name,
         "dbu": layout.dbu,
-        "boundary": region(BOUNDARY),
-        "metal1": region(METAL1).merged(),
-        "pins": region(METAL1_PIN).merged(),
-        "labels": texts(METAL1_TEXT),
-        "via1": region(VIA1).merged(),
-        "metal2": region(METAL2).merged(),
+        "boundary": region(LAYERS["prBoundary.boundary"]),
+        "metal1": region(LAYERS["Metal1"]).merged(),
+        "pins": region(LAYERS["Metal1.pin"]).merged(),
+        "labels": texts(LAYERS["Metal1.text"]),
+        "via1": region(LAYERS["Via1"]).merged(),
+        "metal2": region(LAYERS["Metal2"]).merged(),
     }
 
 
@@ -456,20 +404,14 @@ def write_lef(macro, sources, gds_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lullgate.lef",
-                                     description="Write the LEF macro of one cell.")
+    parser = cli.parser("lullgate.lef", "Write the LEF macro of one cell.")
     parser.add_argument("--gds", required=True, help="cell layout, build/gds/NAME.gds")
     parser.add_argument("--spice", required=True, help="schematic, cells/NAME/NAME.spice")
     parser.add_argument("--verilog", required=True, help="model, cells/NAME/NAME.v")
     parser.add_argument("--out", required=True, help="LEF to write, build/lef/NAME.lef")
     args = parser.parse_args(argv)
-
-    try:
-        macro = build_macro(args.gds, args.spice, args.verilog)
-        text = write_lef(macro, (args.gds, args.spice, args.verilog), args.gds)
-    except LefError as error:
-        print(f"lef: error: {error}", file=sys.stderr)
-        return 2
+    macro = build_macro(args.gds, args.spice, args.verilog)
+    text = write_lef(macro, (args.gds, args.spice, args.verilog), args.gds)
 
     # Replace the output in one step so a failed run leaves no partial file
     folder = os.path.dirname(args.out)
@@ -483,8 +425,8 @@ def main(argv=None):
     obstruction_count = sum(len(boxes) for _, boxes in macro["obstructions"])
     print(f"lef: {macro['name']}: {len(macro['ports'])} pins, {obstruction_count} OBS rectangles "
           f"-> {args.out}", file=sys.stderr)
-    return 0
+    return cli.CLEAN
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.main_guard(main)

@@ -1,6 +1,5 @@
 """Kit row measurement"""
 
-import argparse
 import collections
 import json
 import math
@@ -10,18 +9,9 @@ import sys
 
 import klayout.db as db
 
-from lullgate import table
+from lullgate import cli, kit, table
+from lullgate.kit import LAYERS
 
-LAYERS = {
-    "Activ": (1, 0),
-    "Metal1": (8, 0),
-    "Metal1 pin": (8, 2),
-    "Metal1 text": (8, 25),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
-}
 RAIL_LAYERS = ("Metal1", "Metal2")
 SUPPLY_NAMES = ("VDD", "VSS")
 RAILS = ("VSS", "VDD")
@@ -77,15 +67,8 @@ def sides(first, second, names):
     return Split(((first, names[0]), (second, names[1])))
 
 
-def show_path(path):
-    """Write a path under $PDK_ROOT with the variable, as the table records it."""
-    text = str(path)
-    root = os.environ.get("PDK_ROOT")
-    if root:
-        root = root.rstrip("/")
-        if text == root or text.startswith(root + "/"):
-            return "$PDK_ROOT" + text[len(root):]
-    return text
+# Write paths under $PDK_ROOT with the variable, as the table records them
+show_path = kit.show
 
 
 # Read the inputs
@@ -207,7 +190,7 @@ def measure_cell(layout, cell):
         return db.Region(cell.begin_shapes_rec(layer))
 
     # Read the boundary
-    boundary = region("prBoundary").merged()
+    boundary = region("prBoundary.boundary").merged()
     if boundary.is_empty():
         raise MeasureError(f"cell {cell.name}: no prBoundary (189/4) shape")
     if boundary.count() != 1 or not boundary[0].is_box():
@@ -275,12 +258,12 @@ def measure_cell(layout, cell):
 
     # Collect the signal pins
     texts = []
-    text_layer = layout.find_layer(*LAYERS["Metal1 text"])
+    text_layer = layout.find_layer(*LAYERS["Metal1.text"])
     if text_layer is not None:
         for text in db.Texts(cell.begin_shapes_rec(text_layer)).transformed(shift).each():
             texts.append((text.string, db.Point(text.x, text.y)))
     pins, unlabelled = [], 0
-    for polygon in local("Metal1 pin").each_merged():
+    for polygon in local("Metal1.pin").each_merged():
         names = {name for name, point in texts if polygon.inside(point)}
         if not names:
             unlabelled += 1
@@ -472,8 +455,7 @@ def write_table(path, measured, kit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lullgate.measure",
-                                     description="Measure the kit's cells into the rule table.")
+    parser = cli.parser("lullgate.measure", "Measure the kit's cells into the rule table.")
     parser.add_argument("--gds", required=True, help="kit standard cell GDS")
     parser.add_argument("--rules", required=True, help="kit DRC rule value JSON (drc_rules)")
     parser.add_argument("--out", required=True, help="rule table to write")
@@ -511,4 +493,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    table.main_guard(main)
+    cli.main_guard(main)

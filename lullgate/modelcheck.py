@@ -1,15 +1,13 @@
 """Exhaustive model check"""
 
-import argparse
 import collections
 import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 
-from lullgate import threshold
+from lullgate import cli, threshold
 
 COMMAND = "python3 -m lullgate.modelcheck"
 SETTLE_NS = 10
@@ -28,7 +26,7 @@ NS_PER_UNIT = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6
 Step = collections.namedtuple("Step", "bits before expected kind pin")
 
 
-class CannotRun(Exception):
+class CannotRun(cli.CannotRun):
     pass
 
 
@@ -298,8 +296,8 @@ def check_cell(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND,
-                                     description="Check Verilog models against the threshold definitions.")
+    parser = cli.parser("lullgate.modelcheck",
+                        "Check Verilog models against the threshold definitions.")
     parser.add_argument("cells", nargs="+", help="cell names, each with cells/NAME/NAME.v")
     arguments = parser.parse_args(argv)
 
@@ -331,4 +329,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.main_guard(main)

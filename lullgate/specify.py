@@ -1,11 +1,11 @@
 """Specify block generator"""
 
-import argparse
 import collections
 import math
 import os
 import re
-import sys
+
+from lullgate import cli
 
 COMMAND = "python3 -m lullgate.specify"
 
@@ -27,7 +27,7 @@ EDGE_KEYWORDS = {"combinational": "", "rising_edge": "posedge ", "falling_edge":
 TOKEN = re.compile(r'\s+|\\[ \t]*\r?\n|/\*.*?\*/|/\*|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"\\]+', re.S)
 
 
-class CannotRun(Exception):
+class CannotRun(cli.CannotRun):
     pass
 
 
@@ -365,29 +365,25 @@ def cell_block(name, libraries, verilog):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the specify blocks of the Verilog models.")
+    parser = cli.parser("lullgate.specify", "Write the specify blocks of the Verilog models.")
     parser.add_argument("--lib", action="append", required=True,
                         help="Liberty file, typical corner first; give one per corner")
     parser.add_argument("cells", nargs="+", help="cell names, each with cells/NAME/NAME.v")
     arguments = parser.parse_args(argv)
 
-    try:
-        # Read every corner
-        libraries = []
-        for path in arguments.lib:
-            libraries.append((path, read_library(path)))
-            print(f"specify: read {path}", flush=True)
+    # Read every corner
+    libraries = []
+    for path in arguments.lib:
+        libraries.append((path, read_library(path)))
+        print(f"specify: read {path}", flush=True)
 
-        # Build every block before writing any
-        changes, outside = [], []
-        for name in arguments.cells:
-            verilog = os.path.join("cells", name, f"{name}.v")
-            text, block, wrong = cell_block(name, libraries, verilog)
-            changes.append((name, verilog, text, rewrite(text, name, verilog, block), block))
-            outside += wrong
-    except CannotRun as error:
-        print(f"specify: cannot run: {error}", flush=True)
-        return 2
+    # Build every block before writing any
+    changes, outside = [], []
+    for name in arguments.cells:
+        verilog = os.path.join("cells", name, f"{name}.v")
+        text, block, wrong = cell_block(name, libraries, verilog)
+        changes.append((name, verilog, text, rewrite(text, name, verilog, block), block))
+        outside += wrong
 
     if outside:
         for line in outside:
@@ -409,4 +405,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.main_guard(main)

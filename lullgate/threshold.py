@@ -3,6 +3,12 @@
 import dataclasses
 import itertools
 
+from lullgate import cli
+
+
+class UnknownGate(cli.CannotRun, KeyError):
+    """A name that is no threshold gate of the library."""
+
 
 @dataclasses.dataclass(frozen=True)
 class Gate:
@@ -87,5 +93,5 @@ GATES = {
 
 def gate(name):
     if name not in GATES:
-        raise KeyError(f"{name} is not a threshold gate of the library (known: {', '.join(GATES)})")
+        raise UnknownGate(f"{name} is not a threshold gate of the library (known: {', '.join(GATES)})")
     return GATES[name]

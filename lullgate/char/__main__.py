@@ -1,6 +1,5 @@
 """Characterise the lullgate cells into Liberty"""
 
-import argparse
 import multiprocessing
 import os
 import pathlib
@@ -11,7 +10,8 @@ import time
 
 import numpy as np
 
-from .. import table
+from lullgate import cli, kit, spice, table
+
 from . import liberty, model, run, seq, sync, timed
 from .liberty import LOADS_PF, SLEWS_NS
 
@@ -21,7 +21,7 @@ LIGHT = LOADS[0]
 QUIET_SIDES = 4
 
 
-class CharError(Exception):
+class CharError(cli.CannotRun):
     pass
 
 
@@ -46,9 +46,9 @@ def one_run(job):
         length = max(len(copy.path) for copy in copies)
         timing = timing_of(corner, copies, length)
         text, saves = run.deck(cell, netlist, ports, pins, output, copies, corner, timing)
-        waves = run.simulate(folder, text, saves)
+        waves = run.simulate(folder, text, saves, timing[2], timing[3])
         return key, measure(waves, copies, corner, timing)
-    except (run.RunError, CharError) as error:
+    except cli.CannotRun as error:
         return key, f"error: {error}"
 
 
@@ -70,16 +70,16 @@ def measure(waves, copies, corner, timing):
         volts = waves[f"v(z{k})"]
         before = (time_axis >= start - 0.3e-9) & (time_axis <= start)
         standing = float(np.mean(drawn[before])) if before.any() else 0.0
-        energy = vdd * (run.charge(time_axis, drawn, start, stop) - standing * (stop - start))
-        charge = abs(run.charge(time_axis, waves[f"i(v{copy.pin.lower()}{k})"], start, stop))
+        energy = vdd * (spice.charge(time_axis, drawn, start, stop) - standing * (stop - start))
+        charge = abs(spice.charge(time_axis, waves[f"i(v{copy.pin.lower()}{k})"], start, stop))
         result = {"energy": energy, "capacitance": charge / vdd}
         settled = volts[time_axis >= stop - 0.2e-9]
         switched = abs(float(np.mean(settled)) - float(volts[np.searchsorted(time_axis, start)])) > vdd / 2
         if switched:
             rising = bool(copy.edge)
-            middle = run.crossing(time_axis, volts, vdd / 2, rising, start)
-            low = run.crossing(time_axis, volts, 0.2 * vdd if rising else 0.8 * vdd, rising, start)
-            high = run.crossing(time_axis, volts, 0.8 * vdd if rising else 0.2 * vdd, rising, start)
+            middle = spice.crossing(time_axis, volts, vdd / 2, rising, start)
+            low = spice.crossing(time_axis, volts, 0.2 * vdd if rising else 0.8 * vdd, rising, start)
+            high = spice.crossing(time_axis, volts, 0.8 * vdd if rising else 0.2 * vdd, rising, start)
             if None in (middle, low, high):
                 raise CharError(f"copy {k}: Z does not cross its thresholds after the event")
             result |= {"delay": middle - event, "slew": abs(high - low), "switched": True}
@@ -193,7 +193,7 @@ def run_all(pool, jobs, corner, results, seconds, errors):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise cells from the netlists of signoff extract into Liberty")
+    parser = cli.parser("lullgate.char", "Characterise cells from the netlists of signoff extract into Liberty.")
     parser.add_argument("--corner", required=True, choices=sorted(run.CORNERS))
     parser.add_argument("--cells", required=True, help="comma-separated cell names")
     parser.add_argument("--netlists", default="build/extracted")
@@ -202,6 +202,7 @@ def main(argv=None):
     parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table, for the constraint search settings")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
+    kit.require("char")
     corner = run.CORNERS[arguments.corner]
     cells = [name for name in arguments.cells.split(",") if name]
     build = pathlib.Path(arguments.build)
@@ -252,13 +253,5 @@ def main(argv=None):
     print(f"char {corner.name}: wrote {arguments.out} in {time.time() - started:.0f} s", file=sys.stderr)
 
 
-def guarded():
-    try:
-        main()
-    except (CharError, sync.SyncError, run.RunError, table.TableError, ValueError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(2)
-
-
 if __name__ == "__main__":
-    guarded()
+    cli.main_guard(main)

@@ -1,19 +1,18 @@
 """Synchronisers against two kit flip-flops"""
 
-import argparse
 import dataclasses
 import multiprocessing
 import os
 import pathlib
 import re
-import sys
 
 import numpy as np
 
+from lullgate import cli, kit, spice
+
 from . import run, seq, sync, timed
 
-KIT = "sg13g2_dfrbp_1"
-KIT_LEF = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_FLOP = "sg13g2_dfrbp_1"
 PAIRS = {"SYNC2R_1": "DFRBP_1_PAIR", "RSTSYNC_1": "DFRBP_1_PAIR_TIED"}
 SLEW_INDEX, LOAD_INDEX = 2, 1      # the point of the datasheet: 0.174 ns, 0.0234 pF
 PERIOD = {"tt": 4e-9, "ss": 6e-9}
@@ -31,7 +30,7 @@ xsecond RESET_B_SYNC second_n CLK y1 RESET_B VDD VSS {kit}
 """
 
 
-class CompareError(Exception):
+class CompareError(cli.CannotRun):
     pass
 
 
@@ -72,7 +71,7 @@ def energy(job, active):
     standing = float(np.mean(drawn[before]))
     if timed.level_at(time_axis, waves["v(z0)"], end, corner.vdd) != copy.state[-1]:
         raise timed.Trouble(f"{job.cell}: the output did not come back to {copy.state[-1]} after two cycles")
-    return corner.vdd * (run.charge(time_axis, drawn, start, end) - standing * (end - start)) / 2
+    return corner.vdd * (spice.charge(time_axis, drawn, start, end) - standing * (end - start)) / 2
 
 
 def delays(job):
@@ -106,14 +105,14 @@ def measure(job):
             by_vector.setdefault(vector, []).append(watts)
         figures["leakage"] = float(np.mean([np.mean(values) for values in by_vector.values()]))
         return job.cell, figures
-    except (run.RunError, CompareError, sync.SyncError, ValueError) as error:
+    except (cli.CannotRun, ValueError) as error:
         return job.cell, f"error: {error}"
 
 
 def rows(found, areas):
     """Lines of the printed table."""
     names = [name for pair in PAIRS.items() for name in pair]
-    heads = [name if name in PAIRS else f"2 x {KIT}" + (", D at VDD" if name.endswith("TIED") else "") for name in names]
+    heads = [name if name in PAIRS else f"2 x {KIT_FLOP}" + (", D at VDD" if name.endswith("TIED") else "") for name in names]
     lines = ["figure".ljust(28) + "".join(head.rjust(30) for head in heads)]
 
     def line(label, values):
@@ -129,25 +128,25 @@ def rows(found, areas):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lullgate.char.compare",
-                                     description=f"Compare the synchronisers with two {KIT} in series, in the same bench.")
+    parser = cli.parser("lullgate.char.compare", f"Compare the synchronisers with two {KIT_FLOP} in series, in the same bench.")
     parser.add_argument("--corner", required=True, choices=sorted(run.CORNERS))
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--build", default="build/compare")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
+    kit.require("compare")
     corner, build, netlists = run.CORNERS[arguments.corner], pathlib.Path(arguments.build), pathlib.Path(arguments.netlists)
 
     # Check the netlists, and wrap the kit flip-flops in pairs
-    for name in (*PAIRS, KIT):
+    for name in (*PAIRS, KIT_FLOP):
         if not (netlists / f"{name}.spice").is_file():
             raise CompareError(f"{netlists / name}.spice: missing; run signoff extract signoff/lullgate.toml {name}")
     wrapper = build / corner.name / "pairs.spice"
     wrapper.parent.mkdir(parents=True, exist_ok=True)
-    wrapper.write_text(WRAPPER.format(kit=KIT, netlist=timed.usable_netlist(netlists / f"{KIT}.spice", build / corner.name)))
+    wrapper.write_text(WRAPPER.format(kit=KIT_FLOP, netlist=timed.usable_netlist(netlists / f"{KIT_FLOP}.spice", build / corner.name)))
     areas = {name: area(pathlib.Path(arguments.lef) / f"{name}.lef", name) for name in PAIRS}
-    areas |= {pair: 2 * area(KIT_LEF, KIT) for pair in PAIRS.values()}
+    areas |= {pair: 2 * area(kit.path("lef"), KIT_FLOP) for pair in PAIRS.values()}
 
     # Measure each cell and pair on the pool
     jobs = []
@@ -168,13 +167,5 @@ def main(argv=None):
     return 0
 
 
-def guarded():
-    try:
-        sys.exit(main())
-    except (CompareError, run.RunError, sync.SyncError, ValueError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(2)
-
-
 if __name__ == "__main__":
-    guarded()
+    cli.main_guard(main)

@@ -3,6 +3,8 @@
 import collections
 import dataclasses
 
+from lullgate import cli
+
 CLOCK = "CLK"
 RESET = "RESET_B"
 
@@ -50,6 +52,10 @@ class Synchroniser:
         return rows
 
 
+class UnknownSynchroniser(cli.CannotRun, KeyError):
+    """A name that is no synchroniser of the library."""
+
+
 SYNCHRONISERS = {
     "SYNC2R_1": Synchroniser("SYNC2R_1", "Q"),
     "RSTSYNC_1": Synchroniser("RSTSYNC_1", "RESET_B_SYNC", data=""),
@@ -65,7 +71,7 @@ REFERENCES = {
 def synchroniser(name):
     found = SYNCHRONISERS.get(name) or REFERENCES.get(name)
     if found is None:
-        raise KeyError(f"{name} is not a synchroniser of the library (known: {', '.join(SYNCHRONISERS)})")
+        raise UnknownSynchroniser(f"{name} is not a synchroniser of the library (known: {', '.join(SYNCHRONISERS)})")
     return found
 
 

@@ -7,7 +7,8 @@ import shutil
 
 import numpy as np
 
-from .. import table
+from lullgate import cli, kit, table
+
 from . import run, seq, timed
 from .liberty import LOADS_PF, SLEWS_NS
 
@@ -19,7 +20,7 @@ SCREEN = (3, 3)                    # slew and load indices at which the side sta
 QUIET_SIDES = 2
 
 
-class SyncError(Exception):
+class SyncError(cli.CannotRun):
     pass
 
 
@@ -30,7 +31,7 @@ class Job:
     cell: str
     netlist: pathlib.Path
     ports: tuple
-    corner: run.Corner
+    corner: kit.Corner
     folder: pathlib.Path
     data: tuple = ()
     nodes: dict = None
@@ -119,15 +120,15 @@ def work(job):
     try:
         shutil.rmtree(job.folder, ignore_errors=True)
         return job.key, WORK[job.kind](job)
-    except (run.RunError, SyncError, ValueError, KeyError) as error:
+    except (cli.CannotRun, ValueError, KeyError) as error:
         return job.key, f"error: {error}"
 
 
 def walk(job):
     cell = seq.synchroniser(job.cell)
     vectors, reached = timed.tour(cell, [(vector, state) for vector, state, _ in seq.states(cell)])
-    text, ends = timed.tour_deck(cell, job.netlist, job.ports, vectors, job.corner, LIGHT)
-    waves = run.simulate(job.folder, text, [])
+    text, ends, timing = timed.tour_deck(cell, job.netlist, job.ports, vectors, job.corner, LIGHT)
+    waves = run.simulate(job.folder, text, [], timing.stop, timing.largest)
     nodes = timed.nodes_at(waves, ends)
     found = {}
     for (vector, state), at in reached.items():
@@ -144,7 +145,7 @@ def simulate(job, copies, folder, after, inner=()):
     nodes = [job.nodes[copy.start, copy.state] for copy in copies]
     timing = timed.plan(copies, job.corner, after)
     text, saves = timed.deck(seq.synchroniser(job.cell), job.netlist, job.ports, copies, nodes, job.corner, timing, inner)
-    return run.simulate(folder, text, saves), timing
+    return run.simulate(folder, text, saves, timing.stop, timing.largest), timing
 
 
 def after_edge(corner, load):

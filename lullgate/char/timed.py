@@ -3,10 +3,10 @@
 import collections
 import dataclasses
 import math
-import pathlib
-import re
 
 import numpy as np
+
+from lullgate import kit, spice
 
 from . import run, seq
 
@@ -57,7 +57,7 @@ def usable_netlist(netlist, folder):
 
 def header(cell, netlist, corner, title, abstol="1e-13"):
     return [f"* {cell.name} {title} at {corner.name}",
-            f".lib {run.PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
+            kit.model_line(corner),
             f".include {netlist}", f".temp {corner.temp:g}", f".option {run.OPTIONS} abstol={abstol}"]
 
 
@@ -115,7 +115,7 @@ def tour(cell, wanted):
 
 
 def tour_deck(cell, netlist, ports, vectors, corner, load):
-    """One copy that walks the vectors, and for each vector the time just before the next edge begins."""
+    """One copy that walks the vectors; its text, for each vector the time just before the next edge begins, and its timing."""
     state, previous, now, ends, changes = (0,) * cell.stages, vectors[0], 0.0, [], {pin: [] for pin in cell.pins}
     for vector in vectors:
         moved = cell.next_state(dict(zip(cell.pins, previous)), dict(zip(cell.pins, vector)), state)
@@ -133,7 +133,7 @@ def tour_deck(cell, netlist, ports, vectors, corner, load):
     largest = 50e-12
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save all",
               f"tran {largest / 10:.4e} {now:.6e} 0 {largest:.4e}", "wrdata waves.txt all", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", ends
+    return "\n".join(lines) + "\n", ends, Timing(0.0, now, largest)
 
 
 def nodes_at(waves, ends):
@@ -197,11 +197,7 @@ def leakage_deck(cell, netlist, ports, copies, nodes, corner):
 
 def inner_net(netlist, cell, net=WATCHED):
     """The name of an inner net of the cell's netlist, checked to be there."""
-    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?$(.*?)^\.ends", pathlib.Path(netlist).read_text(), re.M | re.S | re.I)
-    if not body:
-        raise run.RunError(f"{netlist}: no .subckt {cell}")
-    words = {word for line in body.group(1).splitlines() if line[:1] not in "*+" for word in line.split()[1:]}
-    if net not in words:
+    if net.lower() not in spice.read_subckt(netlist, cell).nets:
         raise run.RunError(f"{netlist}: {cell} has no net {net}, the first stage's slave output that the constraints are judged on")
     return net
 
@@ -220,8 +216,8 @@ def figures(waves, k, copy, corner, timing, edge):
     drawn = -waves[f"i(vvdd{k})"]
     before = (time_axis >= start - LEAD / 2) & (time_axis <= start)
     standing = float(np.mean(drawn[before])) if before.any() else 0.0
-    found = {"energy": vdd * (run.charge(time_axis, drawn, start, stop) - standing * (stop - start)),
-             "capacitance": abs(run.charge(time_axis, waves[f"i(v{event.pin.lower()}{k})"], start, stop)) / vdd}
+    found = {"energy": vdd * (spice.charge(time_axis, drawn, start, stop) - standing * (stop - start)),
+             "capacitance": abs(spice.charge(time_axis, waves[f"i(v{event.pin.lower()}{k})"], start, stop)) / vdd}
     volts = waves[f"v(z{k})"]
     old = copy.state[-1]
     if level_at(time_axis, volts, start, vdd) != old:
@@ -230,9 +226,9 @@ def figures(waves, k, copy, corner, timing, edge):
     found["switched"] = abs(settled - old * vdd) > vdd / 2
     if edge is not None and found["switched"]:
         rising = bool(edge)
-        middle = run.crossing(time_axis, volts, vdd / 2, rising, start)
-        low = run.crossing(time_axis, volts, 0.2 * vdd if rising else 0.8 * vdd, rising, start)
-        high = run.crossing(time_axis, volts, 0.8 * vdd if rising else 0.2 * vdd, rising, start)
+        middle = spice.crossing(time_axis, volts, vdd / 2, rising, start)
+        low = spice.crossing(time_axis, volts, 0.2 * vdd if rising else 0.8 * vdd, rising, start)
+        high = spice.crossing(time_axis, volts, 0.8 * vdd if rising else 0.2 * vdd, rising, start)
         if None in (middle, low, high):
             raise run.RunError(f"copy {k}: the output does not cross its thresholds after the event")
         found |= {"delay": middle - when, "slew": abs(high - low)}
