@@ -22,6 +22,20 @@ CELL_LIST := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(CELLS))
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
+# Stop at once, naming PDK_ROOT, when a goal needs the kit and it is not set
+KIT_GOALS := all measure extract lib views test unit signoff constraints compare block block-tb block-sta \
+	deck-template-kit deck-state-node-kit kit-report build/extracted/% build/lib/%
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2)
+endif
+endif
+
+# Check the kit's files once before extraction and characterisation start
+.PHONY: kit-extract kit-char
+kit-extract kit-char:
+	@$(PYTHON) -m lullgate.kit $(@:kit-%=%)
+
 all: table cells lef lib
 
 # Rule table
@@ -40,21 +54,21 @@ build/gds/%.gds build/cells/%.nodes.yaml: cells/$$*/$$*.py $(TABLE) lullgate/lay
 # Views
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.v lullgate/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.v lullgate/lef.py lullgate/spice.py lullgate/kit.py
 	$(PYTHON) -m lullgate.lef --gds build/gds/$*.gds --spice cells/$*/$*.spice --verilog cells/$*/$*.v --out $@
 
 # Extraction and characterisation
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice | kit-extract
 	signoff extract signoff/lullgate.toml $*
 
 lib: $(LIBS)
 
-build/lib/lullgate_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py
+build/lib/lullgate_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py lullgate/spice.py lullgate/kit.py | kit-char
 	$(PYTHON) -m lullgate.char --corner tt --cells $(CELL_LIST) --out $@
 
-build/lib/lullgate_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py
+build/lib/lullgate_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py lullgate/spice.py lullgate/kit.py | kit-char
 	$(PYTHON) -m lullgate.char --corner ss --cells $(CELL_LIST) --out $@
 
 # Constraint benches of the synchronisers, judged by the project
@@ -63,7 +77,7 @@ constraints: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice)
 	$(PYTHON) -m lullgate.constraints --lib lib/lullgate_ss_1p08V_125C.lib --corner ss
 
 # Comparison of the synchronisers with two sg13g2_dfrbp_1
-build/extracted/sg13g2_dfrbp_1.spice:
+build/extracted/sg13g2_dfrbp_1.spice: | kit-extract
 	signoff extract signoff/lullgate.toml sg13g2_dfrbp_1
 
 compare: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) build/extracted/sg13g2_dfrbp_1.spice
