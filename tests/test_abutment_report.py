@@ -9,10 +9,10 @@ import sys
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
+from lullgate import kit
+from lullgate.decks import abutment
 
-from lullgate.decks import abutment  # noqa: E402
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 FIXTURES = os.path.join(ROOT, "tests", "fixtures", "abutment")
 
@@ -52,7 +52,7 @@ def fixture(name):
 
 
 def write_config(folder, library, own, abuts):
-    lines = ['kind = "cells"', 'kit = "ihp-sg13g2"', "", "[library]",
+    lines = ['kind = "cells"', f'kit = "{kit.KIT}"', "", "[library]",
              "cells = [" + ", ".join(f'"{name}"' for name in own) + "]",
              'layout = "build/gds/{cell}.gds"']
     if abuts is not None:
@@ -70,11 +70,10 @@ def write_report(folder, report, library="lullgate"):
 
 
 def run_report(folder, library="lullgate"):
-    environment = dict(os.environ, PYTHONPATH=ROOT)
     out = os.path.join("build", "decks", "abutment", f"{library}.txt")
     command = [sys.executable, "-m", "lullgate.decks.abutment",
                "--report", f"build/signoff/{library}/report.json", "--library", library, "--out", out]
-    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     path = os.path.join(folder, out)
     text = open(path, encoding="utf-8").read() if os.path.exists(path) else ""
     print(f"  exit {result.returncode}: {text.splitlines()[-1] if text else result.stderr.strip()}")

@@ -6,8 +6,10 @@ import subprocess
 
 import pytest
 
+from lullgate import library
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = "TH23_1 TH34W2_1 TH22R_1 TH22_1 TH22_2 TH33_1 SYNC2R_1 RSTSYNC_1"
+CELLS = " ".join(library.cells())
 
 
 def copy_project(folder):

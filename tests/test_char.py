@@ -9,6 +9,7 @@ import sys
 import numpy as np
 import pytest
 
+from lullgate import kit, spice
 from lullgate.char import __main__ as char
 from lullgate.char import model, run
 
@@ -32,10 +33,9 @@ def effective_resistance(corner, device, width):
     vdd = run.CORNERS[corner].vdd
     folder = pathlib.Path(os.environ.get("TMPDIR", "/tmp")) / f"lullgate-hand-{corner}-{device}"
     folder.mkdir(parents=True, exist_ok=True)
-    run.spiceinit(folder)
     polarity = -1 if device == "pmos" else 1
     deck = f"""* device current for a hand estimate
-.lib {run.PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner}
+{kit.model_line(run.CORNERS[corner])}
 .temp {run.CORNERS[corner].temp:g}
 vg g 0 {polarity * vdd}
 vd d 0 0
@@ -47,10 +47,9 @@ quit
 .endc
 .end
 """
-    (folder / "device.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "device.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    currents = np.abs([float(value) for value in re.findall(r"^\d+\s+[-0-9.e+]+\s+([-0-9.e+]+)", done.stdout, re.M)])
-    assert len(currents) == 21, done.stdout[-2000:]
+    printed = spice.run(folder, deck)
+    currents = np.abs([float(value) for value in re.findall(r"^\d+\s+[-0-9.e+]+\s+([-0-9.e+]+)", printed, re.M)])
+    assert len(currents) == 21, printed[-2000:]
     volts = np.linspace(vdd / 2, vdd, 21)
     return float(np.mean(volts / currents))
 
@@ -69,9 +68,9 @@ def test_output_stage_delay_against_a_hand_estimate(corner):
 
 def test_crossing_interpolates_and_misses():
     time = np.array([0.0, 1.0, 2.0])
-    assert run.crossing(time, np.array([0.0, 0.4, 1.2]), 0.6, True, 0.0) == pytest.approx(1.25)
-    assert run.crossing(time, np.array([0.0, 0.4, 0.5]), 0.6, True, 0.0) is None
-    assert run.crossing(time, np.array([1.2, 0.4, 0.0]), 0.6, True, 0.0) is None
+    assert spice.crossing(time, np.array([0.0, 0.4, 1.2]), 0.6, True, 0.0) == pytest.approx(1.25)
+    assert spice.crossing(time, np.array([0.0, 0.4, 0.5]), 0.6, True, 0.0) is None
+    assert spice.crossing(time, np.array([1.2, 0.4, 0.0]), 0.6, True, 0.0) is None
 
 
 def fake_results(gate, arcs, delays_of_side):

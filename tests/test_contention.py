@@ -9,10 +9,9 @@ import time
 import numpy
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from lullgate import cli, contention, spice
 
-from lullgate import contention  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 SCHEMATIC = ROOT / "cells/TH23_1/TH23_1.spice"
 
@@ -107,8 +106,8 @@ def test_command_refuses_keepers_with_exit_2(tmp_path, make, words):
 # Read netlists
 
 def test_spice_numbers_and_continuations(tmp_path):
-    assert contention.spice_number("0.3u") == pytest.approx(0.3e-6)
-    assert contention.spice_number("1.5Meg") == pytest.approx(1.5e6)
+    assert spice.number("0.3u") == pytest.approx(0.3e-6)
+    assert spice.number("1.5Meg") == pytest.approx(1.5e6)
     path = write_gate(tmp_path)
     path.write_text(path.read_text().replace("X0 ZB A VSS VSS sg13_lv_nmos w=0.74u l=0.13u",
                                              "X0 ZB A VSS VSS sg13_lv_nmos\n+ w=0.74u l=0.13u m=2"))
@@ -123,7 +122,7 @@ def test_spice_numbers_and_continuations(tmp_path):
     ("X8 ZB A VSS VSS rppd w=1u l=1u\n", "not a MOSFET"),
 ])
 def test_unreadable_lines_are_refused(tmp_path, extra, words):
-    with pytest.raises(contention.ContentionError, match=words):
+    with pytest.raises(cli.CannotRun, match=words):
         contention.read_circuit(write_gate(tmp_path, extra=extra), "GATE")
 
 

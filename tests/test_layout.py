@@ -14,7 +14,7 @@ def table():
 def test_template_follows_the_table(table):
     cell = Cell("probe", table, 4)
     cell.template()
-    assert cell.region("prBoundary").bbox().to_s() == "(0,0;1920,3780)"
+    assert cell.region("prBoundary.boundary").bbox().to_s() == "(0,0;1920,3780)"
     rails = cell.region("Metal1")
     assert rails.bbox().to_s() == "(0,-220;1920,4000)"
     assert cell.region("NWell").bbox().bottom == 1750

@@ -9,10 +9,9 @@ import sys
 import klayout.db as db
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
+from lullgate import kit, lef, spice
 
-from lullgate import lef  # noqa: E402
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 spec = importlib.util.spec_from_file_location("lef_case", os.path.join(ROOT, "tests", "cases", "lef_case.py"))
 case = importlib.util.module_from_spec(spec)
@@ -25,10 +24,9 @@ OUT = case.NAME + ".lef"
 
 
 def run_lef(folder, gds=GDS, spice=SPICE, verilog=VERILOG, out=OUT):
-    environment = dict(os.environ, PYTHONPATH=ROOT)
     command = [sys.executable, "-m", "lullgate.lef", "--gds", gds, "--spice", spice,
                "--verilog", verilog, "--out", out]
-    return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True)
 
 
 def build(folder, **options):
@@ -176,9 +174,8 @@ def test_upper_layers_go_to_obs(tmp_path):
 
 
 def test_kit_inverter_matches_kit_lef(tmp_path):
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
     source = db.Layout()
-    source.read(os.path.join(kit, "gds", "sg13g2_stdcell.gds"))
+    source.read(str(kit.path("gds")))
     layout = db.Layout()
     layout.dbu = source.dbu
     layout.create_cell("sg13g2_inv_1").copy_tree(source.cell("sg13g2_inv_1"))
@@ -189,7 +186,7 @@ def test_kit_inverter_matches_kit_lef(tmp_path):
     result = run_lef(tmp_path, "inv.gds", "inv.spice", "inv.v", "inv.lef")
     assert result.returncode == 0, result.stderr
     ours = lef_regions((tmp_path / "inv.lef").read_text())
-    with open(os.path.join(kit, "lef", "sg13g2_stdcell.lef")) as handle:
+    with open(kit.path("lef")) as handle:
         macro = re.search(r"^MACRO sg13g2_inv_1\n(.*?)^END sg13g2_inv_1$", handle.read(), re.M | re.S)
     theirs = lef_regions(macro.group(1))
     for port in ("A", "Y", "VDD", "VSS"):
@@ -239,7 +236,7 @@ def test_garbled_gds_exits_2(tmp_path, content):
 
 @pytest.mark.parametrize("missing, message", [
     (GDS, "GDS file not found"),
-    (SPICE, "spice file not found"),
+    (SPICE, "missing"),
     (VERILOG, "verilog file not found"),
 ])
 def test_missing_file_exits_2(tmp_path, missing, message):
@@ -255,7 +252,7 @@ def test_no_subckt_line_exits_2(tmp_path):
     (tmp_path / SPICE).write_text(".subckt OTHER Y A VDD VSS\n.ends\n")
     result = run_lef(tmp_path)
     assert result.returncode == 2
-    assert f"{SPICE}: no '.subckt LEFCASE' line" in result.stderr, result.stderr
+    assert f"{SPICE}: no .subckt LEFCASE" in result.stderr, result.stderr
 
 
 def test_progress_line_on_stderr(tmp_path):
@@ -277,14 +274,14 @@ def test_failed_run_keeps_no_partial_file(tmp_path):
 
 def test_subckt_continuation_comments_and_parameters(tmp_path):
     path = tmp_path / "cell.spice"
-    path.write_text("* title\n.SUBCKT CELL Y A $ inline\n* note\n\n+ VDD\n+ VSS PARAMS: W=1\nX1 a b\n")
+    path.write_text("* title\n.SUBCKT CELL Y A $ inline\n* note\n\n+ VDD\n+ VSS PARAMS: W=1\nX1 a b\n.ENDS\n")
     assert lef.read_subckt_ports(str(path), "CELL") == ["Y", "A", "VDD", "VSS"]
 
 
 def test_subckt_repeated_port_fails(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".subckt CELL Y A Y\n")
-    with pytest.raises(lef.LefError, match="more than once"):
+    with pytest.raises(spice.SpiceError, match="more than once"):
         lef.read_subckt_ports(str(path), "CELL")
 
 

@@ -1,6 +1,5 @@
 """Kit measurement tests"""
 
-import os
 import pathlib
 import subprocess
 import sys
@@ -8,13 +7,9 @@ import sys
 import pytest
 import yaml
 
+from lullgate import kit, measure, table
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from lullgate import measure, table  # noqa: E402
-
-KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 EXPECTED = {
     "cells": 3,
@@ -169,10 +164,9 @@ def test_refuses_garbled_table(cases, tmp_path):
 # Compare with the kit
 
 def test_committed_table_matches_kit(tmp_path):
-    root = os.environ["PDK_ROOT"]
     out = tmp_path / "kit.yaml"
-    command = [sys.executable, "-m", "lullgate.measure", "--gds", f"{root}/{KIT_GDS}",
-               "--rules", f"{root}/{KIT_RULES}", "--out", str(out)]
+    command = [sys.executable, "-m", "lullgate.measure", "--gds", str(kit.path("gds")),
+               "--rules", str(kit.path("rules")), "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     fresh = yaml.safe_load(out.read_text())

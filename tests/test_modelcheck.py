@@ -9,10 +9,9 @@ import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from lullgate import modelcheck
 
-from lullgate import modelcheck  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 PATCH = ROOT / "tests/faults/model_wrong_term.patch"
 SAYS = "Z differs from the definition"
@@ -57,9 +56,7 @@ endmodule
 def run(*cells, cwd, path=None):
     command = [sys.executable, "-m", "lullgate.modelcheck", *cells]
     print("run:", " ".join(command), "in", cwd)
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    if path is not None:
-        environment["PATH"] = path
+    environment = dict(os.environ, PATH=path) if path is not None else None
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, env=environment, timeout=120)
     print(result.stdout + result.stderr)
     return result

@@ -7,6 +7,8 @@ import sys
 
 import pytest
 
+from lullgate import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("review_s2_strike", ROOT / "studies/review_s2_strike.py")
 study = importlib.util.module_from_spec(spec)
@@ -34,7 +36,7 @@ def test_sweep_cross_check(monkeypatch, tmp_path, low, high, agrees):
 def test_netlist_without_the_cell_is_refused(tmp_path):
     path = tmp_path / "other.spice"
     path.write_text(".subckt nokit A B\n.ends\n")
-    with pytest.raises(SystemExit, match="no .subckt TH23_1"):
+    with pytest.raises(spice.SpiceError, match="no .subckt TH23_1"):
         study.netlist_with_zb(path)
 
 

@@ -31,8 +31,7 @@ LOADS = (0.0034, 0.0234, 0.0567)
 def run(*arguments, cwd):
     command = [sys.executable, "-m", "lullgate.specify", *map(str, arguments)]
     print("run:", " ".join(command), "in", cwd)
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, env=environment, timeout=60)
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=60)
     print(result.stdout + result.stderr)
     return result
 
@@ -142,7 +141,7 @@ def test_the_block_passes_the_model_check(project):
     assert run("--lib", CASE, "TH23_1", cwd=project).returncode == 0
     command = [sys.executable, "-m", "lullgate.modelcheck", "TH23_1"]
     result = subprocess.run(command, cwd=project, capture_output=True, text=True,
-                            env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=60)
+                            env=dict(os.environ), timeout=60)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
     assert "largest specify delay 0.0912 ns" in result.stdout
@@ -206,36 +205,36 @@ def edited(project, old, new, count=1):
 def test_garbled_liberty(project, old, new, words):
     result = run("--lib", edited(project, old, new), "TH23_1", cwd=project)
     assert result.returncode == 2, result.stdout + result.stderr
-    assert words in result.stdout
+    assert words in result.stderr
     assert model(project) == original()
 
 
 def test_missing_liberty(project):
     result = run("--lib", CASE, "--lib", "lib/nokit_ss.lib", "TH23_1", cwd=project)
     assert result.returncode == 2
-    assert "lib/nokit_ss.lib: Liberty file not found" in result.stdout
+    assert "lib/nokit_ss.lib: Liberty file not found" in result.stderr
     assert model(project) == original()
 
 
 def test_missing_edge_and_no_partial_write(project):
     result = run("--lib", CASE, "TH23_1", "TH22R_1", cwd=project)
     assert result.returncode == 2
-    assert "TH22R_1 has no cell_rise table from RESET_B to Z" in result.stdout
+    assert "TH22R_1 has no cell_rise table from RESET_B to Z" in result.stderr
     assert model(project) == original()
     assert model(project, "TH22R_1") == original("TH22R_1")
 
 
 def test_missing_and_broken_models(project):
     result = run("--lib", CASE, "TH34W2_1", cwd=project)
-    assert result.returncode == 2 and "cells/TH34W2_1/TH34W2_1.v not found" in result.stdout
+    assert result.returncode == 2 and "cells/TH34W2_1/TH34W2_1.v not found" in result.stderr
 
     (project / "cells/TH23_1/TH23_1.v").write_bytes(original().replace(b"endmodule\n", b""))
     result = run("--lib", CASE, "TH23_1", cwd=project)
-    assert result.returncode == 2 and "no endmodule" in result.stdout
+    assert result.returncode == 2 and "no endmodule" in result.stderr
 
     (project / "cells/TH23_1/TH23_1.v").write_bytes(expected().replace(b"  // end of generated specify\n", b""))
     result = run("--lib", CASE, "TH23_1", cwd=project)
-    assert result.returncode == 2 and "not one pair of its marker lines" in result.stdout
+    assert result.returncode == 2 and "not one pair of its marker lines" in result.stderr
 
 
 def test_clear_arc_gives_one_delay_for_both_edges(project):

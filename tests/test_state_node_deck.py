@@ -1,6 +1,5 @@
 """State-node deck tests"""
 
-import os
 import pathlib
 import shutil
 import subprocess
@@ -8,9 +7,11 @@ import sys
 
 import pytest
 
+from lullgate import kit, library
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rules/sg13g2_ncl.yaml"
-CELLS = ("RSTSYNC_1", "SYNC2R_1", "TH22R_1", "TH22_1", "TH22_2", "TH23_1", "TH33_1", "TH34W2_1")
+CELLS = sorted(library.cells())
 
 # List every pair of the library with its least distance in um
 LIBRARY_PAIRS = [
@@ -41,8 +42,7 @@ def cases(tmp_path_factory):
 def deck(*arguments, cwd=ROOT):
     command = [sys.executable, "-m", "lullgate.decks.state_node", *map(str, arguments)]
     print("run:", " ".join(command))
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, env=environment)
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
 
 
 def pair_lines(report):
@@ -164,7 +164,7 @@ def test_planted_fault_is_caught(tmp_path):
     assert "FAILED" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
 
     # Draw the patched cell and run the deck
-    gds = draw(copy / "cells/TH22R_1/TH22R_1.py", "TH22R_1", tmp_path, dict(os.environ, PYTHONPATH=str(ROOT)))
+    gds = draw(copy / "cells/TH22R_1/TH22R_1.py", "TH22R_1", tmp_path)
     result = deck("--library", "lullgate", "--gds", gds, "--nodes", tmp_path, "--out", tmp_path / "out.txt")
     assert result.returncode == 1, result.stdout + result.stderr
     assert pair_lines(result.stdout) == [
@@ -173,24 +173,21 @@ def test_planted_fault_is_caught(tmp_path):
 
 # Find the kit flip-flop's pairs through the kit's LVS
 
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-KIT_GDS = KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
 @pytest.fixture(scope="module")
 def kit_lvs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("kit_lvs")
     print("running the kit LVS of sg13g2_dfrbp_1")
-    run = subprocess.run([sys.executable, str(KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={KIT_GDS}",
-                          f"--netlist={KIT / 'libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl'}",
+    run = subprocess.run([sys.executable, str(kit.path("lvs")), f"--layout={kit.path('gds')}", f"--netlist={kit.path('cdl')}",
                           "--topcell=sg13g2_dfrbp_1", f"--run_dir={folder / 'run'}"], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    shutil.copy(folder / "run/sg13g2_stdcell.lvsdb", folder / "sg13g2_dfrbp_1.lvsdb")
+    shutil.copy(folder / f"run/{kit.LIBRARY}.lvsdb", folder / "sg13g2_dfrbp_1.lvsdb")
     return folder
 
 
 def test_kit_flop_pairs(kit_lvs, tmp_path):
-    result = deck("--library", "sg13g2_stdcell", "--gds", KIT_GDS, "--lvs", kit_lvs, "--out", tmp_path / "out.txt")
+    result = deck("--library", kit.LIBRARY, "--gds", kit.path("gds"), "--lvs", kit_lvs, "--out", tmp_path / "out.txt")
     assert result.returncode == 1, result.stdout + result.stderr
     assert pair_lines(result.stdout) == [
         "sg13g2_dfrbp_1 net5 net2: 1.215 um, clean (net5 at 8.795, 2.145 um, net2 at 10.010, 2.145 um)",
@@ -199,7 +196,7 @@ def test_kit_flop_pairs(kit_lvs, tmp_path):
     ]
     assert "sg13g2_inv_1: no declared pair" in result.stdout
     assert result.stdout.splitlines()[-1] == \
-        "state-node sg13g2_stdcell: 84 cells, 2 pairs, 1 violation of the 0.600 um minimum"
+        f"state-node {kit.LIBRARY}: 84 cells, 2 pairs, 1 violation of the 0.600 um minimum"
 
 
 @pytest.mark.parametrize("contents, words", [
@@ -211,7 +208,7 @@ def test_kit_refuses_a_bad_cross_reference(tmp_path, contents, words):
     folder.mkdir()
     if contents is not None:
         (folder / "sg13g2_dfrbp_1.lvsdb").write_bytes(contents)
-    result = deck("--library", "sg13g2_stdcell", "--gds", KIT_GDS, "--lvs", folder, "--out", tmp_path / "out.txt")
+    result = deck("--library", kit.LIBRARY, "--gds", kit.path("gds"), "--lvs", folder, "--out", tmp_path / "out.txt")
     assert result.returncode == 2, result.stdout + result.stderr
     assert "error: " in result.stderr and words in result.stderr, result.stderr
 

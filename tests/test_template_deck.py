@@ -1,6 +1,5 @@
 """Template deck tests"""
 
-import os
 import pathlib
 import shutil
 import subprocess
@@ -8,10 +7,11 @@ import sys
 
 import pytest
 
+from lullgate import kit
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rules/sg13g2_ncl.yaml"
 PATCH = ROOT / "tests/faults/pin_off_track.patch"
-KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
 @pytest.fixture(scope="module")
@@ -24,8 +24,7 @@ def cases(tmp_path_factory):
 def deck(*arguments, cwd=ROOT):
     command = [sys.executable, "-m", "lullgate.decks.template", *map(str, arguments)]
     print("run:", " ".join(command))
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, env=environment)
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
 
 
 def findings(report):
@@ -103,7 +102,7 @@ def test_report_does_not_depend_on_order(cases, tmp_path):
     ("garbled.gds", [], "garbled.gds: cannot be read as GDS"),
     ("empty.gds", [], "empty.gds: cannot be read as GDS"),
     ("missing.gds", [], "missing.gds: no such file"),
-    ("no_boundary.gds", [], "cell case_no_boundary: no prBoundary (189/4) shape"),
+    ("no_boundary.gds", [], "cell case_no_boundary: no prBoundary.boundary (189/4) shape"),
     ("no_metal.gds", [], "cell case_no_metal: no Metal1 (8/0) shape"),
     ("clean.gds", ["--cells", "case_clean,case_absent"], "no cell named case_absent"),
     ("clean.gds", ["--table", "{cases}/table_missing_key.yaml"], "measured.rail_width_um: missing key"),
@@ -156,7 +155,7 @@ def test_planted_fault_is_caught(tmp_path):
     assert "FAILED" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
 
     # Draw the patched cell and run the deck
-    gds = draw_th23(copy / "cells/TH23_1/TH23_1.py", tmp_path, dict(os.environ, PYTHONPATH=str(ROOT)))
+    gds = draw_th23(copy / "cells/TH23_1/TH23_1.py", tmp_path)
     result = deck("--library", "lullgate", "--gds", gds, "--out", tmp_path / "out.txt")
     assert result.returncode == 1, result.stdout + result.stderr
     lines = findings(result.stdout)
@@ -180,9 +179,9 @@ def test_summary_groups_by_rule(cases, tmp_path):
 
 
 def test_committed_kit_report_matches_kit(tmp_path):
-    kit_gds = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_GDS
+    kit_gds = kit.path("gds")
     summary = tmp_path / "summary.txt"
-    result = deck("--library", "sg13g2_stdcell", "--gds", kit_gds, "--out", tmp_path / "out.txt", "--summary", summary)
+    result = deck("--library", kit.LIBRARY, "--gds", kit_gds, "--out", tmp_path / "out.txt", "--summary", summary)
     assert result.returncode == 1, result.stderr
 
     def body(text):

@@ -9,11 +9,10 @@ import sys
 import klayout.db as db
 import yaml
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+from lullgate import table as rule_table
+from lullgate.kit import LAYERS
 
-from lullgate import table as rule_table  # noqa: E402
-from lullgate.layout import LAYERS  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # Pairs of each case cell as the table declares them
 PAIRS = {

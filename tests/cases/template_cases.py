@@ -10,11 +10,11 @@ import sys
 import klayout.db as db
 import yaml
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+from lullgate import table as rule_table
+from lullgate.kit import LAYERS
+from lullgate.layout import Cell
 
-from lullgate import table as rule_table  # noqa: E402
-from lullgate.layout import LAYERS, Cell  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 SITES = 4
 GRID = 0.005
@@ -85,12 +85,12 @@ def limit_cases(table):
 
     cases = {}
     cell = draw("case_height", table)
-    replace(cell, "prBoundary", (0, 0, width, height), (0, 0, width, height + GRID))
+    replace(cell, "prBoundary.boundary", (0, 0, width, height), (0, 0, width, height + GRID))
     cases["height"] = cell
 
     # Widen the boundary and both rails, since the label at mid-width would fall off the grid
     cell = draw("case_width", table)
-    replace(cell, "prBoundary", (0, 0, width, height), (0, 0, width + GRID, height))
+    replace(cell, "prBoundary.boundary", (0, 0, width, height), (0, 0, width + GRID, height))
     for box in (vss_rail, vdd_rail):
         replace(cell, "Metal1", box, (box[0], box[1], box[2] + GRID, box[3]))
     cases["width"] = cell
@@ -159,7 +159,7 @@ def main(folder):
 
     # Write inputs that the deck cannot check
     cell = draw("case_no_boundary", table)
-    replace(cell, "prBoundary", (0, 0, SITES * table.measured("site_width_um"), table.measured("row_height_um")), None)
+    replace(cell, "prBoundary.boundary", (0, 0, SITES * table.measured("site_width_um"), table.measured("row_height_um")), None)
     cell.write(folder / "no_boundary.gds")
     cell = draw("case_no_metal", table)
     cell.top.shapes(cell.layer["Metal1"]).clear()
