@@ -5,8 +5,9 @@ import multiprocessing
 import os
 import pathlib
 
-from lullgate import cli, kit, library, specify
+from lullgate import cli, kit, specify
 from lullgate.char import run, seq, sync, timed
+from lullgate.library import synchronisers
 
 TYPES = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
 MARGIN = 0.05          # past the Liberty value, where the first stage must do what the constraint promises
@@ -121,7 +122,7 @@ def main(argv=None):
 
     # Read the checks and walk each cell through its states
     checks, walks = [], {}
-    names = library.synchronisers() if arguments.cells is None else [name for name in arguments.cells.split(",") if name]
+    names = synchronisers() if arguments.cells is None else [name for name in arguments.cells.split(",") if name]
     for name in names:
         seq.synchroniser(name)
         netlist = pathlib.Path(arguments.netlists) / f"{name}.spice"

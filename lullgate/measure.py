@@ -67,10 +67,6 @@ def sides(first, second, names):
     return Split(((first, names[0]), (second, names[1])))
 
 
-# Write paths under $PDK_ROOT with the variable, as the table records them
-show_path = kit.show
-
-
 # Read the inputs
 
 def read_rules(path):
@@ -435,9 +431,9 @@ def splice(text, generated):
     return "".join(lines)
 
 
-def write_table(path, measured, kit):
+def write_table(path, measured, kit_section):
     path = pathlib.Path(path)
-    generated = {"measured": render_measured(measured), "kit": render_kit(kit)}
+    generated = {"measured": render_measured(measured), "kit": render_kit(kit_section)}
     if path.exists():
         existing = table.read_yaml(path)
         if not isinstance(existing, dict):
@@ -460,8 +456,8 @@ def main(argv=None):
     parser.add_argument("--rules", required=True, help="kit DRC rule value JSON (drc_rules)")
     parser.add_argument("--out", required=True, help="rule table to write")
     args = parser.parse_args(argv)
-    command = (f"python3 -m lullgate.measure --gds {show_path(args.gds)} "
-               f"--rules {show_path(args.rules)} --out {show_path(args.out)}")
+    command = (f"python3 -m lullgate.measure --gds {kit.show(args.gds)} "
+               f"--rules {kit.show(args.rules)} --out {kit.show(args.out)}")
 
     # Read the inputs
     progress(f"reading {args.rules}")
@@ -471,25 +467,25 @@ def main(argv=None):
     progress(f"{len(cells)} {'cell' if len(cells) == 1 else 'cells'}, dbu {layout.dbu} um")
 
     # Measure and check the sections
-    measured = {"generator": command, "source": show_path(args.gds)}
+    measured = {"generator": command, "source": kit.show(args.gds)}
     measured.update(measure(layout, cells, rules))
-    kit = {"generator": command, "source": show_path(args.rules), "rules": rules}
+    kit_section = {"generator": command, "source": kit.show(args.rules), "rules": rules}
     table.check_section("measured", measured)
-    table.check_section("kit", kit)
+    table.check_section("kit", kit_section)
     for key, entry in measured.items():
         if isinstance(entry, dict):
             share = f"{entry['agree']} of {entry.get('of', measured['cells'])}"
             progress(f"{key} = {render_scalar(entry['value'])} ({share})")
 
     # Write the table
-    write_table(args.out, measured, kit)
+    write_table(args.out, measured, kit_section)
     progress(f"wrote the measured and kit sections of {args.out}")
     try:
         table.load(args.out)
         progress(f"{args.out} loads")
     except table.TableError as error:
         progress(f"{args.out} does not load yet: {error}")
-    return 0
+    return cli.CLEAN
 
 
 if __name__ == "__main__":

@@ -35,7 +35,10 @@ def parser(deck, description, gds=True, cells=False):
         found.add_argument("--cells", help="comma-separated cells to check (default: every top cell)")
     if gds:
         found.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
-    found.add_argument("--out", required=not gds, help=f"report (default: build/decks/{deck}/LIBRARY.txt)")
+    if gds:
+        found.add_argument("--out", help=f"report (default: build/decks/{deck}/LIBRARY.txt)")
+    else:
+        found.add_argument("--out", required=True, help=f"report, build/decks/{deck}/LIBRARY.txt")
     return found
 
 
