@@ -86,6 +86,21 @@ def test_make_stops_without_pdk_root():
     assert len(done.stderr.strip().splitlines()) == 1 and "PDK_ROOT is not set" in done.stderr
 
 
+def test_make_checks_the_kit_before_extraction_and_characterisation(tmp_path):
+    done = subprocess.run(["make", "-n", "-B", f"PYTHON={sys.executable}", "build/lib/lullgate_tt_1p20V_25C.lib"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    order = [next(at for at, line in enumerate(lines) if words in line)
+             for words in ("-m lullgate.kit extract", "signoff extract", "-m lullgate.kit char", "-m lullgate.char ")]
+    assert order == sorted(order), lines
+    done = subprocess.run(["make", "-s", f"PYTHON={sys.executable}", "kit-char"], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, PDK_ROOT=str(tmp_path)))
+    print(done.stderr)
+    assert done.returncode == 2
+    assert f"{tmp_path}/{kit.KIT}/{kit.FILES['models']}: missing" in done.stderr
+
+
 def test_make_builds_cells_without_pdk_root():
     done = subprocess.run(["make", "-n", "table", "cells"], cwd=ROOT, capture_output=True, text=True, env=without_kit())
     assert done.returncode == 0, done.stderr
