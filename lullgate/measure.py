@@ -1,6 +1,5 @@
 """Kit row measurement"""
 
-import argparse
 import collections
 import json
 import math
@@ -10,18 +9,9 @@ import sys
 
 import klayout.db as db
 
-from lullgate import table
+from lullgate import cli, kit, table
+from lullgate.kit import LAYERS
 
-LAYERS = {
-    "Activ": (1, 0),
-    "Metal1": (8, 0),
-    "Metal1 pin": (8, 2),
-    "Metal1 text": (8, 25),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
-}
 RAIL_LAYERS = ("Metal1", "Metal2")
 SUPPLY_NAMES = ("VDD", "VSS")
 RAILS = ("VSS", "VDD")
@@ -75,17 +65,6 @@ def sides(first, second, names):
     if first == second:
         return first
     return Split(((first, names[0]), (second, names[1])))
-
-
-def show_path(path):
-    """Write a path under $PDK_ROOT with the variable, as the table records it."""
-    text = str(path)
-    root = os.environ.get("PDK_ROOT")
-    if root:
-        root = root.rstrip("/")
-        if text == root or text.startswith(root + "/"):
-            return "$PDK_ROOT" + text[len(root):]
-    return text
 
 
 # Read the inputs
@@ -207,7 +186,7 @@ def measure_cell(layout, cell):
         return db.Region(cell.begin_shapes_rec(layer))
 
     # Read the boundary
-    boundary = region("prBoundary").merged()
+    boundary = region("prBoundary.boundary").merged()
     if boundary.is_empty():
         raise MeasureError(f"cell {cell.name}: no prBoundary (189/4) shape")
     if boundary.count() != 1 or not boundary[0].is_box():
@@ -275,12 +254,12 @@ def measure_cell(layout, cell):
 
     # Collect the signal pins
     texts = []
-    text_layer = layout.find_layer(*LAYERS["Metal1 text"])
+    text_layer = layout.find_layer(*LAYERS["Metal1.text"])
     if text_layer is not None:
         for text in db.Texts(cell.begin_shapes_rec(text_layer)).transformed(shift).each():
             texts.append((text.string, db.Point(text.x, text.y)))
     pins, unlabelled = [], 0
-    for polygon in local("Metal1 pin").each_merged():
+    for polygon in local("Metal1.pin").each_merged():
         names = {name for name, point in texts if polygon.inside(point)}
         if not names:
             unlabelled += 1
@@ -452,9 +431,9 @@ def splice(text, generated):
     return "".join(lines)
 
 
-def write_table(path, measured, kit):
+def write_table(path, measured, kit_section):
     path = pathlib.Path(path)
-    generated = {"measured": render_measured(measured), "kit": render_kit(kit)}
+    generated = {"measured": render_measured(measured), "kit": render_kit(kit_section)}
     if path.exists():
         existing = table.read_yaml(path)
         if not isinstance(existing, dict):
@@ -472,14 +451,13 @@ def write_table(path, measured, kit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lullgate.measure",
-                                     description="Measure the kit's cells into the rule table.")
+    parser = cli.parser("lullgate.measure", "Measure the kit's cells into the rule table.")
     parser.add_argument("--gds", required=True, help="kit standard cell GDS")
     parser.add_argument("--rules", required=True, help="kit DRC rule value JSON (drc_rules)")
     parser.add_argument("--out", required=True, help="rule table to write")
     args = parser.parse_args(argv)
-    command = (f"python3 -m lullgate.measure --gds {show_path(args.gds)} "
-               f"--rules {show_path(args.rules)} --out {show_path(args.out)}")
+    command = (f"python3 -m lullgate.measure --gds {kit.show(args.gds)} "
+               f"--rules {kit.show(args.rules)} --out {kit.show(args.out)}")
 
     # Read the inputs
     progress(f"reading {args.rules}")
@@ -489,26 +467,26 @@ def main(argv=None):
     progress(f"{len(cells)} {'cell' if len(cells) == 1 else 'cells'}, dbu {layout.dbu} um")
 
     # Measure and check the sections
-    measured = {"generator": command, "source": show_path(args.gds)}
+    measured = {"generator": command, "source": kit.show(args.gds)}
     measured.update(measure(layout, cells, rules))
-    kit = {"generator": command, "source": show_path(args.rules), "rules": rules}
+    kit_section = {"generator": command, "source": kit.show(args.rules), "rules": rules}
     table.check_section("measured", measured)
-    table.check_section("kit", kit)
+    table.check_section("kit", kit_section)
     for key, entry in measured.items():
         if isinstance(entry, dict):
             share = f"{entry['agree']} of {entry.get('of', measured['cells'])}"
             progress(f"{key} = {render_scalar(entry['value'])} ({share})")
 
     # Write the table
-    write_table(args.out, measured, kit)
+    write_table(args.out, measured, kit_section)
     progress(f"wrote the measured and kit sections of {args.out}")
     try:
         table.load(args.out)
         progress(f"{args.out} loads")
     except table.TableError as error:
         progress(f"{args.out} does not load yet: {error}")
-    return 0
+    return cli.CLEAN
 
 
 if __name__ == "__main__":
-    table.main_guard(main)
+    cli.main_guard(main)
