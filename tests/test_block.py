@@ -37,6 +37,10 @@ def test_swapped_sum_rails_fail_the_testbench(tmp_path):
     assert "FAIL: code" in run.stdout
 
 
+def liberty():
+    return "library (x) {\n" + "".join(f"  cell ({cell}) {{\n  }}\n" for cell in CELLS.split()) + "}\n"
+
+
 @pytest.mark.parametrize("missing", ["lef/TH23_1.lef", "build/gds/TH34W2_1.gds", "lib/lullgate_ss_1p08V_125C.lib"])
 def test_missing_view_is_named(tmp_path, missing):
     for cell in CELLS.split():
@@ -45,7 +49,7 @@ def test_missing_view_is_named(tmp_path, missing):
             (tmp_path / name).write_text("view\n")
     for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
         (tmp_path / "lib").mkdir(exist_ok=True)
-        (tmp_path / f"lib/lullgate_{corner}.lib").write_text("library (x) {\n  cell (TH23_1) {\n  }\n}\n")
+        (tmp_path / f"lib/lullgate_{corner}.lib").write_text(liberty())
     (tmp_path / missing).unlink()
     run = subprocess.run([str(ROOT / "block/ncl_fa_stage/check_views.sh"), *CELLS.split()], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 1
@@ -59,6 +63,6 @@ def test_all_views_present(tmp_path):
             (tmp_path / name).write_text("view\n")
     (tmp_path / "lib").mkdir()
     for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
-        (tmp_path / f"lib/lullgate_{corner}.lib").write_text("library (x) {\n  cell (TH23_1) {\n  }\n}\n")
+        (tmp_path / f"lib/lullgate_{corner}.lib").write_text(liberty())
     run = subprocess.run([str(ROOT / "block/ncl_fa_stage/check_views.sh"), *CELLS.split()], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
