@@ -4,6 +4,8 @@ module tb_ncl_fa_stage;
   reg X0, X1, Y0, Y1, C0, C1, REQ, CLK, RESET_B;
   wire S0, S1, CO0, CO1, KO, ACK_SYNC, CS;
   integer code, cycles, errors, waited;
+  reg [8*8:1] wave;
+  reg [8*48:1] waiting;
 
   ncl_fa_stage dut (.X0(X0), .X1(X1), .Y0(Y0), .Y1(Y1), .C0(C0), .C1(C1), .REQ(REQ), .CLK(CLK), .RESET_B(RESET_B),
                     .S0(S0), .S1(S1), .CO0(CO0), .CO1(CO1), .KO(KO), .ACK_SYNC(ACK_SYNC), .CS(CS));
@@ -13,6 +15,7 @@ module tb_ncl_fa_stage;
   // Count rising edges while waiting for a level
   task wait_ack(input level);
     begin
+      waiting = level ? "ACK_SYNC to rise" : "ACK_SYNC to fall";
       waited = 0;
       while (ACK_SYNC !== level && waited < 20) begin
         @(posedge CLK);
@@ -29,6 +32,9 @@ module tb_ncl_fa_stage;
     {X0, X1, Y0, Y1, C0, C1} = 6'b0;
     {REQ, CLK, RESET_B} = 3'b000;
     errors = 0;
+    code = 0;
+    wave = "reset";
+    waiting = "the end of reset";
 
     // Leave reset straight into the protocol
     #23 RESET_B = 1;
@@ -39,11 +45,14 @@ module tb_ncl_fa_stage;
 
     for (code = 0; code < 8; code = code + 1) begin
       // DATA wave
+      wave = "DATA";
+      waiting = "KO to rise (ready for DATA)";
       wait (KO === 1'b1);
       {X1, X0} = code[0] ? 2'b10 : 2'b01;
       {Y1, Y0} = code[1] ? 2'b10 : 2'b01;
       {C1, C0} = code[2] ? 2'b10 : 2'b01;
       REQ = 1;
+      waiting = "done_out to rise (output rank complete)";
       wait (dut.done_out === 1'b1);
       wait_ack(1);
       if (waited > 2) begin
@@ -62,9 +71,12 @@ module tb_ncl_fa_stage;
       end
 
       // NULL wave
+      wave = "NULL";
+      waiting = "KO to fall (ready for NULL)";
       wait (KO === 1'b0);
       {X0, X1, Y0, Y1, C0, C1} = 6'b0;
       REQ = 0;
+      waiting = "done_out to fall (output rank NULL)";
       wait (dut.done_out === 1'b0);
       wait_ack(0);
       if (waited > 2) begin
@@ -83,8 +95,10 @@ module tb_ncl_fa_stage;
     $finish;
   end
 
+  // Name the handshake that stalled
   initial begin
-    #20000 $display("FAIL: time-out");
+    #20000 $display("FAIL: time-out in the %0s wave of code %0d while waiting for %0s; KO = %b, done_out = %b, ACK_SYNC = %b",
+                    wave, code, waiting, KO, dut.done_out, ACK_SYNC);
     $finish;
   end
 endmodule
