@@ -5,7 +5,11 @@ export PLATFORM = ihp-sg13g2
 export DESIGN_NICKNAME = ncl_fa_stage
 
 LULLGATE := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
-LULLGATE_CELLS ?= TH23_1 TH34W2_1 TH22R_1
+
+# Take the cell list from the project's Makefile, which make block passes
+ifeq ($(strip $(LULLGATE_CELLS)),)
+$(error LULLGATE_CELLS is not set; run the flow through make block, which passes the cell list of the Makefile)
+endif
 
 export VERILOG_FILES = $(LULLGATE)/block/ncl_fa_stage/ncl_fa_stage.v $(LULLGATE)/block/ncl_fa_stage/stand_ins.v
 export SDC_FILE = $(LULLGATE)/block/ncl_fa_stage/constraint.sdc
