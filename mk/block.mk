@@ -4,14 +4,20 @@ BLOCK := ncl_fa_stage
 BLOCK_DIR := block/$(BLOCK)
 BLOCK_BUILD := build/block
 BLOCK_RESULTS := $(BLOCK_BUILD)/results/ihp-sg13g2/$(BLOCK)/base
+BLOCK_LOGS := $(BLOCK_BUILD)/logs/ihp-sg13g2/$(BLOCK)/base
 BLOCK_CORES ?= $(shell nproc)
 BLOCK_MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
 	$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 
 .PHONY: block block-tb block-sta
 
+# Stop before the old results are deleted when FLOW_HOME does not lead to the flow.
+# The check is a recipe line, because make expands every line of a recipe before it runs the first.
+FLOW_HOME_CHECK = $(if $(FLOW_HOME),$(if $(wildcard $(FLOW_HOME)/Makefile),,$(error FLOW_HOME is $(FLOW_HOME), which has no Makefile of OpenROAD-flow-scripts)),$(error FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts))
+
 # Place and route with OpenROAD-flow-scripts, into build/block
 block: $(GDS)
+	$(FLOW_HOME_CHECK)
 	$(BLOCK_DIR)/check_views.sh $(CELLS)
 	rm -rf $(BLOCK_BUILD)/results $(BLOCK_BUILD)/logs $(BLOCK_BUILD)/reports $(BLOCK_BUILD)/objects
 	mkdir -p $(BLOCK_BUILD)
@@ -19,8 +25,10 @@ block: $(GDS)
 		DESIGN_CONFIG=$(CURDIR)/$(BLOCK_DIR)/config.mk LULLGATE_CELLS="$(CELLS)" NUM_CORES=$(BLOCK_CORES) > flow.log 2>&1 \
 		|| { tail -30 flow.log; echo "block: the flow failed; see $(BLOCK_BUILD)/flow.log" >&2; exit 1; }
 	test -s $(BLOCK_RESULTS)/6_final.gds && test -s $(BLOCK_RESULTS)/6_final.odb
-	grep -h "Design area" $(BLOCK_BUILD)/logs/ihp-sg13g2/$(BLOCK)/base/6_report.log
-	grep -h "Total wire length =" $(BLOCK_BUILD)/logs/ihp-sg13g2/$(BLOCK)/base/5_2_route.log
+	grep -h "Design area" $(BLOCK_LOGS)/6_report.log
+	@echo "block: wire length after the last iteration of detailed routing"
+	@awk '/Total wire length =/ { line = $$0 } END { if (line == "") exit 1; print line }' $(BLOCK_LOGS)/5_2_route.log \
+		|| { echo "block: no wire length in $(BLOCK_LOGS)/5_2_route.log" >&2; exit 1; }
 
 # Four-phase testbench on the Verilog models
 block-tb:
