@@ -1,10 +1,18 @@
 # lullgate-decks build and test
 
-PYTHON ?= python3
+# Python of the project, in its own venv unless PYTHON is given on the command line
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+VENV_STAMP := $(VENV)/installed
+HOST_PYTHON ?= python3
+PYTHON := $(VENV_PYTHON)
+SETUP := $(if $(filter $(VENV_PYTHON),$(PYTHON)),$(VENV_STAMP))
+
 TABLE := rules/sg13g2_ncl.yaml
 GATES := TH23_1 TH34W2_1 TH22R_1 TH22_1 TH22_2 TH33_1
 SYNCHRONISERS := SYNC2R_1 RSTSYNC_1
 CELLS := $(GATES) $(SYNCHRONISERS)
+C_ELEMENTS := TH22_1 TH22_2 TH33_1  # gates drawn by lullgate/celement.py
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_RULES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 TIMED := scripts/timed
@@ -18,29 +26,66 @@ EMPTY :=
 COMMA := ,
 CELL_LIST := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(CELLS))
 
-.PHONY: all table cells lef extract lib views measure test unit signoff pending clean constraints compare
+.PHONY: all venv help table cells lef extract lib views measure test unit signoff pending clean constraints compare
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: table cells lef lib
+all: venv table cells lef lib
+
+# Set-up
+# Install only through the stamp, which .ci/run builds with make venv, so that nothing is installed twice
+venv: $(SETUP)
+
+$(VENV_STAMP): requirements.txt pyproject.toml
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --progress-bar off -r requirements.txt
+	$(VENV_PYTHON) -m pip install --progress-bar off --no-deps -e .
+	touch $@
+
+# List the targets of the README
+help:
+	@echo "make                      make .venv, then draw, extract and characterise the cells at tt and ss"
+	@echo "make test                 build, then run the unit tests, benches, routed block, decks and signoff"
+	@echo "make venv                 make .venv from requirements.txt and install the package into it"
+	@echo "make help                 print this list"
+	@echo "make views                copy the built LEF and Liberty over the committed ones and write the datasheet"
+	@echo "make measure              measure the kit again into the generated sections of the rule table"
+	@echo "make modelcheck           check every gate's Verilog model against its threshold definition"
+	@echo "make constraints          judge the synchronisers' setup, hold, recovery and removal"
+	@echo "make compare              compare the synchronisers with two sg13g2_dfrbp_1"
+	@echo "make kit-report           run the template deck on all kit cells into doc/reports/"
+	@echo "make deck-template        run the template deck on the own cells (gated)"
+	@echo "make deck-template-kit    run the template deck on seven kit cells (reported)"
+	@echo "make deck-state-node      run the state-node deck on the own cells (gated)"
+	@echo "make deck-state-node-kit  run the state-node deck on sg13g2_dfrbp_1 through the kit's LVS (reported)"
+	@echo "make abutment-report      read signoff's abutment check after signoff run"
+	@echo "make block                check the views and place and route the block into build/block/ (needs FLOW_HOME)"
+	@echo "make block-tb             run the four-phase testbench of the block on the Verilog models"
+	@echo "make block-sta            time the routed block's clock domain with OpenSTA at tt and ss"
 
 # Rule table
-table:
+table: | $(SETUP)
 	$(PYTHON) -m lullgate.table $(TABLE)
 
-measure:
+measure: | $(SETUP)
 	$(PYTHON) -m lullgate.measure --gds $(KIT_GDS) --rules $(KIT_RULES) --out $(TABLE)
 
 # Cells
 cells: $(GDS)
 
-build/gds/%.gds build/cells/%.nodes.yaml: cells/$$*/$$*.py $(TABLE) lullgate/layout.py lullgate/table.py
+# Remove the old views first, so that a generator that fails before writing leaves none for signoff to judge
+build/gds/%.gds build/cells/%.nodes.yaml: cells/$$*/$$*.py $(TABLE) lullgate/layout.py lullgate/table.py | $(SETUP)
+	rm -f build/gds/$*.gds build/cells/$*.nodes.yaml
 	$(PYTHON) cells/$*/$*.py --table $(TABLE) --gds build/gds/$*.gds --nodes build/cells/$*.nodes.yaml
+
+# Redraw the cells of a shared generator when it changes
+$(foreach cell,$(SYNCHRONISERS),build/gds/$(cell).gds build/cells/$(cell).nodes.yaml): lullgate/flop.py
+$(foreach cell,$(C_ELEMENTS),build/gds/$(cell).gds build/cells/$(cell).nodes.yaml): lullgate/celement.py
 
 # Views
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.v lullgate/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.v lullgate/lef.py | $(SETUP)
 	$(PYTHON) -m lullgate.lef --gds build/gds/$*.gds --spice cells/$*/$*.spice --verilog cells/$*/$*.v --out $@
 
 # Extraction and characterisation
@@ -51,14 +96,14 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 
 lib: $(LIBS)
 
-build/lib/lullgate_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py
+build/lib/lullgate_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py | $(SETUP)
 	$(PYTHON) -m lullgate.char --corner tt --cells $(CELL_LIST) --out $@
 
-build/lib/lullgate_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py
+build/lib/lullgate_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullgate/threshold.py | $(SETUP)
 	$(PYTHON) -m lullgate.char --corner ss --cells $(CELL_LIST) --out $@
 
 # Constraint benches of the synchronisers, judged by the project
-constraints: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice)
+constraints: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) | $(SETUP)
 	$(PYTHON) -m lullgate.constraints --lib lib/lullgate_tt_1p20V_25C.lib --corner tt
 	$(PYTHON) -m lullgate.constraints --lib lib/lullgate_ss_1p08V_125C.lib --corner ss
 
@@ -66,7 +111,7 @@ constraints: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice)
 build/extracted/sg13g2_dfrbp_1.spice:
 	signoff extract signoff/lullgate.toml sg13g2_dfrbp_1
 
-compare: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) build/extracted/sg13g2_dfrbp_1.spice
+compare: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) build/extracted/sg13g2_dfrbp_1.spice | $(SETUP)
 	$(PYTHON) -m lullgate.char.compare --corner tt
 	$(PYTHON) -m lullgate.char.compare --corner ss
 
@@ -78,7 +123,8 @@ views: lef lib
 	$(PYTHON) -m lullgate.datasheet
 
 # Tests and sign-off
-test:
+test: venv
+	rm -f build/stage-times.txt
 	$(TIMED) build -- $(MAKE) --no-print-directory table cells lef
 	$(TIMED) extract -- $(MAKE) --no-print-directory extract
 	$(TIMED) char -- $(MAKE) --no-print-directory lib
@@ -91,7 +137,7 @@ test:
 	$(TIMED) abutment -- $(MAKE) --no-print-directory abutment-report
 	@$(MAKE) --no-print-directory pending
 
-unit:
+unit: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

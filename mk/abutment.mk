@@ -7,7 +7,7 @@ ABUTMENT_TXT := build/decks/abutment/lullgate.txt
 
 # Run it only after signoff run has finished, because every run empties build/signoff/lullgate/ first.
 # Remove the old text so that a crash before writing never shows a stale report.
-abutment-report:
+abutment-report: | $(SETUP)
 	rm -f $(ABUTMENT_TXT)
 	status=0; \
 	$(PYTHON) -m lullgate.decks.abutment --report $(ABUTMENT_JSON) --library lullgate --out $(ABUTMENT_TXT) || status=$$?; \

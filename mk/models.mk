@@ -5,9 +5,9 @@ SPECIFY_LIBS := lib/lullgate_tt_1p20V_25C.lib lib/lullgate_ss_1p08V_125C.lib
 .PHONY: modelcheck specify
 
 # Check every model against its threshold definition
-modelcheck:
+modelcheck: | $(SETUP)
 	$(PYTHON) -m lullgate.modelcheck $(GATES)
 
 # Write the specify blocks from the typical corner, held within every corner
-specify:
+specify: | $(SETUP)
 	$(PYTHON) -m lullgate.specify $(SPECIFY_LIBS:%=--lib %) $(CELLS)

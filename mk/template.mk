@@ -8,13 +8,13 @@ TEMPLATE_SAMPLE_REPORT := build/decks/template/sg13g2_stdcell-sample.txt
 .PHONY: deck-template deck-template-kit kit-report
 
 # Gate on the own library
-deck-template: $(GDS)
+deck-template: $(GDS) | $(SETUP)
 	$(TEMPLATE_DECK) --library lullgate --gds $(GDS) --table $(TABLE) --out build/decks/template/lullgate.txt
 
 # Report the kit without gating on its findings. Exit 1 only means that kit cells differ
 # from the template, so it passes. Python also exits 1 when the module fails to import,
 # so the report must exist as well.
-deck-template-kit:
+deck-template-kit: | $(SETUP)
 	rm -f $(TEMPLATE_SAMPLE_REPORT)
 	status=0; $(TEMPLATE_DECK) --library sg13g2_stdcell --gds $(KIT_GDS) --cells $(TEMPLATE_KIT_SAMPLE) \
 		--table $(TABLE) --out $(TEMPLATE_SAMPLE_REPORT) || status=$$?; \
@@ -22,7 +22,7 @@ deck-template-kit:
 	[ $$status -le 1 ] && [ -f $(TEMPLATE_SAMPLE_REPORT) ]
 
 # Summarise all kit cells into the committed report
-kit-report:
+kit-report: | $(SETUP)
 	rm -f $(TEMPLATE_KIT_REPORT)
 	status=0; $(TEMPLATE_DECK) --library sg13g2_stdcell --gds $(KIT_GDS) --table $(TABLE) \
 		--out $(TEMPLATE_KIT_REPORT) --summary doc/reports/template-sg13g2_stdcell.txt || status=$$?; \
