@@ -4,18 +4,18 @@ lullgate-decks is a library of self-timed cells for IHP SG13G2: Null Convention 
 
 ## What you need
 
-You need the EDA tools of this machine on your PATH (KLayout 0.30.12 with its Python module, ngspice, Magic, netgen, Icarus Verilog, Yosys and OpenROAD) and the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`. The Python packages are pinned in `requirements.txt`.
+You need the EDA tools of this machine on your PATH (KLayout 0.30.12 with its Python module, ngspice, Magic, netgen, Icarus Verilog, Yosys and OpenROAD), Python 3.11 or later as `python3` with its `venv` module, and the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`. The routed block also needs OpenROAD-flow-scripts, and `FLOW_HOME` must name its flow folder (the one that holds its `Makefile`). The Python packages are pinned in `requirements.txt`, and `make` installs them for you.
 
 The `signoff` command is required. It judges what the project has built and builds nothing itself. Its last line is the verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every check that failed has a row in `signoff/pending`, which `make test` prints at the end.
 
 ## Building and testing
 
-Run both commands from the root of the clone.
+Run both commands from the root of the clone. They are the whole set-up. On a fresh clone, `make` first creates the venv `.venv` in the clone with `python3`, installs the packages of `requirements.txt` into it and installs the project's own package with `pip install --no-deps -e .`, and every later step runs `.venv/bin/python`. The venv is installed again only when `requirements.txt` or `pyproject.toml` changes, so a second `make` installs nothing. `make test` makes the venv too when it is missing. If you give a Python of your own on the command line (`make PYTHON=python3`), no venv is made and that Python must have the packages.
 
 | Command | What it does |
 |---|---|
-| `make` | Checks the rule table, draws the cells, writes their LEF, extracts them with `signoff extract` and characterises them into Liberty at tt and ss. |
-| `make test` | Builds, then runs the unit tests, the model check, the synchronisers' constraint bench, the routed block with its testbench and timing, the decks and `signoff run signoff/lullgate.toml`, then the abutment report, and prints the pending list. It fails when signoff fails. |
+| `make` | Makes the venv if needed, checks the rule table, draws the cells, writes their LEF, extracts them with `signoff extract` and characterises them into Liberty at tt and ss. |
+| `make test` | Makes the venv if needed, builds, then runs the unit tests, the model check, the synchronisers' constraint bench, the routed block with its testbench and timing, the decks and `signoff run signoff/lullgate.toml`, then the abutment report, and prints the pending list. It fails when signoff fails. Each run starts a new table of stage times in `build/stage-times.txt`. |
 
 A whole `signoff run` takes minutes. CI runs `.ci/run`, which installs what the project needs, calls `make test` and prints the wall time and core-seconds of each stage (about 10 minutes on eight cores and 27 on two for the eight cells).
 
@@ -23,6 +23,8 @@ Other targets, each of which you can run alone once its inputs exist:
 
 | Command | What it does |
 |---|---|
+| `make help` | Lists the targets of this guide with one line each |
+| `make venv` | Makes `.venv` alone, as `make` does first |
 | `make views` | Copies the built LEF and Liberty over the committed ones, writes the `specify` blocks of the Verilog models and the datasheet |
 | `make measure` | Measures the kit again into the generated sections of the rule table |
 | `make modelcheck` | Checks every gate's Verilog model against its threshold definition, from both held states |
@@ -56,6 +58,7 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 | `tests/` | Unit tests, with inputs written by the project in `tests/cases`, files from elsewhere in `tests/fixtures` and planted faults in `tests/faults` | Designers |
 | `doc/` | User guide, design review table and short committed reports | Designers |
 | `build/` | Every generated file | The build |
+| `.venv/` | The venv with the pinned Python packages and the project's own package | `make` or `make venv` |
 
 ## Cells
 
@@ -93,7 +96,7 @@ The decks add the checks that the kit does not make. Each reads a library (own o
 | Deck | Command | Checks |
 |---|---|---|
 | template | `make deck-template` (own cells, gated), `make deck-template-kit` (seven kit cells, reported), `make kit-report` (all 84 kit cells, summary in `doc/reports/template-sg13g2_stdcell.txt`) | Height, width in sites, rails, NWell and pSD edges, every signal pin on an x track with room for a Via1 landing, every gate a rectangle |
-| state-node | `make deck-state-node` (own cells, gated), `make deck-state-node-kit` (sg13g2_dfrbp_1 through the kit's LVS, reported) | The least edge-to-edge distance between the drain diffusions of each critical node pair, against the rule table's 0.60 um |
+| state-node | `make deck-state-node` (own cells, gated), `make deck-state-node-kit` (sg13g2_dfrbp_1 through the kit's LVS, reported, with the LVS log in `build/decks/state-node/kit-lvs/`) | The least edge-to-edge distance between the drain diffusions of each critical node pair, against the rule table's 0.60 um |
 | abutment | `make abutment-report`, after `signoff run` | Reads signoff's abutment check from report.json, states how many junctions were laid against the 2N² + 4NK + N wanted, and fails when an item failed or a junction was left out |
 
 The planted fault `tests/faults/pin_off_track.patch` moves the C pin of TH23_1 off its track, and `tests/faults/pair_inside_minimum.patch` moves the output inverter of TH22R_1 so that ZB and Z come 0.59 um apart. signoff's faults check applies each to a copy of the project and expects the deck to report it.
@@ -106,7 +109,7 @@ Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_i
 
 | Command | What it does |
 |---|---|
-| `make block` | Checks that every view the flow needs is there, then runs the flow into `build/block/` |
+| `make block` | Checks `FLOW_HOME` and that every cell's LEF, GDS and Liberty views are there, then runs the flow into `build/block/` and prints the instance area and the routed wire length |
 | `make block-tb` | Runs the four-phase testbench on the Verilog models through all eight input codes, in DATA and NULL waves |
 | `make block-sta` | Times the clock domain of the routed netlist with OpenSTA at tt and ss, and fails on negative slack or on an unconstrained endpoint other than the NCL outputs |
 
@@ -138,4 +141,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The LVS-side QA and its planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the five contention rows that stay open and the CI time on a 2-core machine.
+TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The LVS-side QA and its planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the five contention rows that stay open.
