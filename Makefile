@@ -39,11 +39,6 @@ $(error PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2)
 endif
 endif
 
-# Check the kit's files once before extraction and characterisation start
-.PHONY: kit-extract kit-char
-kit-extract kit-char: | $(SETUP)
-	@$(PYTHON) -m lullgate.kit $(@:kit-%=%)
-
 all: venv table cells lef lib
 
 # Set-up
@@ -76,6 +71,11 @@ help:
 	@echo "make block                check the views and place and route the block into build/block/ (needs FLOW_HOME)"
 	@echo "make block-tb             run the four-phase testbench of the block on the Verilog models"
 	@echo "make block-sta            time the routed block's clock domain with OpenSTA at tt and ss"
+
+# Check the kit's files once before extraction and characterisation start
+.PHONY: kit-extract kit-char
+kit-extract kit-char: | $(SETUP)
+	@$(PYTHON) -m lullgate.kit $(@:kit-%=%)
 
 # Rule table
 table: | $(SETUP)
