@@ -11,7 +11,7 @@ from lullgate import cli, kit, library, spice, table
 from lullgate.spice import Device
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SIZES = {"bound": 1.0, "twice": 2.0}
+MULTIPLES = (2, 4, 8, 16)
 
 SLEW_PS = 100.0
 LOAD_FF = 5.0
@@ -191,6 +191,11 @@ def keeper_ratio(device, fought):
     return device.ratio / fought
 
 
+def drawn_over_bound(plan):
+    """Each drawn keeper's W over its bound W at the same L, so 1 is exactly at the bound."""
+    return {"p": plan.keepers.p.width_um / plan.p_bound_um, "n": plan.keepers.n.width_um / plan.n_bound_um}
+
+
 # Plan the runs
 
 @dataclasses.dataclass(frozen=True)
@@ -234,10 +239,46 @@ def plan(cell, netlist, schematic, ratios):
     return Plan(cell, circuit, keepers, set_path, reset_path, p_bound, n_bound)
 
 
-def sized_netlist(plan, scale):
-    """The subcircuit with both keepers at scale times their bound W."""
+# Size the keepers
+
+@dataclasses.dataclass(frozen=True)
+class Sizing:
+    """Keeper widths of one run, each a multiple of its bound W, or None for both as drawn."""
+    label: str
+    p: float = None
+    n: float = None
+
+    @property
+    def drawn(self):
+        return self.p is None and self.n is None
+
+    @property
+    def text(self):
+        if self.drawn:
+            return "keepers as drawn"
+        if self.p == self.n:
+            return f"keepers at {self.p:g} x bound"
+        return f"PMOS keeper at {self.p:g} x bound, NMOS keeper at {self.n:g} x bound"
+
+
+BOUND = Sizing("bound", 1.0, 1.0)
+DRAWN = Sizing("drawn")
+KEEPER_NAMES = {"n": "NMOS", "p": "PMOS"}
+
+
+def alone(kind, multiple):
+    """One keeper at a multiple of its bound, the other at its bound."""
+    if kind == "p":
+        return Sizing(f"p{multiple:g}", p=float(multiple), n=1.0)
+    return Sizing(f"n{multiple:g}", p=1.0, n=float(multiple))
+
+
+def sized_netlist(plan, sizing):
+    """The subcircuit with each keeper at its multiple of the bound W, or as read when drawn."""
     lines = list(plan.circuit.lines)
-    for device, bound in ((plan.keepers.p, plan.p_bound_um), (plan.keepers.n, plan.n_bound_um)):
+    if sizing.drawn:
+        return "\n".join(lines) + "\n"
+    for device, bound, scale in ((plan.keepers.p, plan.p_bound_um, sizing.p), (plan.keepers.n, plan.n_bound_um, sizing.n)):
         fields = [field for field in lines[device.line].split() if field.split("=")[0].lower() not in ("w", "m")]
         fields.append(f"w={bound * scale:.4f}u")
         lines[device.line] = " ".join(fields)
@@ -256,14 +297,14 @@ def source(pin, start, finish, vdd):
     return f"V{pin} {pin.lower()} 0 PWL(" + " ".join(f"{t:g}p {v:g}" for t, v in points) + ")"
 
 
-def deck(plan, corner, size):
+def deck(plan, corner, sizing):
     vdd = corner.vdd
     circuit = plan.circuit
     sources = [source(pin, plan.reset_path.levels[pin], plan.set_path.levels[pin], vdd) for pin in inputs(circuit)]
     nodes = " ".join("vdd" if port.upper() == "VDD" else "0" if port.upper() == "VSS" else port.lower()
                      for port in circuit.ports)
     state = f"x1.{plan.keepers.state}"
-    return f"""* {plan.cell} keeper contention, {corner.name}, keepers at {SIZES[size]:g} x bound
+    return f"""* {plan.cell} keeper contention, {corner.name}, {sizing.text}
 {kit.model_line(corner)}
 .include cell.spice
 .temp {corner.temp:g}
@@ -283,15 +324,15 @@ wrdata waves.txt v(z) v({state})
 """
 
 
-def simulate(plan, corner, size, folder, ngspice="ngspice"):
+def simulate(plan, corner, sizing, folder, ngspice="ngspice"):
     """Run one deck in its own folder; return (time_ps, z) arrays of a run that reached the stop time."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cell.spice").write_text(sized_netlist(plan, SIZES[size]))
+    (folder / "cell.spice").write_text(sized_netlist(plan, sizing))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
-    where = f"{plan.cell} {corner.name} {size}"
+    where = f"{plan.cell} {corner.name} {sizing.label}"
     try:
-        spice.run(folder, deck(plan, corner, size), STOP_PS / MAX_STEP_PS, TIMEOUT_S, ngspice)
+        spice.run(folder, deck(plan, corner, sizing), STOP_PS / MAX_STEP_PS, TIMEOUT_S, ngspice)
         found = spice.read_waves(waves, ["v(z)"], STOP_PS * 1e-12, PRINT_STEP_PS * 1e-12)
     except spice.RunError as error:
         raise ContentionError(f"{where}: {error}") from None
@@ -333,15 +374,76 @@ def judge(time, z, vdd):
     return Verdict("works", set_ps, reset_ps)
 
 
+# Find the first failing multiple
+
+@dataclasses.dataclass(frozen=True)
+class Failure:
+    """Where one keeper alone first makes the gate fail: multiple and corner are None when no run failed."""
+    kind: str
+    runs: int
+    multiple: int = None
+    corner: str = None
+    verdict: Verdict = None
+
+
+def first_failure(kind, corners, trial):
+    """Raise one keeper through MULTIPLES and the corners in their order, and stop at the first run that fails.
+
+    trial(sizing, corner) returns the Verdict of one run.
+    """
+    runs = 0
+    for multiple in MULTIPLES:
+        for corner in corners:
+            verdict = trial(alone(kind, multiple), corner)
+            runs += 1
+            if not verdict.works:
+                return Failure(kind, runs, multiple, corner.name, verdict)
+    return Failure(kind, runs)
+
+
 # Report
 
-def figure(name, value):
-    text = f"{value:.4g}" if isinstance(value, float) else str(value)
+def figure(name, value, digits=4):
+    text = f"{value:.{digits}g}" if isinstance(value, float) else str(value)
     print(f"{name.lower()} = {text}", flush=True)
 
 
 def progress(text):
     cli.progress("contention", text)
+
+
+def describe(verdict):
+    delays = ", ".join(f"{label} {value:.0f} ps" for label, value in
+                       (("set", verdict.set_ps), ("reset", verdict.reset_ps)) if value is not None)
+    return verdict.result + (f" ({delays})" if delays else "")
+
+
+def report_run(prefix, corner, sizing, verdict):
+    figure(f"{prefix}_{corner}_{sizing.label}_works", int(verdict.works))
+    if verdict.set_ps is not None:
+        figure(f"{prefix}_{corner}_{sizing.label}_set_ps", verdict.set_ps)
+    if verdict.reset_ps is not None:
+        figure(f"{prefix}_{corner}_{sizing.label}_reset_ps", verdict.reset_ps)
+
+
+def runs_text(count):
+    return f"{count} run" + "s" * (count != 1)
+
+
+def report_failure(cell, failure, corners):
+    """Figures of one keeper's search: its first failing multiple, and the corner in the name of the second."""
+    name = KEEPER_NAMES[failure.kind]
+
+    # Print no multiple when no run failed, so that its row fails for want of a figure
+    if failure.multiple is None:
+        progress(f"{cell}: {name} keeper alone still works at {MULTIPLES[-1]} x bound at "
+                 f"{', '.join(corner.name for corner in corners)} ({runs_text(failure.runs)})")
+        return
+    prefix = f"{cell.lower()}_keeper_{failure.kind}"
+    figure(f"{prefix}_first_failing_multiple", failure.multiple)
+    figure(f"{prefix}_fails_at_{failure.corner}", failure.multiple)
+    progress(f"{cell}: {name} keeper alone first fails at {failure.multiple} x bound at {failure.corner}: "
+             f"{describe(failure.verdict)} ({runs_text(failure.runs)})")
 
 
 def netlist_path(cell):
@@ -363,9 +465,10 @@ def choose(text, known, what):
 
 
 def main(argv=None):
-    parser = cli.parser("lullgate.contention", "Simulate each gate with its keepers at and at twice the bound.")
+    parser = cli.parser("lullgate.contention", "Simulate each gate with its keepers at the bound, as drawn, "
+                                               "and with each keeper alone raised until the gate fails.")
     parser.add_argument("--cells", help="comma-separated cells (default: the gates of the library)")
-    parser.add_argument("--corners", default=",".join(kit.CORNERS), help="comma-separated corners")
+    parser.add_argument("--corners", default=",".join(kit.CORNERS), help="comma-separated corners, in the order of the search")
     parser.add_argument("--netlist", help="netlist to simulate (default $SIGNOFF_NETLIST, else build/extracted/CELL.spice)")
     parser.add_argument("--schematic", help="schematic whose networks set the bound (default cells/CELL/CELL.spice)")
     parser.add_argument("--table", default=table.DEFAULT_PATH, help="rule table")
@@ -393,52 +496,73 @@ def main(argv=None):
         progress(f"{cell}: weakest set {current.set_path.text} (W/L {current.set_path.strength:.3f}), "
                  f"weakest reset {current.reset_path.text} (W/L {current.reset_path.strength:.3f})")
         progress(f"{cell}: bound W {current.p_bound_um:.4f} um PMOS at L {keepers.p.length_um:g} um, "
-                 f"{current.n_bound_um:.4f} um NMOS at L {keepers.n.length_um:g} um; drawn ratios "
-                 f"{keeper_ratio(keepers.p, current.set_path.strength):.4f} and "
-                 f"{keeper_ratio(keepers.n, current.reset_path.strength):.4f}")
+                 f"{current.n_bound_um:.4f} um NMOS at L {keepers.n.length_um:g} um; drawn W {keepers.p.width_um:g} "
+                 f"and {keepers.n.width_um:g} um, ratios {keeper_ratio(keepers.p, current.set_path.strength):.4f} "
+                 f"and {keeper_ratio(keepers.n, current.reset_path.strength):.4f}")
         plans.append(current)
 
-    # Run each cell, corner and keeper size
     failures = []
     rows = []
+    searches = []
+    count = 0
     for current in plans:
         prefix = current.cell.lower()
         figure(f"{prefix}_keeper_p_bound_w_um", current.p_bound_um)
         figure(f"{prefix}_keeper_n_bound_w_um", current.n_bound_um)
+
+        # Print six digits so that a keeper just past its bound never rounds down to 1
+        for kind, share in drawn_over_bound(current).items():
+            figure(f"{prefix}_keeper_{kind}_drawn_over_bound", share, 6)
+
+        def trial(sizing, corner):
+            nonlocal count
+            folder = out / current.cell / f"{corner.name}_{sizing.label}"
+            time, z = simulate(current, corner, sizing, folder, arguments.ngspice)
+            count += 1
+            verdict = judge(time, z, corner.vdd)
+            progress(f"{current.cell} {corner.name} {sizing.label} ({sizing.text}): {describe(verdict)}")
+            return verdict
+
+        # Run the bound and the drawn keepers at every corner
         for corner in corners:
             verdicts = {}
-            for size in SIZES:
-                folder = out / current.cell / f"{corner.name}_{size}"
+            for sizing in (BOUND, DRAWN):
                 try:
-                    time, z = simulate(current, corner, size, folder, arguments.ngspice)
+                    verdicts[sizing.label] = trial(sizing, corner)
                 except ContentionError as error:
                     failures.append(str(error))
                     progress(f"error: {error}")
                     continue
-                verdict = judge(time, z, corner.vdd)
-                verdicts[size] = verdict
-                delays = ", ".join(f"{label} {value:.0f} ps" for label, value in
-                                   (("set", verdict.set_ps), ("reset", verdict.reset_ps)) if value is not None)
-                progress(f"{current.cell} {corner.name} {size}: {verdict.result}" + (f" ({delays})" if delays else ""))
-            if len(verdicts) != len(SIZES):
-                continue
-            for size, verdict in verdicts.items():
-                figure(f"{prefix}_{corner.name}_{size}_works", int(verdict.works))
-                if verdict.set_ps is not None:
-                    figure(f"{prefix}_{corner.name}_{size}_set_ps", verdict.set_ps)
-                if verdict.reset_ps is not None:
-                    figure(f"{prefix}_{corner.name}_{size}_reset_ps", verdict.reset_ps)
+                report_run(prefix, corner.name, sizing, verdicts[sizing.label])
             rows.append((current.cell, corner.name, verdicts))
 
-    # Print the table
-    progress("cell      corner  bound                     twice")
+        # Raise each keeper alone until the gate fails
+        for kind in ("n", "p"):
+            try:
+                failure = first_failure(kind, corners, trial)
+            except ContentionError as error:
+                failures.append(str(error))
+                progress(f"error: {error}")
+                continue
+            report_failure(current.cell, failure, corners)
+            searches.append((current.cell, failure))
+
+    # Print the tables
+    progress("cell      corner  bound                          drawn")
     for cell, corner, verdicts in rows:
-        cells_text = []
-        for size in SIZES:
-            verdict = verdicts[size]
-            delays = "/".join(f"{value:.0f}" for value in (verdict.set_ps, verdict.reset_ps) if value is not None)
-            cells_text.append(f"{verdict.result}" + (f" {delays} ps" if delays else ""))
-        progress(f"{cell:9s} {corner:7s} {cells_text[0]:25s} {cells_text[1]}")
+        texts = []
+        for label in (BOUND.label, DRAWN.label):
+            verdict = verdicts.get(label)
+            delays = "" if verdict is None else "/".join(f"{value:.0f}" for value in (verdict.set_ps, verdict.reset_ps)
+                                                          if value is not None)
+            texts.append("no run" if verdict is None else verdict.result + (f" {delays} ps" if delays else ""))
+        progress(f"{cell:9s} {corner:7s} {texts[0]:30s} {texts[1]}")
+    progress("cell      keeper  first failing multiple and corner")
+    for cell, failure in searches:
+        found = (f"{failure.multiple} x bound at {failure.corner}" if failure.multiple
+                 else f"none up to {MULTIPLES[-1]} x bound")
+        progress(f"{cell:9s} {KEEPER_NAMES[failure.kind]:7s} {found} ({runs_text(failure.runs)})")
+    progress(runs_text(count))
     if failures:
         raise ContentionError(f"{len(failures)} runs did not complete; first: {failures[0]}")
     return cli.CLEAN

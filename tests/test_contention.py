@@ -213,14 +213,83 @@ def test_bound_and_a_keeper_just_past_it():
     assert contention.keeper_ratio(past, fought) > 0.12
 
 
-def test_sized_netlist_sets_both_keepers(tmp_path):
+def test_sized_netlist_sets_each_keeper(tmp_path):
     circuit = contention.read_circuit(SCHEMATIC, "TH23_1")
     keepers = contention.find_keepers(circuit)
     plan = contention.Plan("TH23_1", circuit, keepers, None, None, 0.3415, 0.3446)
-    text = contention.sized_netlist(plan, 2.0)
-    assert "XP3 ZB Z VDD VDD sg13_lv_pmos l=1.00u ng=1 w=0.6830u" in text
-    assert "XN6 ZB Z VSS VSS sg13_lv_nmos l=1.00u ng=1 w=0.6892u" in text
+    text = contention.sized_netlist(plan, contention.alone("n", 4))
+    assert "XP3 ZB Z VDD VDD sg13_lv_pmos l=1.00u ng=1 w=0.3415u" in text
+    assert "XN6 ZB Z VSS VSS sg13_lv_nmos l=1.00u ng=1 w=1.3784u" in text
     assert text.count("w=0.74u") == 7
+    assert contention.sized_netlist(plan, contention.DRAWN) == "\n".join(circuit.lines) + "\n"
+
+
+def test_drawn_keeper_just_past_the_bound(tmp_path):
+    path = tmp_path / "TH22_1.spice"
+    schematic = ROOT / "cells/TH22_1/TH22_1.spice"
+    ratios = {"p": 0.12, "n": 0.12}
+    at = contention.plan("TH22_1", schematic, schematic, ratios)
+    bound = at.p_bound_um
+    assert contention.drawn_over_bound(at)["p"] == pytest.approx(0.30 / bound)
+
+    # Widen the PMOS keeper to its bound, a grid step past it, and to the 0.60 um of the finding
+    for width, past in ((f"{bound:.7f}", False), (f"{bound + 0.005:.7f}", True), ("0.60", True)):
+        path.write_text(schematic.read_text().replace("XP2 ZB Z VDD VDD sg13_lv_pmos w=0.30u",
+                                                      f"XP2 ZB Z VDD VDD sg13_lv_pmos w={width}u"))
+        share = contention.drawn_over_bound(contention.plan("TH22_1", path, schematic, ratios))["p"]
+        printed = float(f"{share:.6g}")
+        print(f"PMOS keeper {width} um: {printed:g} of the bound")
+        assert (printed > 1) is past
+
+
+# Raise each keeper alone
+
+def fake_trial(failing, calls):
+    """A trial that fails from a keeper's multiple on, at the listed corners only."""
+    def trial(sizing, corner):
+        calls.append((sizing.label, corner.name))
+        kind = "p" if sizing.p != 1.0 else "n"
+        multiple, corners = failing[kind]
+        scale = sizing.p if kind == "p" else sizing.n
+        fails = scale >= multiple and corner.name in corners
+        return contention.Verdict("stuck at DATA" if fails else "works", 150.0, None if fails else 300.0)
+    return trial
+
+
+@pytest.mark.parametrize("failing", [
+    {"n": (2, ("ss", "sf")), "p": (4, ("fs",))},
+    {"n": (4, ("fs",)), "p": (2, ("ss", "sf"))},
+], ids=["nmos-2-pmos-4", "nmos-4-pmos-2"])
+def test_first_failing_multiple_and_corner(capsys, failing):
+    corners = list(contention.kit.CORNERS.values())
+    for kind in ("n", "p"):
+        calls = []
+        failure = contention.first_failure(kind, corners, fake_trial(failing, calls))
+        contention.report_failure("GATE", failure, corners)
+        multiple, where = failing[kind]
+        corner = where[0]
+        assert (failure.multiple, failure.corner) == (multiple, corner)
+
+        # Stop at the first failing run
+        assert calls[-1] == (f"{kind}{multiple}", corner)
+        assert len(calls) == failure.runs == 5 * (multiple // 2 - 1) + [c.name for c in corners].index(corner) + 1
+
+    printed = capsys.readouterr().out.splitlines()
+    expected = []
+    for kind in ("n", "p"):
+        multiple, where = failing[kind]
+        expected += [f"gate_keeper_{kind}_first_failing_multiple = {multiple}", f"gate_keeper_{kind}_fails_at_{where[0]} = {multiple}"]
+    assert printed == expected
+
+
+def test_keeper_that_never_fails_gives_no_multiple(capsys):
+    corners = list(contention.kit.CORNERS.values())
+    calls = []
+    failure = contention.first_failure("p", corners, fake_trial({"p": (32, ()), "n": (2, ("tt",))}, calls))
+    contention.report_failure("GATE", failure, corners)
+    assert failure.multiple is None
+    assert failure.runs == len(calls) == len(contention.MULTIPLES) * len(corners)
+    assert capsys.readouterr().out == ""
 
 
 # Judge a run
@@ -282,6 +351,7 @@ def test_failed_simulation_exits_2_without_a_pass_figure(tmp_path, stub):
     assert run.returncode == 2
     assert "did not complete" in run.stderr
     assert "_works" not in run.stdout
+    assert "failing" not in run.stdout
 
 
 def test_missing_simulator_exits_2(tmp_path):
@@ -293,13 +363,31 @@ def test_missing_simulator_exits_2(tmp_path):
 
 # Simulate one cell at one corner
 
+def figures_of(run):
+    return dict(line.split(" = ") for line in run.stdout.splitlines())
+
+
 def test_ngspice_th23_1_tt(tmp_path):
     started = time.monotonic()
     run = run_bench(tmp_path, "--cells", "TH23_1", "--corners", "tt", "--netlist", str(SCHEMATIC))
     assert run.returncode == 0, run.stderr
-    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    figures = figures_of(run)
     assert figures["th23_1_tt_bound_works"] == "1"
-    assert figures["th23_1_tt_twice_works"] == "0"
+    assert figures["th23_1_tt_drawn_works"] == "1"
+    assert figures["th23_1_keeper_n_first_failing_multiple"] == "2"
+    assert figures["th23_1_keeper_n_fails_at_tt"] == "2"
     assert 20 < float(figures["th23_1_tt_bound_set_ps"]) < 2000
     assert 20 < float(figures["th23_1_tt_bound_reset_ps"]) < 2000
     assert time.monotonic() - started < 30
+
+
+def test_ngspice_wide_keeper_fails_the_drawn_row(tmp_path):
+    case = ROOT / "tests/cases/TH22_1_wide_keeper.spice"
+    run = run_bench(tmp_path, "--cells", "TH22_1", "--corners", "tt", "--netlist", str(case),
+                    "--schematic", str(ROOT / "cells/TH22_1/TH22_1.spice"))
+    assert run.returncode == 0, run.stderr
+    figures = figures_of(run)
+    assert figures["th22_1_tt_bound_works"] == "1"
+    assert figures["th22_1_tt_drawn_works"] == "0"
+    assert float(figures["th22_1_keeper_n_drawn_over_bound"]) == pytest.approx(1.20 / 0.5169, abs=1e-3)
+    assert float(figures["th22_1_keeper_p_drawn_over_bound"]) < 1
