@@ -194,13 +194,9 @@ Findings R1 to R13
        at twice the bound (section Rule table).
      - TH34W2_1 is drawn with keepers of 0.30/1.50 um, at ratios of 0.105
        (PMOS) and 0.093 (NMOS). The contention bench ``lullgate.contention``
-       runs in ``signoff run`` as 30 spec rows. With both keepers at the bound
-       every gate works at tt, ss, ff, fs and sf. At twice the bound 25 of 30
-       cell-corners of the six gates fail, always as a failed return to NULL.
-       TH23_1, TH22_1 and TH22_2 still return to NULL at ss, and TH23_1 and
-       TH22_2 at sf, so those five rows stay open (``lullgate:spec:*_twice_works``
-       rows of ``signoff/pending``). The PMOS bound was never what failed
-       (``project:study:keeper-p-bound``).
+       runs in ``signoff run``, and with both keepers at the bound every gate
+       works at tt, ss, ff, fs and sf. Its rows at twice the bound were
+       restated by R14.
    * - R13
      - signoff's LVS compares the pin order of the LEF with the port order of
        the .subckt line. The LEF writer read only the GDS, whose label order
@@ -212,6 +208,117 @@ Findings R1 to R13
      - ``tests/test_lef.py``, which writes the labels in both orders and
        expects the .subckt order. The lvs check with port_order in
        ``signoff run signoff/lullgate.toml`` on TH23_1.
+
+Findings after the first cells were built
+-----------------------------------------
+
+The first review of the built library raised R14. Unlike the figures of R1 to
+R13, its figures come from runs of this repository, and the table names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the architecture
+     - Test or run
+   * - R14
+     - R12 asked every gate to fail with both keepers at twice the bound at
+       each of tt, ss, ff, fs and sf. Five of those 30 rows could not be met,
+       because the gate still returned to NULL inside the 2 ns window. The
+       bench before this change, run on the extracted netlists, gave resets
+       of 1,921 ps at ss and 1,474 ps at sf for TH23_1, 1,913 ps at ss for
+       TH22_1, and 1,541 ps at ss and 1,679 ps at sf for TH22_2. Only a weaker
+       set or reset network would fail there. The bench also never simulated
+       the keepers as drawn, so a keeper widened from 0.30 to 0.60 um in the
+       generator and the schematic of TH22_1 passed every check.
+     - medium
+     - The bench must be able to fail, not the gate at every corner. Each
+       keeper is raised alone to 2, 4, 8 and 16 times its bound, with the
+       other keeper at its bound, and the search stops at the first run that
+       fails. The row asks for a failure at twice the bound. A keeper that
+       first fails at a higher multiple is a listed miss with that multiple
+       and corner. The keepers as drawn must work at every corner, and each
+       must be no wider than its bound (section Rule table).
+     - ``signoff run signoff/lullgate.toml --only spec`` on commit 739a86a,
+       with the 84 rows of the contention bench. The table below gives its
+       figures. Every NMOS keeper fails at twice its bound. Every PMOS keeper
+       first fails at 16 times its bound, so those six rows stay open
+       (``lullgate:spec:*_keeper_p_twice_fails``). The drawn runs alone do not
+       catch the widened keeper. The bench, run on the extracted TH22_1 with
+       either keeper edited to 0.60 um, found it working at every corner. The
+       row on the drawn width catches it, at 1.76 times the bound for the
+       PMOS keeper and 1.16 times for the NMOS keeper.
+       ``tests/test_contention.py`` covers the search, the window and a
+       widened keeper (``tests/cases/TH22_1_wide_keeper.spice``).
+
+The reset times below were taken with both keepers at the bound. Each is the
+time from the middle of the input edge to Z crossing half the supply. The
+search tries the corners in the order tt, ss, ff, fs and sf, so the corner
+given for each keeper is the first at which the gate failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 8 8 8 24 24
+
+   * - Gate
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+     - fs (ps)
+     - sf (ps)
+     - NMOS keeper alone first fails
+     - PMOS keeper alone first fails
+   * - TH23_1
+     - 322
+     - 455
+     - 210
+     - 377
+     - 278
+     - 2 times at tt
+     - 16 times at ss
+   * - TH34W2_1
+     - 496
+     - 691
+     - 324
+     - 594
+     - 420
+     - 2 times at tt
+     - 16 times at tt
+   * - TH22R_1
+     - 377
+     - 500
+     - 253
+     - 456
+     - 319
+     - 2 times at tt
+     - 16 times at tt
+   * - TH22_1
+     - 252
+     - 344
+     - 170
+     - 295
+     - 219
+     - 2 times at tt
+     - 16 times at ss
+   * - TH22_2
+     - 243
+     - 332
+     - 165
+     - 284
+     - 210
+     - 2 times at tt
+     - 16 times at ss
+   * - TH33_1
+     - 400
+     - 540
+     - 267
+     - 482
+     - 338
+     - 2 times at tt
+     - 16 times at tt
 
 The design review of the architecture also read these parts and found them
 sound: the keeper bounds at the slow corner, the template's geometry against

@@ -87,7 +87,15 @@ The gates are semi-static. An NMOS set network pulls the state node ZB low when 
 
 The synchronisers are described in `doc/synchronisers.rst`: two master-slave stages with an asynchronous active-low reset, the first stage larger for a short resolution time constant, and ck, ckb, rst and RESET_B on four horizontal Metal2 lines that the LEF carries as OBS. Their setup, hold, recovery and removal are judged by the project's own constraint bench (`make constraints`), because signoff sees no race at Q of a two-stage cell.
 
-A keeper ratio is the keeper's W/L over the effective W/L of the weakest conducting path that it fights (1 / sum of L/W along the path). The rule table bounds both between 0.02 and 0.12. The contention bench (`lullgate.contention`, 60 spec rows of `signoff run`) holds every gate at the bound at tt, ss, ff, fs and sf, and expects each to fail at twice the bound. TH23_1, TH22_1 and TH22_2 still work at twice the bound at ss (and TH23_1 and TH22_2 at sf), so those five rows stay open in `signoff/pending`: there the bound is looser than it needs to be.
+A keeper ratio is the keeper's W/L over the effective W/L of the weakest conducting path that it fights (1 / sum of L/W along the path). The rule table bounds both between 0.02 and 0.12. The contention bench (`lullgate.contention`) holds every gate to the bound in 84 spec rows of `signoff run`. It simulates the extracted netlist of each gate with its keepers re-sized or as drawn, and a run works when Z reaches DATA and returns to NULL within 2 ns of each input edge.
+
+| Runs | Keepers | Row of each gate |
+|---|---|---|
+| bound | both at the bound, at tt, ss, ff, fs and sf | works at each corner |
+| drawn | both as drawn, at the same corners | works at each corner, and each keeper's W is at most its bound W |
+| search | one keeper at 2, 4, 8 and 16 times its bound, the other at its bound | the first failing multiple is 2 |
+
+The search raises the NMOS keeper, then the PMOS keeper, tries the corners in the order tt, ss, ff, fs and sf at each multiple, and stops at the first run that fails. The bench prints that multiple and corner as figures (for the PMOS keeper of TH23_1, `th23_1_keeper_p_first_failing_multiple = 16` and `th23_1_keeper_p_fails_at_ss = 16`). A gate takes 27 or 28 runs, so a call of the bench makes 165 runs in about 110 core-seconds. signoff calls it once at each of its two corners. Every NMOS keeper fails at twice its bound at tt. Every PMOS keeper still works at 8 times its bound and first fails at 16 times, so the PMOS bound is looser than it needs to be and those six rows stay open in `signoff/pending`.
 
 ## Decks
 
@@ -141,4 +149,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The LVS-side QA and its planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the five contention rows that stay open.
+TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The LVS-side QA and its planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the six contention rows of the PMOS keepers that stay open.
