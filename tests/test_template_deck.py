@@ -1,6 +1,7 @@
 """Template deck tests"""
 
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -29,7 +30,26 @@ def deck(*arguments, cwd=ROOT):
 
 def findings(report):
     """Violation lines of a report, without their indent."""
-    return [line.strip() for line in report.splitlines() if line.startswith("  ")]
+    found, cell = [], None
+    for line in report.splitlines():
+        if line and not line.startswith(" "):
+            cell = line.split(":")[0]
+        elif cell and line.startswith(f"  {cell} "):
+            found.append(line.strip())
+    return found
+
+
+def figures(report, cell):
+    """{figure: (measured, template, verdict)} of one cell's table."""
+    lines = report.split(f"\n{cell}: ", 1)[1].splitlines()[1:]
+    assert re.split(r"\s{2,}", lines[0].strip()) == ["Figure", "Measured", "Template", "Verdict"]
+    found = {}
+    for line in lines[1:]:
+        words = re.split(r"\s{2,}", line.strip())
+        if len(words) != 4 or line.startswith(f"  {cell} "):
+            break
+        found[words[0]] = tuple(words[1:])
+    return found
 
 
 # Check a clean cell and one step past each limit
@@ -39,25 +59,61 @@ def test_clean_cell(cases, tmp_path):
     result = deck("--library", "cases", "--gds", cases / "clean.gds", "--out", out)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "case_clean: clean" in result.stdout
+    assert result.stdout.splitlines()[0] == "Template deck report of cases"
     assert result.stdout.splitlines()[-1] == "template cases: 1 cell, 1 clean, 0 violations"
     assert out.read_text() == result.stdout
 
+    # Give every figure, measured and expected
+    table = figures(result.stdout, "case_clean")
+    assert table == {
+        "height": ("3.780 um", "3.780 um", "ok"),
+        "width": ("1.920 um, 4 sites", "whole 0.480 um sites", "ok"),
+        "VSS rail": ("y -0.220..0.220 um", "y -0.220..0.220 um", "ok"),
+        "VDD rail": ("y 3.560..4.000 um", "y 3.560..4.000 um", "ok"),
+        "NWell bottom": ("left 1.750 um, right 1.750 um", "1.750 um", "ok"),
+        "NWell inside": ("lowest edge 1.750 um", "none below 1.750 um", "ok"),
+        "pSD edges": ("y -0.180 0.180 1.760 3.600 um", "y -0.180 0.180 1.760 3.600 um", "ok"),
+        "pin A": ("track 0.480 um, room 0.000 side, 0.000 end", "0.210 by 0.290 um landing", "ok"),
+        "gates": ("1 gate, 1 rectangle", "rectangles", "ok"),
+    }
 
-@pytest.mark.parametrize("case, words", [
-    ("height", "height: 3.785 um, expected 3.780 um"),
-    ("width", "width: 1.925 um, expected a multiple of the 0.480 um site"),
-    ("rail_width", "VSS rail: full-width Metal1 at y -0.220..0.215 um, expected y -0.220..0.220 um"),
-    ("rail_centre", "VSS rail: full-width Metal1 at y -0.215..0.225 um, expected y -0.220..0.220 um"),
-    ("nwell_bottom", "NWell bottom: 1.755 um at the left side (x 0.000 um), 1.755 um at the right side"),
-    ("nwell_low", "NWell bottom: 1.745 um at the left side (x 0.000 um), 1.745 um at the right side"),
-    ("nwell_step", "NWell step: steps down inside to 1.745 um, expected no edge below 1.750 um (x 0.500..1.400 um)"),
-    ("psd_edge", "pSD edges: y -0.180 0.180 1.765 3.600 um, expected y -0.180 0.180 1.760 3.600 um"),
-    ("pin_narrow", "pin A: off track, no x track with a Via1 landing (nearest track 0.480 um, "
-                   "pin spans 0.380..0.585 um"),
-    ("pin_between", "pin A: off track, covers no x track (nearest track 0.960 um, pin spans 0.985..1.195 um"),
-    ("gate", "gate: not a rectangle, 6 corners (x 1.235..1.500 um, y 0.500..1.200 um)"),
+
+# Measure the room around each landing, and take the roomier track in both orders
+
+@pytest.mark.parametrize("case, measured", [
+    ("pin_tall", "track 0.480 um, room 0.000 side, 0.005 end"),
+    ("pin_flat", "track 0.480 um, room 0.000 side, 0.000 end (turned)"),
+    ("pin_room_left", "track 0.480 um, room 0.010 side, 0.000 end"),
+    ("pin_room_right", "track 0.960 um, room 0.010 side, 0.000 end"),
 ])
-def test_one_step_past_a_limit(cases, tmp_path, case, words):
+def test_landing_room(cases, tmp_path, case, measured):
+    result = deck("--library", "cases", "--gds", cases / f"{case}.gds", "--out", tmp_path / "out.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout, f"case_{case}")["pin A"] == (measured, "0.210 by 0.290 um landing", "ok")
+
+
+@pytest.mark.parametrize("case, words, figure, measured", [
+    ("height", "height: 3.785 um, expected 3.780 um", "height", "3.785 um"),
+    ("width", "width: 1.925 um, expected a multiple of the 0.480 um site", "width", "1.925 um, 4.01 sites"),
+    ("rail_width", "VSS rail: full-width Metal1 at y -0.220..0.215 um, expected y -0.220..0.220 um",
+     "VSS rail", "y -0.220..0.215 um"),
+    ("rail_centre", "VSS rail: full-width Metal1 at y -0.215..0.225 um, expected y -0.220..0.220 um",
+     "VSS rail", "y -0.215..0.225 um"),
+    ("nwell_bottom", "NWell bottom: 1.755 um at the left side (x 0.000 um), 1.755 um at the right side",
+     "NWell bottom", "left 1.755 um, right 1.755 um"),
+    ("nwell_low", "NWell bottom: 1.745 um at the left side (x 0.000 um), 1.745 um at the right side",
+     "NWell bottom", "left 1.745 um, right 1.745 um"),
+    ("nwell_step", "NWell step: steps down inside to 1.745 um, expected no edge below 1.750 um (x 0.500..1.400 um)",
+     "NWell inside", "lowest edge 1.745 um"),
+    ("psd_edge", "pSD edges: y -0.180 0.180 1.765 3.600 um, expected y -0.180 0.180 1.760 3.600 um",
+     "pSD edges", "y -0.180 0.180 1.765 3.600 um"),
+    ("pin_narrow", "pin A: off track, no x track with a Via1 landing (nearest track 0.480 um, "
+                   "pin spans 0.380..0.585 um", "pin A", "track 0.480 um, no room"),
+    ("pin_between", "pin A: off track, covers no x track (nearest track 0.960 um, pin spans 0.985..1.195 um",
+     "pin A", "on no track, nearest 0.960 um"),
+    ("gate", "gate: not a rectangle, 6 corners (x 1.235..1.500 um, y 0.500..1.200 um)", "gates", "1 gate, 0 rectangles"),
+])
+def test_one_step_past_a_limit(cases, tmp_path, case, words, figure, measured):
     result = deck("--library", "cases", "--gds", cases / f"{case}.gds", "--out", tmp_path / "out.txt")
     assert result.returncode == 1, result.stdout + result.stderr
     lines = findings(result.stdout)
@@ -65,6 +121,11 @@ def test_one_step_past_a_limit(cases, tmp_path, case, words):
     assert lines[0].startswith(f"case_{case} {words}"), lines[0]
     assert f"case_{case}: 1 violation" in result.stdout
     assert result.stdout.splitlines()[-1] == "template cases: 1 cell, 0 clean, 1 violation"
+
+    # Mark the one figure past its limit in the table
+    table = figures(result.stdout, f"case_{case}")
+    assert [name for name, row in table.items() if row[2] == "violation"] == [figure]
+    assert table[figure][0] == measured
 
 
 def test_several_files_and_a_sample(cases, tmp_path):

@@ -1,6 +1,7 @@
 """Row template deck"""
 
 import collections
+import math
 import sys
 
 import klayout.db as db
@@ -19,6 +20,9 @@ RULES = ("height", "width", "rail", "nwell_bottom", "nwell_step", "psd", "pin_la
 
 # Keep a shorter note for the kit summary with each report line
 Finding = collections.namedtuple("Finding", "rule key text note")
+
+# Hold one row of a cell's table of figures
+Row = collections.namedtuple("Row", "figure measured expected ok")
 
 
 def progress(message):
@@ -57,6 +61,28 @@ class Template:
     def nearest_track(self, x):
         return self.offset + round((x - self.offset) / self.pitch) * self.pitch
 
+    def landing_text(self):
+        return f"{self.um(2 * self.margin_x)} by {self.um(2 * self.margin_y)} um landing"
+
+    def landing(self, polygon):
+        """(track x, room across, room along, turned) of the roomiest Via1 landing on the pin, or None.
+
+        The room is the metal to spare at each side of the landing and at each end. A turned landing,
+        with its end enclosure along x, is taken only when no upright one fits, as measure.on_track does.
+        """
+        box = polygon.bbox()
+        for turned, (across, along) in enumerate(((self.margin_x, self.margin_y), (self.margin_y, self.margin_x))):
+            first = math.ceil((box.left + across - self.offset) / self.pitch)
+            last = math.floor((box.right - across - self.offset) / self.pitch)
+            found = []
+            for k in range(first, last + 1):
+                x = self.offset + k * self.pitch
+                if measure.lands_via(polygon, x, across, along):
+                    found.append((x, room(polygon, x, across, along, 0), room(polygon, x, across, along, 1), bool(turned)))
+            if found:
+                return max(found, key=lambda item: (min(item[1], item[2]), item[1] + item[2], -item[0]))
+        return None
+
     def covered_tracks(self, polygon):
         """Every track line that crosses the polygon, whether or not a via fits there."""
         box = polygon.bbox()
@@ -67,12 +93,26 @@ class Template:
         return [x for x in tracks if not (shape & db.Region(db.Box(x - 1, box.bottom, x + 1, box.top))).is_empty()]
 
 
+def room(polygon, x, across, along, direction):
+    """The most that the landing can grow, across (direction 0) or along (1), and still fit, in dbu."""
+    box = polygon.bbox()
+    low, high = 0, max(box.width(), box.height())
+    while low < high:
+        middle = (low + high + 1) // 2
+        grown = (across + middle, along) if direction == 0 else (across, along + middle)
+        if measure.lands_via(polygon, x, *grown):
+            low = middle
+        else:
+            high = middle - 1
+    return low
+
+
 # Check one cell
 
 def check_cell(layout, cell, template, source):
-    """Return the cell's findings. Raise DeckError when a layer that the checks need is empty."""
+    """Return the cell's (rows, findings). Raise DeckError when a layer that the checks need is empty."""
     um, span = template.um, template.span
-    findings = []
+    findings, rows = [], []
 
     def region(name):
         layer = layout.find_layer(*LAYERS[name])
@@ -82,6 +122,9 @@ def check_cell(layout, cell, template, source):
 
     def add(rule, key, text, note=None):
         findings.append(Finding(rule, key, text, note or text.split(": ", 1)[1]))
+
+    def row(figure, measured, expected, ok):
+        rows.append(Row(figure, measured, expected, ok))
 
     # Refuse a cell without the layers of the row
     for name in NEEDED:
@@ -100,13 +143,16 @@ def check_cell(layout, cell, template, source):
         return region(name).transformed(shift).merged()
 
     # Check height and width
+    row("height", f"{um(height)} um", f"{um(template.height)} um", height == template.height)
     if height != template.height:
         add("height", (), f"height: {um(height)} um, expected {um(template.height)} um "
                           f"(prBoundary y {span(0, height)} um)")
+    sites = f"{width // template.site}" if width % template.site == 0 else f"{width / template.site:.2f}"
+    row("width", f"{um(width)} um, {sites} sites", f"whole {um(template.site)} um sites", width % template.site == 0)
     if width % template.site:
-        sites = max(1, round(width / template.site))
+        nearest = max(1, round(width / template.site))
         add("width", (), f"width: {um(width)} um, expected a multiple of the {um(template.site)} um site "
-                         f"(nearest {um(sites * template.site)} um, prBoundary x {span(0, width)} um)")
+                         f"(nearest {um(nearest * template.site)} um, prBoundary x {span(0, width)} um)")
 
     # Find the rails
     metal = local("Metal1")
@@ -114,6 +160,7 @@ def check_cell(layout, cell, template, source):
     for rank, (name, centre) in enumerate(template.rails):
         band = measure.full_width_band(metal, 0, width, centre)
         expected = (centre - half, centre + template.rail_width - half)
+        row(f"{name} rail", f"y {span(*band)} um" if band else "none", f"y {span(*expected)} um", band == expected)
         if band is None:
             add("rail", (rank,), f"{name} rail: no full-width Metal1 through y {um(centre)} um, expected "
                                  f"y {span(*expected)} um ({um(template.rail_width)} um wide)")
@@ -125,16 +172,18 @@ def check_cell(layout, cell, template, source):
     # Read NWell at the sides
     nwell = local("NWell")
     vdd_centre = template.rails[1][1]
-    sides, wrong = [], []
+    sides, wrong, shown = [], [], []
     for side, x in (("left", 0), ("right", width - 1)):
         found = measure.vertical_span(nwell, x, vdd_centre)
-        shown = um(0 if side == "left" else width)
+        at = um(0 if side == "left" else width)
+        shown.append(f"{side} {um(found[0]) + ' um' if found else 'none'}")
         if found is None:
-            wrong.append(f"none under the VDD rail at the {side} side (x {shown} um)")
+            wrong.append(f"none under the VDD rail at the {side} side (x {at} um)")
             continue
         sides.append(found[0])
         if found[0] != template.nwell_bottom:
-            wrong.append(f"{um(found[0])} um at the {side} side (x {shown} um)")
+            wrong.append(f"{um(found[0])} um at the {side} side (x {at} um)")
+    row("NWell bottom", ", ".join(shown), f"{um(template.nwell_bottom)} um", not wrong)
     if wrong:
         add("nwell_bottom", (), f"NWell bottom: {', '.join(wrong)}, expected {um(template.nwell_bottom)} um")
 
@@ -142,10 +191,13 @@ def check_cell(layout, cell, template, source):
     floor = min([template.nwell_bottom] + sides)
     lowest = nwell.bbox().bottom
     inside = nwell & db.Region(db.Box(0, lowest, width, floor)) if lowest < floor else db.Region()
-    if not inside.is_empty():
+    if inside.is_empty():
+        row("NWell inside", f"lowest edge {um(lowest)} um", f"none below {um(floor)} um", True)
+    else:
         pieces = sorted((polygon.bbox() for polygon in inside.each_merged()),
                         key=lambda box: (box.left, box.bottom, box.right, box.top))
         where = ", ".join(f"x {span(box.left, box.right)} um" for box in pieces)
+        row("NWell inside", f"lowest edge {um(inside.bbox().bottom)} um", f"none below {um(floor)} um", False)
         add("nwell_step", (), f"NWell step: steps down inside to {um(inside.bbox().bottom)} um, "
                               f"expected no edge below {um(floor)} um ({where})",
             f"down to {um(inside.bbox().bottom)} um at {where}")
@@ -158,6 +210,8 @@ def check_cell(layout, cell, template, source):
         for hole in range(polygon.holes()):
             edges.update(point.y for point in polygon.each_point_hole(hole))
     edges = sorted(edges)
+    row("pSD edges", f"y {' '.join(um(y) for y in edges)} um", f"y {' '.join(um(y) for y in template.psd_edges)} um",
+        edges == template.psd_edges)
     if edges != template.psd_edges:
         extra = [y for y in edges if y not in template.psd_edges]
         missing = [y for y in template.psd_edges if y not in edges]
@@ -182,15 +236,18 @@ def check_cell(layout, cell, template, source):
                 texts.append((text.string, db.Point(text.x, text.y)))
     pin_shapes = list(local("Metal1.pin").each())
     metal_shapes = list(metal.each())
+    landing = template.landing_text()
     seen = set()
     for name, point in sorted(texts, key=lambda item: (item[0], item[1].x, item[1].y)):
         label = f"label at {um(point.x)}, {um(point.y)} um"
         under = [shape for shape in pin_shapes if shape.inside(point)]
         if not under:
+            row(f"pin {name}", f"{label}, on no pin shape", landing, False)
             add("pin_label", (name, point.x, point.y), f"pin {name}: {label} is on no Metal1 pin shape (8/2)",
                 f"{name} (no pin shape)")
             continue
         if not any(shape.inside(point) for shape in metal_shapes):
+            row(f"pin {name}", f"{label}, on no Metal1", landing, False)
             add("pin_label", (name, point.x, point.y), f"pin {name}: {label} is on no Metal1 (8/0)",
                 f"{name} (no Metal1)")
             continue
@@ -200,7 +257,11 @@ def check_cell(layout, cell, template, source):
         if (name, polygon.to_s()) in seen:
             continue
         seen.add((name, polygon.to_s()))
-        if measure.on_track(polygon, template.pitch, template.offset, template.margin_x, template.margin_y):
+        found = template.landing(polygon)
+        if found:
+            x, across, along, turned = found
+            row(f"pin {name}", f"track {um(x)} um, room {um(across)} side, {um(along)} end"
+                               + (" (turned)" if turned else ""), landing, True)
             continue
 
         # Say whether the pin misses every track line or only lacks room for the landing
@@ -211,15 +272,19 @@ def check_cell(layout, cell, template, source):
         where = f"nearest track {um(nearest)} um, pin spans {span(box.left, box.right)} um by " \
                 f"{span(box.bottom, box.top)} um, {label}"
         if covered:
+            row(f"pin {name}", f"track {um(nearest)} um, no room", landing, False)
             add("pin_no_landing", (name, box.left, box.bottom),
                 f"pin {name}: off track, no x track with a Via1 landing ({where})", name)
         else:
+            row(f"pin {name}", f"on no track, nearest {um(nearest)} um", landing, False)
             add("pin_no_track", (name, box.left, box.bottom),
                 f"pin {name}: off track, covers no x track ({where})", name)
 
     # Check the gate shapes
     gates = (local("GatPoly") & local("Activ")).merged()
+    count = 0
     for polygon in gates.each():
+        count += 1
         if polygon.is_box():
             continue
         box = polygon.bbox()
@@ -227,24 +292,39 @@ def check_cell(layout, cell, template, source):
         add("gate", (box.left, box.bottom, box.right, box.top),
             f"gate: not a rectangle, {corners} corners (x {span(box.left, box.right)} um, "
             f"y {span(box.bottom, box.top)} um)")
+    odd = sum(1 for finding in findings if finding.rule == "gate")
+    row("gates", f"{plural(count, 'gate')}, {plural(count - odd, 'rectangle')}", "rectangles", not odd)
 
-    return sorted(findings, key=lambda finding: (RULES.index(finding.rule), finding.key, finding.text))
+    findings.sort(key=lambda finding: (RULES.index(finding.rule), finding.key, finding.text))
+    return rows, findings
 
 
 # Write the reports
 
+def table_lines(rows):
+    """A cell's figures as aligned columns under a heading line, indented by two spaces."""
+    lines = [("Figure", "Measured", "Template", "Verdict")]
+    lines += [(row.figure, row.measured, row.expected, "ok" if row.ok else "violation") for row in rows]
+    widths = [max(len(line[column]) for line in lines) for column in range(3)]
+    return ["  " + "  ".join(word.ljust(width) for word, width in zip(line, widths)) + "  " + line[3] for line in lines]
+
+
 def render(library, table_path, sources, command, results):
-    lines = [f"# template deck on library {library}, table {table_path}, "
-             f"GDS {' '.join(sources)}; command: {command}", ""]
+    lines = [f"Template deck report of {library}", f"Table: {table_path}", f"GDS: {' '.join(sources)}",
+             f"Command: {command}",
+             "Pin room: um of Metal1 to spare at the sides and ends of the roomiest Via1 landing on an x track "
+             "(turned: ends along x)"]
     clean = 0
     total = 0
-    for name, findings in results:
+    for name, rows, findings in results:
+        lines.append("")
         if findings:
             lines.append(f"{name}: {plural(len(findings), 'violation')}")
-            lines.extend(f"  {name} {finding.text}" for finding in findings)
         else:
             lines.append(f"{name}: clean")
             clean += 1
+        lines.extend(table_lines(rows))
+        lines.extend(f"  {name} {finding.text}" for finding in findings)
         total += len(findings)
     lines.append("")
     lines.append(f"template {library}: {plural(len(results), 'cell')}, {clean} clean, "
@@ -268,8 +348,8 @@ SUMMARY_GROUPS = (
 
 def render_summary(library, command, report_path, results):
     """Short summary of a kit run, grouped by rule, for doc/reports."""
-    total = sum(len(findings) for _, findings in results)
-    clean = sum(1 for _, findings in results if not findings)
+    total = sum(len(findings) for _, _, findings in results)
+    clean = sum(1 for _, _, findings in results if not findings)
     lines = [
         f"# Template deck summary of {library}, generated by `make kit-report`; do not edit.",
         f"# Command: {command}",
@@ -279,14 +359,14 @@ def render_summary(library, command, report_path, results):
         f"{plural(total, 'violation')} in {plural(len(results) - clean, 'cell')}",
     ]
     agree = [phrase for rule, _, phrase in SUMMARY_GROUPS
-             if not any(finding.rule == rule for _, findings in results for finding in findings)]
+             if not any(finding.rule == rule for _, _, findings in results for finding in findings)]
     if agree:
         lines.append(f"No cell differs in {', '.join(agree[:-1])}{' or ' if len(agree) > 1 else ''}{agree[-1]}.")
 
     # List one line a cell under each broken rule
     for rule, title, _ in SUMMARY_GROUPS:
         notes = collections.defaultdict(list)
-        for name, findings in results:
+        for name, _, findings in results:
             notes[name].extend(finding.note for finding in findings if finding.rule == rule)
         cells = sorted(name for name in notes if notes[name])
         if not cells:
@@ -321,8 +401,8 @@ def main(argv=None):
     templates, results = {}, []
     for name, layout, cell, source in cells:
         template = templates.setdefault(id(layout), Template(rules, layout.dbu))
-        findings = check_cell(layout, cell, template, source)
-        results.append((name, findings))
+        rows, findings = check_cell(layout, cell, template, source)
+        results.append((name, rows, findings))
 
     # Write the report
     sources = [kit.show(path) for path in arguments.gds]
@@ -333,7 +413,7 @@ def main(argv=None):
     if arguments.summary:
         common.write_text(arguments.summary, render_summary(arguments.library, command, out, results))
         progress(f"wrote {arguments.summary}")
-    return common.verdict(any(findings for _, findings in results))
+    return common.verdict(any(findings for _, _, findings in results))
 
 
 if __name__ == "__main__":

@@ -23,6 +23,12 @@ GRID = 0.005
 PIN_ON_TRACK = (0.375, 1.0, 0.585, 1.29)     # the Via1 landing fits exactly
 PIN_NARROW = (0.380, 1.0, 0.585, 1.29)       # one grid step short of the landing on the left
 PIN_BETWEEN = (0.985, 2.2, 1.195, 2.49)      # covers no track line at all
+PIN_TALL = (0.375, 1.0, 0.585, 1.3)          # one grid step to spare at each end
+PIN_FLAT = (0.335, 1.0, 0.625, 1.21)         # only a turned landing fits, exactly
+
+# Span two tracks with one grid step to spare beside the landing on the left one or on the right one
+PIN_ROOM_LEFT = (0.365, 1.0, 1.065, 1.29)
+PIN_ROOM_RIGHT = (0.375, 1.0, 1.075, 1.29)
 
 # Cross Activ with one poly finger, plus a stub for the L-shaped gate
 GATE_ACTIV = (1.0, 0.5, 1.6, 1.2)
@@ -126,6 +132,12 @@ def limit_cases(table):
     return cases
 
 
+def room_cases(table):
+    """Clean cells whose pins leave a known room around the landing."""
+    return {name: draw(f"case_{name}", table, pins=(("A", box),)) for name, box in (
+        ("pin_tall", PIN_TALL), ("pin_flat", PIN_FLAT), ("pin_room_left", PIN_ROOM_LEFT), ("pin_room_right", PIN_ROOM_RIGHT))}
+
+
 def write_ordered(path, cells, reverse):
     """Write cells into one GDS, with the cells, layers and shapes in the given or the reverse order."""
     layout = db.Layout()
@@ -149,6 +161,8 @@ def main(folder):
     # Write the clean cell and one cell past each limit
     draw("case_clean", table).write(folder / "clean.gds")
     for name, cell in limit_cases(table).items():
+        cell.write(folder / f"{name}.gds")
+    for name, cell in room_cases(table).items():
         cell.write(folder / f"{name}.gds")
 
     # Write two cells with two findings each, in both orders
