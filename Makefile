@@ -26,12 +26,12 @@ EMPTY :=
 COMMA := ,
 CELL_LIST := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(CELLS))
 
-.PHONY: all venv help table cells lef extract lib views measure test unit signoff pending clean constraints compare
+.PHONY: all venv help table cells lef extract lib views pictures measure test unit signoff pending clean constraints compare
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 # Stop at once, naming PDK_ROOT, when a goal needs the kit and it is not set
-KIT_GOALS := all measure extract lib views test unit signoff constraints compare block block-tb block-sta \
+KIT_GOALS := all measure extract lib views pictures test unit signoff constraints compare block block-tb block-sta \
 	deck-template-kit deck-state-node-kit kit-report build/extracted/% build/lib/%
 ifeq ($(strip $(PDK_ROOT)),)
 ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
@@ -63,6 +63,7 @@ help:
 	@echo "make venv                 make .venv from requirements.txt and install the package into it"
 	@echo "make help                 print this list"
 	@echo "make views                copy the built LEF and Liberty over the committed ones and write the datasheet"
+	@echo "make pictures             draw each cell's built GDS into doc/cells/ for the datasheet"
 	@echo "make measure              measure the kit again into the generated sections of the rule table"
 	@echo "make modelcheck           check every gate's Verilog model against its threshold definition"
 	@echo "make constraints          judge the synchronisers' setup, hold, recovery and removal"
@@ -129,12 +130,17 @@ compare: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) build/ex
 	$(PYTHON) -m lullgate.char.compare --corner tt
 	$(PYTHON) -m lullgate.char.compare --corner ss
 
-# Copy the built views over the committed ones, then write the specify blocks from them
+# Copy the built views over the committed ones, then write the specify blocks and the datasheet from them
 views: lef lib
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	$(MAKE) --no-print-directory specify
+	$(MAKE) --no-print-directory pictures
 	$(PYTHON) -m lullgate.datasheet
+
+# Draw the cells for the datasheet with the kit's layer colours
+pictures: $(GDS) | $(SETUP)
+	$(PYTHON) -m lullgate.pictures --gds $(GDS) --out doc/cells
 
 # Tests and sign-off
 test: venv

@@ -37,6 +37,7 @@ FILES = {
     "lvs": "libs.tech/klayout/tech/lvs/run_lvs.py",
     "drc": "libs.tech/klayout/tech/drc/run_drc.py",
     "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+    "layer properties": "libs.tech/klayout/tech/sg13g2.lyp",
 }
 
 # Check these before a step starts. signoff extract runs Magic with the kit's magicrc.
@@ -48,6 +49,7 @@ STEPS = {
     "contention": ("models", "osdi"),
     "datasheet": ("liberty tt", "liberty ss"),
     "measure": ("gds", "rules"),
+    "pictures": ("layer properties",),
     "study": ("models", "osdi"),
 }
 
