@@ -1,107 +1,361 @@
 """Datasheet of the library from its Liberty files"""
 
+import collections
+import dataclasses
+import os
 import pathlib
-import re
-import sys
 
-from lullgate import cli, kit
+from lullgate import cli, kit, specify
 
 CORNERS = ("tt", "ss")
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1")
 SLEW_INDEX, LOAD_INDEX = 2, 1
+EDGES = ("rise", "fall")
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+FUNCTIONS = {
+    "TH23_1": "Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise.",
+    "TH34W2_1": "Z rises when 2A + B + C + D >= 3, falls when all four inputs are 0, and holds otherwise.",
+    "TH22R_1": "Z rises when A and B are 1 and RESET_B is 1, falls when A and B are 0 or RESET_B is 0, "
+               "and holds otherwise.",
+    "TH22_1": "Z rises when A and B are 1, falls when both are 0, and holds otherwise (a C-element).",
+    "TH22_2": "Z rises when A and B are 1, falls when both are 0, and holds otherwise, as in TH22_1. "
+              "The output inverter has two fingers.",
+    "TH33_1": "Z rises when A, B and C are 1, falls when all three are 0, and holds otherwise.",
+    "SYNC2R_1": "Q takes D two rising CLK edges later. RESET_B low clears both stages and Q at once, without a clock.",
+    "RSTSYNC_1": "RESET_B_SYNC falls with RESET_B and rises at the second rising CLK edge after RESET_B rises.",
+}
+
+DATA_INPUT = "Data input of weight 1"
+GATE_OUTPUT = "Output of the gate"
+PIN_ROLES = {
+    "TH23_1": {"Z": GATE_OUTPUT, "A": DATA_INPUT, "B": DATA_INPUT, "C": DATA_INPUT},
+    "TH34W2_1": {"Z": GATE_OUTPUT, "A": "Data input of weight 2", "B": DATA_INPUT, "C": DATA_INPUT, "D": DATA_INPUT},
+    "TH22R_1": {"Z": GATE_OUTPUT, "A": DATA_INPUT, "B": DATA_INPUT, "RESET_B": "Reset to NULL, active low"},
+    "TH22_1": {"Z": GATE_OUTPUT, "A": DATA_INPUT, "B": DATA_INPUT},
+    "TH22_2": {"Z": GATE_OUTPUT, "A": DATA_INPUT, "B": DATA_INPUT},
+    "TH33_1": {"Z": GATE_OUTPUT, "A": DATA_INPUT, "B": DATA_INPUT, "C": DATA_INPUT},
+    "SYNC2R_1": {"Q": "Stage 2, D as it was two rising CLK edges before", "CLK": "Clock, rising edge",
+                 "D": "Taken into stage 1 at the rising edge of CLK", "RESET_B": "Asynchronous clear, active low"},
+    "RSTSYNC_1": {"RESET_B_SYNC": "Stage 2, the reset of the clock domain", "CLK": "Clock, rising edge",
+                  "RESET_B": "Asynchronous clear, active low"},
+}
+
+CAPACITANCE_FF = {"ff": 1.0, "pf": 1000.0}
+VOLTS = {"1V": 1.0, "1mV": 1e-3}
+POWER_PW = {"1pW": 1.0, "1nW": 1e3, "1uW": 1e6, "1mW": 1e9}
 
 
 class DatasheetError(cli.CannotRun):
     pass
 
 
-def groups(text, kind):
-    """[(name, body)] of the top-level groups of a kind in a Liberty text, by brace matching."""
-    found = []
-    for match in re.finditer(rf"\b{kind}\s*\(\s*\"?([\w.]*)\"?\s*\)\s*\{{", text):
-        depth, at = 1, match.end()
-        while depth and at < len(text):
-            depth += {"{": 1, "}": -1}.get(text[at], 0)
-            at += 1
-        if depth:
-            raise DatasheetError(f"unbalanced braces in {kind} {match[1]}")
-        found.append((match[1], text[match.end():at - 1]))
-    return found
+@dataclasses.dataclass
+class Library:
+    path: str              # as the datasheet shows it
+    group: specify.Group
+    time: float            # ns per unit
+    capacitance: float     # fF per unit
+    energy: float          # fJ per unit
+    leakage: float         # pW per unit
+    vdd: float             # nominal supply, V
+
+    def cells(self):
+        return {group.names[0]: group for group in self.group.groups if group.kind == "cell" and group.names}
+
+    def template(self, group):
+        return next((other for other in self.group.groups
+                     if other.kind in ("lu_table_template", "power_lut_template") and other.names == group.names), None)
 
 
-def table_value(body, kind):
-    """The entry at the chosen slew and load of a 7 by 7 table, in ns; None if the table is absent."""
-    match = re.search(rf"\b{kind}\s*\([\w]*\)\s*\{{(.*?)\}}", body, re.S)
-    if not match:
-        return None
-    values = re.search(r"values\s*\((.*?)\)\s*;", match[1], re.S)
-    numbers = [float(word) for word in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", values[1])] if values else []
-    if len(numbers) != 49:
-        raise DatasheetError(f"{kind}: {len(numbers)} values where 49 were expected")
-    return numbers[SLEW_INDEX * 7 + LOAD_INDEX]
-
-
-def cell_figures(name, body):
-    """{area, leakage, capacitance: {pin: pF}, delay: {(pin, edge): ns}} of one cell."""
-    area = re.search(r"\barea\s*:\s*([\d.]+)", body)
-    leakage = re.search(r"\bcell_leakage_power\s*:\s*([\d.eE+-]+)", body)
-    if not area:
-        raise DatasheetError(f"{name}: no area")
-    figures = {"area": float(area[1]), "leakage": float(leakage[1]) if leakage else None, "capacitance": {}, "delay": {}}
-    for pin, pin_body in groups(body, "pin"):
-        capacitance = re.search(r"^\s*capacitance\s*:\s*([\d.eE+-]+)", pin_body, re.M)
-        if re.search(r"direction\s*:\s*\"?input", pin_body) and capacitance:
-            figures["capacitance"][pin] = float(capacitance[1])
-        for _, timing in groups(pin_body, "timing"):
-            related = re.search(r"related_pin\s*:\s*\"(\w+)\"", timing)
-            if not related:
-                raise DatasheetError(f"{name}: a timing group of {pin} has no related_pin")
-            for edge in ("rise", "fall"):
-                value = table_value(timing, f"cell_{edge}")
-                if value is not None:
-                    key = (f"{related[1]} to {pin}", edge)
-                    figures["delay"][key] = max(value, figures["delay"].get(key, 0.0))
-    return figures
-
-
-def library(path):
+def read(path):
+    """The Liberty file at path with its units."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: missing")
-    return {name: body for name, body in groups(path.read_text(), "cell")}
+    group = specify.read_library(str(path))
+    shown = kit.show(path)
+    attributes = group.attributes
+    load = specify.complex_value(group, "capacitive_load_unit")
+    if not load or len(load) != 2 or load[1].lower() not in CAPACITANCE_FF:
+        raise DatasheetError(f"{shown}: capacitive_load_unit {load} is not in ff or pf")
+    for name, known in (("voltage_unit", VOLTS), ("leakage_power_unit", POWER_PW)):
+        if attributes.get(name) not in known:
+            raise DatasheetError(f"{shown}: {name} {attributes.get(name)!r} is not one of {', '.join(known)}")
+    capacitance = specify.numbers([load[0]], f"{shown} capacitive_load_unit")[0] * CAPACITANCE_FF[load[1].lower()]
+    volts = VOLTS[attributes["voltage_unit"]]
+    vdd = specify.numbers([attributes.get("nom_voltage", "nan")], f"{shown} nom_voltage")[0] * volts
+
+    # Read energy in the library's capacitance unit times its voltage unit squared
+    return Library(shown, group, specify.NS_PER_UNIT[attributes["time_unit"]], capacitance,
+                   capacitance * volts ** 2, POWER_PW[attributes["leakage_power_unit"]], vdd)
 
 
-def write(own, reference, generator):
+# Read tables
+
+class Point:
+    """The one slew and load that every figure is read at, checked across all tables."""
+
+    def __init__(self):
+        self.slew = self.load = self.first = None
+
+    def value(self, group, library, what):
+        """The table's entry at the chosen slew and load."""
+        template = library.template(group)
+        if template is not None:
+            variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+            if variables[0] not in SLEW_VARIABLES or variables[1] not in (LOAD_VARIABLE, None):
+                raise DatasheetError(f"{what}: template {group.names[0]} is {variables}, not slew by load")
+        slews, loads, rows = grid(group, library, what)
+        if len(slews) <= SLEW_INDEX or len(loads) <= LOAD_INDEX:
+            raise DatasheetError(f"{what}: {len(slews)} by {len(loads)} values, too few for slew point "
+                                 f"{SLEW_INDEX + 1} and load point {LOAD_INDEX + 1}")
+        slew, load = round(slews[SLEW_INDEX] * library.time, 6), round(loads[LOAD_INDEX] * library.capacitance, 6)
+        if self.first is None:
+            self.slew, self.load, self.first = slew, load, what
+        elif (slew, load) != (self.slew, self.load):
+            raise DatasheetError(f"{what}: read at slew {slew:g} ns and load {load:g} fF, but {self.first} "
+                                 f"at slew {self.slew:g} ns and load {self.load:g} fF")
+        return rows[SLEW_INDEX][LOAD_INDEX]
+
+
+def grid(group, library, what):
+    """(index_1, index_2, rows of values) of a table, its indices from the table or else from its template."""
+    template = library.template(group)
+    indices = []
+    for name in ("index_1", "index_2"):
+        words = specify.complex_value(group, name)
+        if words is None and template is not None:
+            words = specify.complex_value(template, name)
+        if words is None:
+            raise DatasheetError(f"{what}: no {name}")
+        indices.append(specify.numbers(words, f"{what} {name}"))
+    words = specify.complex_value(group, "values")
+    if words is None:
+        raise DatasheetError(f"{what}: no values")
+    rows = [specify.numbers([word], f"{what} values") for word in words]
+    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
+        found = sum(len(row) for row in rows)
+        raise DatasheetError(f"{what}: {found} values where {len(indices[0])} by {len(indices[1])} were expected")
+    return indices[0], indices[1], rows
+
+
+def table_of(parent, kind, what):
+    found = [group for group in parent.groups if group.kind == kind]
+    if len(found) > 1:
+        raise DatasheetError(f"{what}: {len(found)} {kind} tables in one group")
+    return found[0] if found else None
+
+
+# Read one cell
+
+def larger(old, new):
+    return new if old is None else max(old, new)
+
+
+def pins_of(cell):
+    """[(name, group)] of the signal pins, in the Liberty's order."""
+    return [(name, group) for group in cell.groups if group.kind == "pin" for name in group.names]
+
+
+def cell_figures(name, cell, library, point, own=True):
+    """{area, leakage, pins, arcs, checks} of one cell.
+
+    arcs maps "A to Z" to {edge: {delay, slew, energy}}, each the worst over the timing groups of the arc.
+    Only the library's own cells must carry an energy for every delay.
+    """
+    where = f"{library.path}: {name}"
+    area = cell.attributes.get("area")
+    leakage = cell.attributes.get("cell_leakage_power")
+    if area is None:
+        raise DatasheetError(f"{where}: no area")
+    if leakage is None:
+        raise DatasheetError(f"{where}: no cell_leakage_power")
+    figures = {"area": specify.numbers([area], f"{where} area")[0],
+               "leakage": specify.numbers([leakage], f"{where} cell_leakage_power")[0] * library.leakage,
+               "pins": {}, "arcs": collections.defaultdict(dict), "checks": []}
+
+    for pin, group in pins_of(cell):
+        direction = group.attributes.get("direction", "")
+        capacitance = group.attributes.get("capacitance")
+        if direction == "input" and capacitance is None:
+            raise DatasheetError(f"{where}: input {pin} has no capacitance")
+        femtofarads = specify.numbers([capacitance], f"{where} {pin} capacitance")[0] * library.capacitance if capacitance else None
+        figures["pins"][pin] = (direction, femtofarads if direction == "input" else None)
+
+        # Take delay and slew of each arc, the worst over its timing groups
+        for timing in (item for item in group.groups if item.kind == "timing"):
+            related = timing.attributes.get("related_pin", "").split()
+            if not related:
+                raise DatasheetError(f"{where}: a timing group of {pin} has no related_pin (line {timing.line})")
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind in CHECKS:
+                for edge in EDGES:
+                    table = table_of(timing, f"{edge}_constraint", f"{where} {pin} {kind}")
+                    if table is not None:
+                        slews, clocks, rows = grid(table, library, f"{where} {pin} {kind} {edge}_constraint")
+                        figures["checks"].append({"pin": pin, "related": related[0], "check": CHECKS[kind], "edge": edge,
+                                                  "slews": [value * library.time for value in slews],
+                                                  "clocks": [value * library.time for value in clocks],
+                                                  "values": [[value * library.time for value in row] for row in rows]})
+                continue
+            for edge in EDGES:
+                delay = table_of(timing, f"cell_{edge}", f"{where} {related[0]} to {pin}")
+                if delay is None:
+                    continue
+                for source in related:
+                    arc = f"{source} to {pin}"
+                    transition = table_of(timing, f"{edge}_transition", f"{where} {arc}")
+                    if transition is None:
+                        raise DatasheetError(f"{where}: {arc} has cell_{edge} but no {edge}_transition (line {timing.line})")
+                    found = figures["arcs"][arc].setdefault(edge, {"delay": None, "slew": None, "energy": None})
+                    found["delay"] = larger(found["delay"], point.value(delay, library, f"{where} {arc} cell_{edge}") * library.time)
+                    found["slew"] = larger(found["slew"], point.value(transition, library, f"{where} {arc} {edge}_transition") * library.time)
+
+        # Take the energy of each arc from the output's internal_power tables
+        if not own:
+            continue
+        for power in (item for item in group.groups if item.kind == "internal_power"):
+            for source in power.attributes.get("related_pin", "").split():
+                arc = f"{source} to {pin}"
+                for edge in EDGES:
+                    table = table_of(power, f"{edge}_power", f"{where} {arc} internal_power")
+                    if table is None or edge not in figures["arcs"].get(arc, {}):
+                        continue
+                    found = figures["arcs"][arc][edge]
+                    found["energy"] = larger(found["energy"], point.value(table, library, f"{where} {arc} {edge}_power") * library.energy)
+
+    # Refuse an own arc without its energy
+    if own:
+        for arc, edges in figures["arcs"].items():
+            for edge, found in edges.items():
+                if found["energy"] is None:
+                    raise DatasheetError(f"{where}: {arc} has cell_{edge} but no {edge}_power in an internal_power group")
+    figures["supplies"] = [(group.names[0], group.attributes.get("pg_type", "")) for group in cell.groups if group.kind == "pg_pin"]
+    return figures
+
+
+# Write the datasheet
+
+def row(words):
+    return "| " + " | ".join(words) + " |"
+
+
+def number(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def compare(own):
+    """{cell: {corner: figures}}, after checking that both corners hold the same cells and pins."""
+    corners = list(own)
+    names = {corner: list(cells) for corner, (_, cells) in own.items()}
+    first = corners[0]
+    for corner in corners[1:]:
+        if sorted(names[corner]) != sorted(names[first]):
+            raise DatasheetError(f"cells {' '.join(sorted(names[first]))} at {first}, {' '.join(sorted(names[corner]))} at {corner}")
+    found = {name: {corner: own[corner][1][name] for corner in corners} for name in names[first]}
+    for name, by_corner in found.items():
+        pins = {corner: list(figures["pins"]) for corner, figures in by_corner.items()}
+        for corner in corners[1:]:
+            if pins[corner] != pins[first]:
+                raise DatasheetError(f"{name}: pins {' '.join(pins[first])} at {first}, {' '.join(pins[corner])} at {corner}")
+        if name not in FUNCTIONS:
+            raise DatasheetError(f"{name}: no function in lullgate.datasheet.FUNCTIONS")
+        missing = [pin for pin in pins[first] if pin not in PIN_ROLES.get(name, {})]
+        if missing:
+            raise DatasheetError(f"{name}: no role of pin {missing[0]} in lullgate.datasheet.PIN_ROLES")
+    return found
+
+
+def write(own, reference, point, generator, pictures, picture_command):
+    """The datasheet text.
+
+    own maps a corner to (Library, {cell: figures}), reference a corner to (Library, {kit cell: figures}),
+    and pictures a cell to the path of its picture, relative to the datasheet.
+    """
+    cells = compare(own)
+    tt, ss = own["tt"][0], own["ss"][0]
+    load_pf = point.load / 1000
     lines = [f"<!-- Generated by {generator}; do not edit. -->", "", "# Datasheet of the lullgate cells", "",
-             "Every figure below is read from the Liberty files named in each table, which the characteriser writes from the "
-             "netlists of `signoff extract` and which signoff's arcs check simulates again at tt and ss. Delays are at an input "
-             "slew of 0.174 ns and a load of 0.0234 pF, the worst over the side states of each arc. The kit's figures are read "
-             "from the kit's own Liberty files, which come from the kit's characterisation, not from this project's runs.", ""]
-    for corner, (own_path, cells) in own.items():
-        lines += [f"## {corner}", "", f"From `{own_path}`.", "",
-                  "| Cell | Area (um2) | Leakage (pW) | Input capacitance (fF) | Arc | Rise (ns) | Fall (ns) |",
-                  "|---|---|---|---|---|---|---|"]
-        for name in sorted(cells):
-            figures = cell_figures(name, cells[name])
-            inputs = ", ".join(f"{pin} {farads * 1000:.2f}" for pin, farads in figures["capacitance"].items())
-            arcs = sorted({key[0] for key in figures["delay"]})
-            for at, arc in enumerate(arcs):
-                rise = figures["delay"].get((arc, "rise"))
-                fall = figures["delay"].get((arc, "fall"))
-                first = [name, f"{figures['area']:.2f}", f"{figures['leakage']:.0f}" if figures["leakage"] is not None else "", inputs] if at == 0 else ["", "", "", ""]
-                lines.append("| " + " | ".join(first + [arc, f"{rise:.3f}" if rise is not None else "", f"{fall:.3f}" if fall is not None else ""]) + " |")
-        kit_path, kit_cells = reference[corner]
-        lines += ["", f"The kit's cells for comparison, from `{kit_path}`:", "",
-                  "| Kit cell | Area (um2) | Leakage (pW) | Worst rise (ns) | Worst fall (ns) |", "|---|---|---|---|---|"]
-        for name in KIT_CELLS:
-            if name not in kit_cells:
-                raise DatasheetError(f"{kit_path}: no cell {name}")
-            figures = cell_figures(name, kit_cells[name])
-            rises = [value for (arc, edge), value in figures["delay"].items() if edge == "rise"]
-            falls = [value for (arc, edge), value in figures["delay"].items() if edge == "fall"]
-            lines.append(f"| {name} | {figures['area']:.2f} | {figures['leakage']:.0f} | {max(rises):.3f} | {max(falls):.3f} |")
-        lines.append("")
-    return "\n".join(lines)
+             "The lullgate cells are self-timed cells for IHP SG13G2 that fit the rows of sg13g2_stdcell. Every figure "
+             f"below is read from the Liberty files `{tt.path}` and `{ss.path}`, which the characteriser writes from the "
+             "netlists of `signoff extract` and which signoff's arcs check simulates again at tt and ss.", "",
+             f"Delays, output slews and energies are read at one point of the tables, an input slew of {point.slew:g} ns "
+             f"and a load of {load_pf:g} pF. A delay runs from 50 % of the input to 50 % of the output, and a slew "
+             "from 20 % to 80 % of the output swing. Rise and fall name the edge of the output. Each delay and slew "
+             "is the worst over the side states of its arc (the `when` conditions of its timing groups).", "",
+             "The energy of an arc is the entry of the output's `internal_power` table for the arc's input, "
+             "read at the same point and converted from pJ to fJ. The characteriser writes one such table for each "
+             "input, the mean over the side states. It holds the energy that the cell draws from VDD during the "
+             "transition, less the leakage over the same time, and it does not include the load. A rising output "
+             f"draws a further C·VDD² from VDD to charge the load ({load_pf * tt.vdd ** 2 * 1000:.1f} fJ at tt and "
+             f"{load_pf * ss.vdd ** 2 * 1000:.1f} fJ at ss for {load_pf:g} pF), and a falling output draws nothing more.", "",
+             "Each picture is drawn from the cell's built GDS (`build/gds/CELL.gds`) with the layer colours of the "
+             f"kit's KLayout layer properties. `make pictures` writes them with `{picture_command}`.", "",
+             "## Cells", "",
+             row(["Cell", "Area (um2)", "Leakage at tt (pW)", "Leakage at ss (pW)"]), row(["---"] * 4)]
+    for name, by_corner in cells.items():
+        lines.append(row([name, f"{by_corner['tt']['area']:.2f}", f"{by_corner['tt']['leakage']:.0f}",
+                          f"{by_corner['ss']['leakage']:.0f}"]))
+
+    # Compare with kit cells
+    lines += ["", "The kit's cells for comparison are read from the kit's own Liberty files "
+              f"(`{reference['tt'][0].path}` and `{reference['ss'][0].path}`), which come from the kit's "
+              "characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell.", "",
+              row(["Kit cell", "Area (um2)", "Leakage at tt (pW)", "Leakage at ss (pW)", "Worst rise at tt (ns)",
+                   "Worst fall at tt (ns)", "Worst rise at ss (ns)", "Worst fall at ss (ns)"]), row(["---"] * 8)]
+    for name in KIT_CELLS:
+        words = [name, f"{reference['tt'][1][name]['area']:.2f}"]
+        words += [f"{reference[corner][1][name]['leakage']:.0f}" for corner in CORNERS]
+        for corner in CORNERS:
+            arcs = reference[corner][1][name]["arcs"].values()
+            for edge in EDGES:
+                worst = [edges[edge]["delay"] for edges in arcs if edge in edges]
+                words.append(number(max(worst) if worst else None, 3))
+        lines.append(row(words))
+
+    # Describe each cell
+    for name, by_corner in cells.items():
+        lines += ["", f"## {name}", "", FUNCTIONS[name], "", f"![{name}, drawn from build/gds/{name}.gds]({pictures[name]})", "",
+                  row(["Pin", "Direction", "Capacitance at tt (fF)", "Capacitance at ss (fF)", "Function"]), row(["---"] * 5)]
+        for pin, (direction, femtofarads) in by_corner["tt"]["pins"].items():
+            lines.append(row([pin, direction, number(femtofarads, 2), number(by_corner["ss"]["pins"][pin][1], 2), PIN_ROLES[name][pin]]))
+        for supply, kind in by_corner["tt"]["supplies"]:
+            role = f"Supply, {tt.vdd:.2f} V at tt and {ss.vdd:.2f} V at ss" if kind == "primary_power" else "Ground"
+            lines.append(row([supply, "power" if kind == "primary_power" else "ground", "", "", role]))
+        lines += ["", row(["Corner", "Arc", "Rise (ns)", "Rise slew (ns)", "Rise energy (fJ)",
+                           "Fall (ns)", "Fall slew (ns)", "Fall energy (fJ)"]), row(["---"] * 8)]
+        for corner in CORNERS:
+            for arc, edges in by_corner[corner]["arcs"].items():
+                words = [corner, arc]
+                for edge in EDGES:
+                    found = edges.get(edge, {})
+                    words += [number(found.get("delay"), 3), number(found.get("slew"), 3), number(found.get("energy"), 1)]
+                lines.append(row(words))
+
+    # List the synchronisers' constraints
+    checked = [(name, corner, check) for name, by_corner in cells.items() for corner in CORNERS
+               for check in by_corner[corner]["checks"]]
+    if checked:
+        _, _, first = checked[0]
+        for name, corner, check in checked:
+            if (check["slews"], check["clocks"]) != (first["slews"], first["clocks"]):
+                raise DatasheetError(f"{name} {check['pin']} {check['check']} at {corner}: its slews differ from the other constraints")
+        heads = [f"{slew:g} / {clock:g}" for slew in first["slews"] for clock in first["clocks"]]
+        lines += ["", "## Setup, hold, recovery and removal", "",
+                  "The synchronisers' setup, hold, recovery and removal below are judged by the project's own constraint "
+                  "bench (`make constraints`), which checks each of them at one point of its table. signoff does not "
+                  "simulate them again, because its arcs check looks for a race at the output and a two-stage cell shows "
+                  f"none. Each value is given at the slews of the constrained pin and of {first['related']}, "
+                  f"in ns as the headings show (pin slew / {first['related']} slew).", "",
+                  row(["Cell", "Corner", "Constraint", "Pin", "Pin edge"] + [f"At {head} ns" for head in heads]),
+                  row(["---"] * (5 + len(heads)))]
+        for name, corner, check in checked:
+            values = [f"{value:.3f}" for line in check["values"] for value in line]
+            lines.append(row([name, corner, check["check"], check["pin"], check["edge"]] + values))
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
@@ -109,14 +363,43 @@ def main(argv=None):
     parser.add_argument("--tt", default="lib/lullgate_tt_1p20V_25C.lib")
     parser.add_argument("--ss", default="lib/lullgate_ss_1p08V_125C.lib")
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--pictures", default="doc/cells", help="folder of the cell pictures that make pictures writes")
     arguments = parser.parse_args(argv)
-    own = {corner: (path, library(path)) for corner, path in (("tt", arguments.tt), ("ss", arguments.ss))}
+    point = Point()
+
+    # Read the own Liberty files, then the kit's
+    libraries = {corner: read(path) for corner, path in (("tt", arguments.tt), ("ss", arguments.ss))}
+    own = {}
+    for corner, library in libraries.items():
+        own[corner] = (library, {name: cell_figures(name, cell, library, point) for name, cell in library.cells().items()})
+        cli.progress("datasheet", f"{corner}: {len(own[corner][1])} cells from {library.path}")
     kit.require("datasheet")
-    kit_libraries = {corner: kit.path(f"liberty {corner}") for corner in CORNERS}
-    found = {corner: (kit.show(path), library(path)) for corner, path in kit_libraries.items()}
-    text = write(own, found, f"python3 -m lullgate.datasheet --tt {arguments.tt} --ss {arguments.ss} --out {arguments.out}")
-    pathlib.Path(arguments.out).write_text(text)
-    print(f"datasheet: wrote {arguments.out}", file=sys.stderr)
+    reference = {}
+    for corner in CORNERS:
+        library = read(kit.path(f"liberty {corner}"))
+        cells = library.cells()
+        absent = [name for name in KIT_CELLS if name not in cells]
+        if absent:
+            raise DatasheetError(f"{library.path}: no cell {absent[0]}")
+        reference[corner] = (library, {name: cell_figures(name, cells[name], library, point, own=False) for name in KIT_CELLS})
+
+    # Find the pictures
+    out = pathlib.Path(arguments.out)
+    pictures = {}
+    for name in own["tt"][1]:
+        picture = pathlib.Path(arguments.pictures) / f"{name}.png"
+        if not picture.is_file():
+            raise DatasheetError(f"{picture}: missing; make pictures draws it")
+        pictures[name] = os.path.relpath(picture, out.parent)
+    gds = " ".join(f"build/gds/{name}.gds" for name in own["tt"][1])
+    picture_command = f"python3 -m lullgate.pictures --gds {gds} --out {arguments.pictures}"
+
+    generator = f"python3 -m lullgate.datasheet --tt {arguments.tt} --ss {arguments.ss} --out {arguments.out}"
+    if arguments.pictures != "doc/cells":
+        generator += f" --pictures {arguments.pictures}"
+    text = write(own, reference, point, generator, pictures, picture_command)
+    out.write_text(text)
+    cli.progress("datasheet", f"wrote {out}")
     return cli.CLEAN
 
 

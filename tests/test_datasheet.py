@@ -1,6 +1,7 @@
 """Datasheet"""
 
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -9,46 +10,136 @@ import pytest
 from lullgate import datasheet
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests/cases/datasheet_case.lib"
+HEADER = """library (probe) { time_unit : "1ns"; voltage_unit : "1V"; leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf); nom_voltage : 1.2;
+  lu_table_template (delay) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174"); index_2 ("0.001, 0.0234"); }
+"""
 
 
-def table(value_at_point):
-    rows = [[0.1] * 7 for _ in range(7)]
-    rows[datasheet.SLEW_INDEX][datasheet.LOAD_INDEX] = value_at_point
-    return "values (" + ", ".join('"' + ", ".join(map(str, row)) + '"' for row in rows) + ");"
+def values(at_point):
+    return f'values ("0.1, 0.1", "0.1, 0.1", "0.1, {at_point}");'
 
 
-def cell(first, second):
-    return f"""cell (probe) {{ area : 5.0; cell_leakage_power : 10;
-  pin (A) {{ direction : input; capacitance : 0.002; }}
-  pin (Z) {{ direction : output;
-    timing () {{ related_pin : "A"; cell_rise (t) {{ {table(first)} }} }}
-    timing () {{ related_pin : "A"; cell_rise (t) {{ {table(second)} }} }}
-  }} }}"""
+def probe(tmp_path, first, second, kinds=("cell_rise", "rise_transition", "rise_power")):
+    """A one-cell library whose arc A to Z has two timing groups and two internal_power groups."""
+    delay, slew, power = kinds
+    groups = "".join(f"""
+    timing () {{ related_pin : "A"; {delay} (delay) {{ {values(first if at == 0 else second)} }}
+      {slew} (delay) {{ {values(first if at == 0 else second)} }} }}
+    internal_power () {{ related_pin : "A"; {power} (delay) {{ {values(first if at == 0 else second)} }} }}""" for at in (0, 1))
+    path = tmp_path / "probe.lib"
+    path.write_text(HEADER + f"""  cell (TH22_1) {{ area : 5.0; cell_leakage_power : 10;
+    pin (A) {{ direction : input; capacitance : 0.002; }}
+    pin (Z) {{ direction : output; {groups} }} }} }}
+""")
+    return path
+
+
+def figures(path):
+    library = datasheet.read(path)
+    (name, cell), = library.cells().items()
+    return datasheet.cell_figures(name, cell, library, datasheet.Point())
+
+
+def run(tmp_path, tt=CASE, ss=CASE, pictures=("TH22_1", "RSTSYNC_1"), cwd=ROOT, extra=()):
+    folder = tmp_path / "cells"
+    folder.mkdir(exist_ok=True)
+    for name in pictures:
+        (folder / f"{name}.png").write_bytes(b"")
+    command = [sys.executable, "-m", "lullgate.datasheet", "--tt", str(tt), "--ss", str(ss),
+               "--out", str(tmp_path / "datasheet.md"), "--pictures", str(folder), *extra]
+    print("run:", " ".join(command))
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+
+
+# Read the figures at the chosen point
+
+def test_case_shows_slew_and_energy_at_the_point(tmp_path):
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "an input slew of 0.174 ns and a load of 0.0234 pF" in text
+    assert "(33.7 fJ at tt and 33.7 fJ at ss for 0.0234 pF)" in text
+    assert "| tt | A to Z | 0.210 | 0.124 | 12.5 | 0.263 | 0.127 | 22.8 |" in text
+    assert "| ss | B to Z | 0.222 | 0.138 | 13.5 | 0.275 | 0.126 | 22.7 |" in text
+    assert "| tt | CLK to RESET_B_SYNC | 0.487 | 0.107 | 38.0 |  |  |  |" in text
+    assert "| A | input | 2.44 | 2.44 | Data input of weight 1 |" in text
+    assert "| RSTSYNC_1 | tt | recovery | RESET_B | rise | -0.110 | -0.586 | 0.218 | -0.238 |" in text
+    assert "judged by the project's own constraint bench (`make constraints`)" in text
+    assert "![TH22_1, drawn from build/gds/TH22_1.gds](cells/TH22_1.png)" in text
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.5), (0.5, 0.3)])
-def test_worst_side_state_is_taken_in_both_orders(first, second):
-    (name, body), = datasheet.groups(cell(first, second), "cell")
-    assert datasheet.cell_figures(name, body)["delay"][("A to Z", "rise")] == 0.5
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_worst_side_state_is_taken_in_both_orders(tmp_path, first, second, edge):
+    found = figures(probe(tmp_path, first, second, (f"cell_{edge}", f"{edge}_transition", f"{edge}_power")))
+    assert found["arcs"]["A to Z"][edge] == {"delay": 0.5, "slew": 0.5, "energy": 500.0}
 
 
-def test_short_table_fails():
-    text = cell(0.3, 0.5).replace('"0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1");', '"0.1");', 1)
-    (name, body), = datasheet.groups(text, "cell")
-    with pytest.raises(datasheet.DatasheetError, match="values where 49"):
-        datasheet.cell_figures(name, body)
+# Refuse what the datasheet cannot show
+
+@pytest.mark.parametrize("drop, words", [
+    ('rise_transition (delay_template_3x2) { values ("0.1, 0.1", "0.1, 0.1", "0.1, 0.1377"); }',
+     "TH22_1: B to Z has cell_rise but no rise_transition"),
+    ('rise_power (energy_template_3x2) { values ("0.001, 0.001", "0.001, 0.001", "0.001, 0.0135189"); }',
+     "TH22_1: B to Z has cell_rise but no rise_power"),
+    ("cell_leakage_power : 271.4;", "TH22_1: no cell_leakage_power"),
+    ("pin (A) { direction : input; capacitance : 0.0024373; }", "TH22_1: pins Z A B at tt, Z B at ss"),
+])
+def test_a_missing_table_is_named(tmp_path, drop, words):
+    text = CASE.read_text()
+    assert text.count(drop) == 1
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text.replace(drop, ""))
+    result = run(tmp_path, ss=broken) if "pins" in words else run(tmp_path, tt=broken)
+    assert result.returncode == 2, result.stderr
+    assert words in result.stderr, result.stderr
+
+
+def test_short_table_fails(tmp_path):
+    text = probe(tmp_path, 0.3, 0.5).read_text().replace('values ("0.1, 0.1", "0.1, 0.1", "0.1, 0.3");', 'values ("0.1, 0.1");', 1)
+    (tmp_path / "short.lib").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="2 values where 3 by 2 were expected"):
+        figures(tmp_path / "short.lib")
+
+
+def test_table_at_another_point_fails(tmp_path):
+    path = probe(tmp_path, 0.3, 0.5)
+    before, group, after = path.read_text().rpartition('timing () { related_pin : "A"; cell_rise (delay) {')
+    path.write_text(before + group + ' index_2 ("0.001, 0.0235");' + after)
+    with pytest.raises(datasheet.DatasheetError, match="cell_rise: read at slew 0.174 ns and load 23.5 fF, but .* load 23.4 fF"):
+        figures(path)
+
+
+def test_unknown_cell_fails(tmp_path):
+    renamed = tmp_path / "renamed.lib"
+    renamed.write_text(CASE.read_text().replace("cell (TH22_1)", "cell (nokit_1)"))
+    result = run(tmp_path, tt=renamed, ss=renamed, pictures=("nokit_1", "RSTSYNC_1"))
+    assert result.returncode == 2
+    assert "nokit_1: no function" in result.stderr
+
+
+def test_missing_picture_fails(tmp_path):
+    result = run(tmp_path, pictures=("TH22_1",))
+    assert result.returncode == 2
+    assert "RSTSYNC_1.png: missing; make pictures draws it" in result.stderr
 
 
 def test_missing_liberty_exits_2(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "lullgate.datasheet", "--tt", str(tmp_path / "nokit.lib"), "--out", str(tmp_path / "d.md")],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 2
-    assert "nokit.lib: missing" in run.stderr
+    result = run(tmp_path, tt=tmp_path / "nokit.lib")
+    assert result.returncode == 2
+    assert "nokit.lib: missing" in result.stderr
 
+
+# Keep the committed datasheet current
 
 def test_committed_datasheet_is_current(tmp_path):
-    out = tmp_path / "datasheet.md"
-    run = subprocess.run([sys.executable, "-m", "lullgate.datasheet", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    fresh = out.read_text().replace(str(out), "doc/datasheet.md")
-    assert fresh == (ROOT / "doc/datasheet.md").read_text()
+    for folder in ("lib", "doc/cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    command = [sys.executable, "-m", "lullgate.datasheet"]
+    print("run:", " ".join(command), "in a copy of lib and doc/cells")
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "doc/datasheet.md").read_text() == (ROOT / "doc/datasheet.md").read_text()

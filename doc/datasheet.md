@@ -2,76 +2,238 @@
 
 # Datasheet of the lullgate cells
 
-Every figure below is read from the Liberty files named in each table, which the characteriser writes from the netlists of `signoff extract` and which signoff's arcs check simulates again at tt and ss. Delays are at an input slew of 0.174 ns and a load of 0.0234 pF, the worst over the side states of each arc. The kit's figures are read from the kit's own Liberty files, which come from the kit's characterisation, not from this project's runs.
+The lullgate cells are self-timed cells for IHP SG13G2 that fit the rows of sg13g2_stdcell. Every figure below is read from the Liberty files `lib/lullgate_tt_1p20V_25C.lib` and `lib/lullgate_ss_1p08V_125C.lib`, which the characteriser writes from the netlists of `signoff extract` and which signoff's arcs check simulates again at tt and ss.
 
-## tt
+Delays, output slews and energies are read at one point of the tables, an input slew of 0.174 ns and a load of 0.0234 pF. A delay runs from 50 % of the input to 50 % of the output, and a slew from 20 % to 80 % of the output swing. Rise and fall name the edge of the output. Each delay and slew is the worst over the side states of its arc (the `when` conditions of its timing groups).
 
-From `lib/lullgate_tt_1p20V_25C.lib`.
+The energy of an arc is the entry of the output's `internal_power` table for the arc's input, read at the same point and converted from pJ to fJ. The characteriser writes one such table for each input, the mean over the side states. It holds the energy that the cell draws from VDD during the transition, less the leakage over the same time, and it does not include the load. A rising output draws a further C·VDD² from VDD to charge the load (33.7 fJ at tt and 27.3 fJ at ss for 0.0234 pF), and a falling output draws nothing more.
 
-| Cell | Area (um2) | Leakage (pW) | Input capacitance (fF) | Arc | Rise (ns) | Fall (ns) |
-|---|---|---|---|---|---|---|
-| RSTSYNC_1 | 88.91 | 637 | CLK 3.03, RESET_B 16.75 | CLK to RESET_B_SYNC | 0.488 |  |
-|  |  |  |  | RESET_B to RESET_B_SYNC |  | 0.370 |
-| SYNC2R_1 | 88.91 | 605 | CLK 3.03, D 5.52, RESET_B 16.29 | CLK to Q | 0.488 | 0.369 |
-|  |  |  |  | RESET_B to Q |  | 0.370 |
-| TH22R_1 | 21.77 | 304 | A 2.61, B 2.51, RESET_B 2.66 | A to Z | 0.258 | 0.273 |
-|  |  |  |  | B to Z | 0.269 | 0.273 |
-|  |  |  |  | RESET_B to Z | 0.260 | 0.223 |
-| TH22_1 | 14.52 | 271 | A 2.44, B 2.77 | A to Z | 0.213 | 0.263 |
-|  |  |  |  | B to Z | 0.222 | 0.275 |
-| TH22_2 | 16.33 | 329 | A 2.44, B 2.77 | A to Z | 0.186 | 0.243 |
-|  |  |  |  | B to Z | 0.194 | 0.254 |
-| TH23_1 | 21.77 | 293 | A 4.70, B 3.93, C 3.68 | A to Z | 0.244 | 0.395 |
-|  |  |  |  | B to Z | 0.240 | 0.396 |
-|  |  |  |  | C to Z | 0.243 | 0.388 |
-| TH33_1 | 18.14 | 336 | A 2.37, B 2.37, C 2.60 | A to Z | 0.253 | 0.337 |
-|  |  |  |  | B to Z | 0.260 | 0.350 |
-|  |  |  |  | C to Z | 0.262 | 0.347 |
-| TH34W2_1 | 27.22 | 383 | A 2.98, B 4.92, C 3.66, D 3.84 | A to Z | 0.254 | 0.480 |
-|  |  |  |  | B to Z | 0.294 | 0.498 |
-|  |  |  |  | C to Z | 0.287 | 0.483 |
-|  |  |  |  | D to Z | 0.282 | 0.484 |
+Each picture is drawn from the cell's built GDS (`build/gds/CELL.gds`) with the layer colours of the kit's KLayout layer properties. `make pictures` writes them with `python3 -m lullgate.pictures --gds build/gds/TH23_1.gds build/gds/TH34W2_1.gds build/gds/TH22R_1.gds build/gds/TH22_1.gds build/gds/TH22_2.gds build/gds/TH33_1.gds build/gds/SYNC2R_1.gds build/gds/RSTSYNC_1.gds --out doc/cells`.
 
-The kit's cells for comparison, from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`:
+## Cells
 
-| Kit cell | Area (um2) | Leakage (pW) | Worst rise (ns) | Worst fall (ns) |
-|---|---|---|---|---|
-| sg13g2_inv_1 | 5.44 | 63 | 0.161 | 0.152 |
-| sg13g2_nand2_1 | 7.26 | 81 | 0.168 | 0.201 |
-| sg13g2_dfrbp_1 | 52.62 | 567 | 0.365 | 0.372 |
+| Cell | Area (um2) | Leakage at tt (pW) | Leakage at ss (pW) |
+| --- | --- | --- | --- |
+| TH23_1 | 21.77 | 293 | 909 |
+| TH34W2_1 | 27.22 | 383 | 876 |
+| TH22R_1 | 21.77 | 304 | 1308 |
+| TH22_1 | 14.52 | 271 | 1024 |
+| TH22_2 | 16.33 | 329 | 1328 |
+| TH33_1 | 18.14 | 336 | 1021 |
+| SYNC2R_1 | 88.91 | 605 | 3271 |
+| RSTSYNC_1 | 88.91 | 637 | 3400 |
 
-## ss
+The kit's cells for comparison are read from the kit's own Liberty files (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` and `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`), which come from the kit's characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell.
 
-From `lib/lullgate_ss_1p08V_125C.lib`.
+| Kit cell | Area (um2) | Leakage at tt (pW) | Leakage at ss (pW) | Worst rise at tt (ns) | Worst fall at tt (ns) | Worst rise at ss (ns) | Worst fall at ss (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | 5.44 | 63 | 307 | 0.161 | 0.152 | 0.215 | 0.205 |
+| sg13g2_nand2_1 | 7.26 | 81 | 316 | 0.168 | 0.201 | 0.225 | 0.283 |
+| sg13g2_dfrbp_1 | 52.62 | 567 | 2634 | 0.365 | 0.372 | 0.536 | 0.552 |
 
-| Cell | Area (um2) | Leakage (pW) | Input capacitance (fF) | Arc | Rise (ns) | Fall (ns) |
-|---|---|---|---|---|---|---|
-| RSTSYNC_1 | 88.91 | 3400 | CLK 2.92, RESET_B 16.51 | CLK to RESET_B_SYNC | 0.750 |  |
-|  |  |  |  | RESET_B to RESET_B_SYNC |  | 0.558 |
-| SYNC2R_1 | 88.91 | 3271 | CLK 2.92, D 5.65, RESET_B 16.05 | CLK to Q | 0.750 | 0.560 |
-|  |  |  |  | RESET_B to Q |  | 0.558 |
-| TH22R_1 | 21.77 | 1308 | A 2.52, B 2.42, RESET_B 2.55 | A to Z | 0.376 | 0.396 |
-|  |  |  |  | B to Z | 0.397 | 0.384 |
-|  |  |  |  | RESET_B to Z | 0.391 | 0.314 |
-| TH22_1 | 14.52 | 1024 | A 2.34, B 2.67 | A to Z | 0.312 | 0.373 |
-|  |  |  |  | B to Z | 0.318 | 0.380 |
-| TH22_2 | 16.33 | 1328 | A 2.34, B 2.67 | A to Z | 0.266 | 0.339 |
-|  |  |  |  | B to Z | 0.273 | 0.347 |
-| TH23_1 | 21.77 | 909 | A 4.55, B 3.78, C 3.54 | A to Z | 0.357 | 0.549 |
-|  |  |  |  | B to Z | 0.346 | 0.568 |
-|  |  |  |  | C to Z | 0.357 | 0.544 |
-| TH33_1 | 18.14 | 1021 | A 2.27, B 2.27, C 2.51 | A to Z | 0.378 | 0.491 |
-|  |  |  |  | B to Z | 0.383 | 0.501 |
-|  |  |  |  | C to Z | 0.382 | 0.491 |
-| TH34W2_1 | 27.22 | 876 | A 2.87, B 4.77, C 3.54, D 3.69 | A to Z | 0.367 | 0.679 |
-|  |  |  |  | B to Z | 0.435 | 0.714 |
-|  |  |  |  | C to Z | 0.428 | 0.697 |
-|  |  |  |  | D to Z | 0.428 | 0.704 |
+## TH23_1
 
-The kit's cells for comparison, from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`:
+Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise.
 
-| Kit cell | Area (um2) | Leakage (pW) | Worst rise (ns) | Worst fall (ns) |
-|---|---|---|---|---|
-| sg13g2_inv_1 | 5.44 | 307 | 0.215 | 0.205 |
-| sg13g2_nand2_1 | 7.26 | 316 | 0.225 | 0.283 |
-| sg13g2_dfrbp_1 | 52.62 | 2634 | 0.536 | 0.552 |
+![TH23_1, drawn from build/gds/TH23_1.gds](cells/TH23_1.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| Z | output |  |  | Output of the gate |
+| A | input | 4.70 | 4.55 | Data input of weight 1 |
+| B | input | 3.93 | 3.78 | Data input of weight 1 |
+| C | input | 3.68 | 3.54 | Data input of weight 1 |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | A to Z | 0.244 | 0.138 | 13.2 | 0.395 | 0.154 | 28.0 |
+| tt | B to Z | 0.240 | 0.138 | 12.4 | 0.396 | 0.154 | 30.0 |
+| tt | C to Z | 0.243 | 0.138 | 12.9 | 0.388 | 0.154 | 28.1 |
+| ss | A to Z | 0.357 | 0.212 | 10.3 | 0.549 | 0.234 | 20.4 |
+| ss | B to Z | 0.346 | 0.212 | 9.7 | 0.568 | 0.234 | 22.1 |
+| ss | C to Z | 0.357 | 0.212 | 10.1 | 0.544 | 0.234 | 20.4 |
+
+## TH34W2_1
+
+Z rises when 2A + B + C + D >= 3, falls when all four inputs are 0, and holds otherwise.
+
+![TH34W2_1, drawn from build/gds/TH34W2_1.gds](cells/TH34W2_1.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| Z | output |  |  | Output of the gate |
+| A | input | 2.98 | 2.87 | Data input of weight 2 |
+| B | input | 4.92 | 4.77 | Data input of weight 1 |
+| C | input | 3.66 | 3.54 | Data input of weight 1 |
+| D | input | 3.84 | 3.69 | Data input of weight 1 |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | A to Z | 0.254 | 0.153 | 16.6 | 0.480 | 0.193 | 29.4 |
+| tt | B to Z | 0.294 | 0.161 | 16.2 | 0.498 | 0.193 | 30.9 |
+| tt | C to Z | 0.287 | 0.162 | 16.0 | 0.483 | 0.193 | 30.6 |
+| tt | D to Z | 0.282 | 0.161 | 15.5 | 0.484 | 0.193 | 31.8 |
+| ss | A to Z | 0.367 | 0.233 | 13.0 | 0.679 | 0.290 | 21.7 |
+| ss | B to Z | 0.435 | 0.247 | 12.7 | 0.714 | 0.290 | 22.9 |
+| ss | C to Z | 0.428 | 0.247 | 12.6 | 0.697 | 0.290 | 22.6 |
+| ss | D to Z | 0.428 | 0.247 | 12.2 | 0.704 | 0.290 | 23.6 |
+
+## TH22R_1
+
+Z rises when A and B are 1 and RESET_B is 1, falls when A and B are 0 or RESET_B is 0, and holds otherwise.
+
+![TH22R_1, drawn from build/gds/TH22R_1.gds](cells/TH22R_1.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| Z | output |  |  | Output of the gate |
+| A | input | 2.61 | 2.52 | Data input of weight 1 |
+| B | input | 2.51 | 2.42 | Data input of weight 1 |
+| RESET_B | input | 2.66 | 2.55 | Reset to NULL, active low |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | A to Z | 0.258 | 0.159 | 15.4 | 0.273 | 0.136 | 24.9 |
+| tt | B to Z | 0.269 | 0.159 | 16.5 | 0.273 | 0.136 | 23.1 |
+| tt | RESET_B to Z | 0.260 | 0.159 | 15.6 | 0.223 | 0.118 | 24.1 |
+| ss | A to Z | 0.376 | 0.243 | 12.0 | 0.396 | 0.213 | 18.8 |
+| ss | B to Z | 0.397 | 0.243 | 12.9 | 0.384 | 0.213 | 17.3 |
+| ss | RESET_B to Z | 0.391 | 0.243 | 12.2 | 0.314 | 0.188 | 18.1 |
+
+## TH22_1
+
+Z rises when A and B are 1, falls when both are 0, and holds otherwise (a C-element).
+
+![TH22_1, drawn from build/gds/TH22_1.gds](cells/TH22_1.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| Z | output |  |  | Output of the gate |
+| A | input | 2.44 | 2.34 | Data input of weight 1 |
+| B | input | 2.77 | 2.67 | Data input of weight 1 |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | A to Z | 0.213 | 0.137 | 12.5 | 0.263 | 0.126 | 22.8 |
+| tt | B to Z | 0.222 | 0.137 | 13.5 | 0.275 | 0.126 | 22.7 |
+| ss | A to Z | 0.312 | 0.210 | 9.8 | 0.373 | 0.197 | 16.8 |
+| ss | B to Z | 0.318 | 0.210 | 10.6 | 0.380 | 0.197 | 16.6 |
+
+## TH22_2
+
+Z rises when A and B are 1, falls when both are 0, and holds otherwise, as in TH22_1. The output inverter has two fingers.
+
+![TH22_2, drawn from build/gds/TH22_2.gds](cells/TH22_2.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| Z | output |  |  | Output of the gate |
+| A | input | 2.44 | 2.34 | Data input of weight 1 |
+| B | input | 2.77 | 2.67 | Data input of weight 1 |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | A to Z | 0.186 | 0.080 | 15.0 | 0.243 | 0.087 | 24.7 |
+| tt | B to Z | 0.194 | 0.080 | 16.0 | 0.254 | 0.087 | 24.6 |
+| ss | A to Z | 0.266 | 0.123 | 11.8 | 0.339 | 0.133 | 18.4 |
+| ss | B to Z | 0.273 | 0.123 | 12.6 | 0.347 | 0.133 | 18.2 |
+
+## TH33_1
+
+Z rises when A, B and C are 1, falls when all three are 0, and holds otherwise.
+
+![TH33_1, drawn from build/gds/TH33_1.gds](cells/TH33_1.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| Z | output |  |  | Output of the gate |
+| A | input | 2.37 | 2.27 | Data input of weight 1 |
+| B | input | 2.37 | 2.27 | Data input of weight 1 |
+| C | input | 2.60 | 2.51 | Data input of weight 1 |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | A to Z | 0.253 | 0.160 | 15.5 | 0.337 | 0.160 | 26.1 |
+| tt | B to Z | 0.260 | 0.161 | 16.2 | 0.350 | 0.161 | 26.0 |
+| tt | C to Z | 0.262 | 0.160 | 16.6 | 0.347 | 0.160 | 25.0 |
+| ss | A to Z | 0.378 | 0.245 | 12.1 | 0.491 | 0.246 | 19.5 |
+| ss | B to Z | 0.383 | 0.246 | 12.7 | 0.501 | 0.248 | 19.3 |
+| ss | C to Z | 0.382 | 0.245 | 13.1 | 0.491 | 0.246 | 18.6 |
+
+## SYNC2R_1
+
+Q takes D two rising CLK edges later. RESET_B low clears both stages and Q at once, without a clock.
+
+![SYNC2R_1, drawn from build/gds/SYNC2R_1.gds](cells/SYNC2R_1.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| Q | output |  |  | Stage 2, D as it was two rising CLK edges before |
+| CLK | input | 3.03 | 2.92 | Clock, rising edge |
+| D | input | 5.52 | 5.65 | Taken into stage 1 at the rising edge of CLK |
+| RESET_B | input | 16.29 | 16.05 | Asynchronous clear, active low |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | CLK to Q | 0.488 | 0.106 | 37.9 | 0.369 | 0.082 | 37.1 |
+| tt | RESET_B to Q |  |  |  | 0.370 | 0.082 | 62.4 |
+| ss | CLK to Q | 0.750 | 0.165 | 30.6 | 0.560 | 0.136 | 30.1 |
+| ss | RESET_B to Q |  |  |  | 0.558 | 0.136 | 50.8 |
+
+## RSTSYNC_1
+
+RESET_B_SYNC falls with RESET_B and rises at the second rising CLK edge after RESET_B rises.
+
+![RSTSYNC_1, drawn from build/gds/RSTSYNC_1.gds](cells/RSTSYNC_1.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| RESET_B_SYNC | output |  |  | Stage 2, the reset of the clock domain |
+| CLK | input | 3.03 | 2.92 | Clock, rising edge |
+| RESET_B | input | 16.75 | 16.51 | Asynchronous clear, active low |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | CLK to RESET_B_SYNC | 0.488 | 0.106 | 38.0 |  |  |  |
+| tt | RESET_B to RESET_B_SYNC |  |  |  | 0.370 | 0.082 | 66.8 |
+| ss | CLK to RESET_B_SYNC | 0.750 | 0.165 | 30.7 |  |  |  |
+| ss | RESET_B to RESET_B_SYNC |  |  |  | 0.558 | 0.136 | 54.4 |
+
+## Setup, hold, recovery and removal
+
+The synchronisers' setup, hold, recovery and removal below are judged by the project's own constraint bench (`make constraints`), which checks each of them at one point of its table. signoff does not simulate them again, because its arcs check looks for a race at the output and a two-stage cell shows none. Each value is given at the slews of the constrained pin and of CLK, in ns as the headings show (pin slew / CLK slew).
+
+| Cell | Corner | Constraint | Pin | Pin edge | At 0.0186 / 0.0186 ns | At 0.0186 / 2.5074 ns | At 2.5074 / 0.0186 ns | At 2.5074 / 2.5074 ns |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| SYNC2R_1 | tt | setup | D | rise | -0.040 | -0.451 | 0.361 | -0.014 |
+| SYNC2R_1 | tt | setup | D | fall | 0.003 | -0.271 | 0.256 | 0.070 |
+| SYNC2R_1 | tt | hold | D | rise | 0.050 | 0.481 | -0.225 | 0.133 |
+| SYNC2R_1 | tt | hold | D | fall | 0.002 | 0.286 | -0.120 | 0.035 |
+| SYNC2R_1 | tt | recovery | RESET_B | rise | -0.110 | -0.586 | 0.218 | -0.238 |
+| SYNC2R_1 | tt | removal | RESET_B | rise | 0.114 | 0.601 | -0.210 | 0.245 |
+| SYNC2R_1 | ss | setup | D | rise | -0.063 | -0.651 | 0.488 | -0.051 |
+| SYNC2R_1 | ss | setup | D | fall | 0.009 | -0.353 | 0.407 | 0.190 |
+| SYNC2R_1 | ss | hold | D | rise | 0.083 | 0.678 | -0.285 | 0.212 |
+| SYNC2R_1 | ss | hold | D | fall | -0.001 | 0.380 | -0.237 | 0.000 |
+| SYNC2R_1 | ss | recovery | RESET_B | rise | -0.179 | -0.814 | 0.251 | -0.380 |
+| SYNC2R_1 | ss | removal | RESET_B | rise | 0.186 | 0.841 | -0.244 | 0.395 |
+| RSTSYNC_1 | tt | recovery | RESET_B | rise | -0.110 | -0.586 | 0.218 | -0.238 |
+| RSTSYNC_1 | tt | removal | RESET_B | rise | 0.114 | 0.601 | -0.210 | 0.245 |
+| RSTSYNC_1 | ss | recovery | RESET_B | rise | -0.179 | -0.814 | 0.251 | -0.380 |
+| RSTSYNC_1 | ss | removal | RESET_B | rise | 0.186 | 0.841 | -0.244 | 0.395 |
