@@ -25,7 +25,8 @@ Other targets, each of which you can run alone once its inputs exist:
 |---|---|
 | `make help` | Lists the targets of this guide with one line each |
 | `make venv` | Makes `.venv` alone, as `make` does first |
-| `make views` | Copies the built LEF and Liberty over the committed ones, writes the `specify` blocks of the Verilog models and the datasheet |
+| `make views` | Copies the built LEF and Liberty over the committed ones, writes the `specify` blocks of the Verilog models, the cell pictures and the datasheet |
+| `make pictures` | Draws each cell's built GDS into a PNG under `doc/cells/` with the kit's layer colours, for the datasheet |
 | `make measure` | Measures the kit again into the generated sections of the rule table |
 | `make modelcheck` | Checks every gate's Verilog model against its threshold definition, from both held states |
 | `make constraints` | Judges the synchronisers' setup, hold, recovery and removal at the first stage |
@@ -44,6 +45,7 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 | Sign-off report | `build/signoff/lullgate/report.json` |
 | Liberty at tt and ss | `build/lib/`, committed copies in `lib/` |
 | Datasheet of every cell against the kit's own | `doc/datasheet.md`, written by `make views` from the committed Liberty |
+| Picture of a cell for the datasheet | `doc/cells/NAME.png`, written by `make pictures` from `build/gds/NAME.gds` |
 
 ## Folder layout
 
@@ -91,7 +93,7 @@ A keeper ratio is the keeper's W/L over the effective W/L of the weakest conduct
 
 ## Decks
 
-The decks add the checks that the kit does not make. Each reads a library (own or kit), writes a plain-text report under `build/decks/DECK/` and exits 0 when clean, 1 on a violation and 2 when it cannot run.
+The decks add the checks that the kit does not make. Each reads a library (own or kit), writes a plain-text report under `build/decks/DECK/` and exits 0 when clean, 1 on a violation and 2 when it cannot run. The template deck's report gives a table for each cell with every measured figure beside the template's, including the track of each pin and the Metal1 to spare around its Via1 landing.
 
 | Deck | Command | Checks |
 |---|---|---|
