@@ -2,7 +2,7 @@
 
 # Datasheet of the lullgate cells
 
-The lullgate cells are self-timed cells for IHP SG13G2 that fit the rows of sg13g2_stdcell. Every figure below is read from the Liberty files `lib/lullgate_tt_1p20V_25C.lib` and `lib/lullgate_ss_1p08V_125C.lib`, which the characteriser writes from the netlists of `signoff extract` and which signoff's arcs check simulates again at tt and ss.
+The lullgate cells are self-timed cells for IHP SG13G2 that fit the rows of sg13g2_stdcell. Every figure of these cells below is read from the Liberty files `lib/lullgate_tt_1p20V_25C.lib` and `lib/lullgate_ss_1p08V_125C.lib`, which the characteriser writes from the netlists of `signoff extract` and which signoff's arcs check simulates again at tt and ss.
 
 Delays, output slews and energies are read at one point of the tables, an input slew of 0.174 ns and a load of 0.0234 pF. A delay runs from 50 % of the input to 50 % of the output, and a slew from 20 % to 80 % of the output swing. Rise and fall name the edge of the output. Each delay and slew is the worst over the side states of its arc (the `when` conditions of its timing groups).
 
@@ -23,7 +23,7 @@ Each picture is drawn from the cell's built GDS (`build/gds/CELL.gds`) with the 
 | SYNC2R_1 | 88.91 | 605 | 3271 |
 | RSTSYNC_1 | 88.91 | 637 | 3400 |
 
-The kit's cells for comparison are read from the kit's own Liberty files (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` and `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`), which come from the kit's characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell.
+The kit's cells for comparison are read from the kit's own Liberty files (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` and `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`), which come from the kit's characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell, at the same point as the lullgate figures.
 
 | Kit cell | Area (um2) | Leakage at tt (pW) | Leakage at ss (pW) | Worst rise at tt (ns) | Worst fall at tt (ns) | Worst rise at ss (ns) | Worst fall at ss (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
