@@ -40,7 +40,7 @@ Z rises when at least two of A, B and C are 1, falls when all three are 0, and h
 | Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
 | --- | --- | --- | --- | --- |
 | Z | output |  |  | Output of the gate |
-| A | input | 4.70 | 4.55 | Data input of weight 1 |
+| A | input | 4.69 | 4.54 | Data input of weight 1 |
 | B | input | 3.93 | 3.78 | Data input of weight 1 |
 | C | input | 3.68 | 3.54 | Data input of weight 1 |
 | VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
@@ -65,7 +65,7 @@ Z rises when 2A + B + C + D >= 3, falls when all four inputs are 0, and holds ot
 | --- | --- | --- | --- | --- |
 | Z | output |  |  | Output of the gate |
 | A | input | 2.98 | 2.87 | Data input of weight 2 |
-| B | input | 4.92 | 4.77 | Data input of weight 1 |
+| B | input | 4.91 | 4.77 | Data input of weight 1 |
 | C | input | 3.66 | 3.54 | Data input of weight 1 |
 | D | input | 3.84 | 3.69 | Data input of weight 1 |
 | VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
@@ -73,14 +73,14 @@ Z rises when 2A + B + C + D >= 3, falls when all four inputs are 0, and holds ot
 
 | Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | A to Z | 0.254 | 0.153 | 16.6 | 0.480 | 0.193 | 29.4 |
-| tt | B to Z | 0.294 | 0.161 | 16.2 | 0.498 | 0.193 | 30.9 |
-| tt | C to Z | 0.287 | 0.162 | 16.0 | 0.483 | 0.193 | 30.6 |
-| tt | D to Z | 0.282 | 0.161 | 15.5 | 0.484 | 0.193 | 31.8 |
-| ss | A to Z | 0.367 | 0.233 | 13.0 | 0.679 | 0.290 | 21.7 |
+| tt | A to Z | 0.254 | 0.153 | 16.6 | 0.479 | 0.193 | 29.4 |
+| tt | B to Z | 0.294 | 0.161 | 16.1 | 0.497 | 0.193 | 30.9 |
+| tt | C to Z | 0.286 | 0.162 | 16.0 | 0.483 | 0.193 | 30.5 |
+| tt | D to Z | 0.282 | 0.161 | 15.5 | 0.483 | 0.193 | 31.8 |
+| ss | A to Z | 0.367 | 0.233 | 13.0 | 0.679 | 0.290 | 21.6 |
 | ss | B to Z | 0.435 | 0.247 | 12.7 | 0.714 | 0.290 | 22.9 |
-| ss | C to Z | 0.428 | 0.247 | 12.6 | 0.697 | 0.290 | 22.6 |
-| ss | D to Z | 0.428 | 0.247 | 12.2 | 0.704 | 0.290 | 23.6 |
+| ss | C to Z | 0.427 | 0.247 | 12.6 | 0.697 | 0.290 | 22.5 |
+| ss | D to Z | 0.427 | 0.247 | 12.1 | 0.704 | 0.290 | 23.6 |
 
 ## TH22R_1
 
@@ -99,12 +99,12 @@ Z rises when A and B are 1 and RESET_B is 1, falls when A and B are 0 or RESET_B
 
 | Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | A to Z | 0.258 | 0.159 | 15.4 | 0.273 | 0.136 | 24.9 |
-| tt | B to Z | 0.269 | 0.159 | 16.5 | 0.273 | 0.136 | 23.1 |
-| tt | RESET_B to Z | 0.260 | 0.159 | 15.6 | 0.223 | 0.118 | 24.1 |
-| ss | A to Z | 0.376 | 0.243 | 12.0 | 0.396 | 0.213 | 18.8 |
-| ss | B to Z | 0.397 | 0.243 | 12.9 | 0.384 | 0.213 | 17.3 |
-| ss | RESET_B to Z | 0.391 | 0.243 | 12.2 | 0.314 | 0.188 | 18.1 |
+| tt | A to Z | 0.258 | 0.159 | 15.3 | 0.273 | 0.136 | 24.9 |
+| tt | B to Z | 0.268 | 0.159 | 16.5 | 0.273 | 0.136 | 23.1 |
+| tt | RESET_B to Z | 0.260 | 0.159 | 15.6 | 0.223 | 0.118 | 24.0 |
+| ss | A to Z | 0.376 | 0.243 | 12.0 | 0.395 | 0.213 | 18.8 |
+| ss | B to Z | 0.397 | 0.243 | 12.9 | 0.384 | 0.213 | 17.2 |
+| ss | RESET_B to Z | 0.390 | 0.243 | 12.2 | 0.314 | 0.188 | 18.1 |
 
 ## TH22_1
 
