@@ -133,6 +133,11 @@ OWN = {
 SCHEMA = {"measured": MEASURED, "kit": KIT, "own": OWN, "cells": "cells"}
 
 CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+DEVICE_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+# Each cell gives its critical node pairs and its keepers, either list possibly empty
+CELL_KEYS = ("critical_pairs", "keepers")
+KEEPER_KEYS = ("node", "from", "devices", "fights")
 
 
 def format_number(value):
@@ -319,6 +324,35 @@ def _cross_own(section):
         raise TableError("own.upset_sweep_fc: does not start and end at own.upset_charge_range_fc")
 
 
+def _check_names(path, names, allow_empty):
+    if not isinstance(names, list) or (not names and not allow_empty):
+        raise TableError(f"{path}: {names!r} is not a {'' if allow_empty else 'non-empty '}list of device names")
+    for i, name in enumerate(names):
+        if not isinstance(name, str) or not DEVICE_NAME.match(name):
+            raise TableError(f"{path}[{i}]: {name!r} is not a device name")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise TableError(f"{path}: names {repeated[0]} more than once")
+
+
+def _check_keepers(path, keepers):
+    if not isinstance(keepers, list):
+        raise TableError(f"{path}: is not a list")
+    for i, keeper in enumerate(keepers):
+        where = f"{path}[{i}]"
+        _check_keys(where, keeper, KEEPER_KEYS)
+        for key in ("node", "from"):
+            if not isinstance(keeper[key], str) or not keeper[key].strip():
+                raise TableError(f"{where}.{key}: {keeper[key]!r} is not a net name")
+        if keeper["node"].lower() == keeper["from"].lower():
+            raise TableError(f"{where}.from: names the node itself")
+        _check_names(f"{where}.devices", keeper["devices"], allow_empty=False)
+        _check_names(f"{where}.fights", keeper["fights"], allow_empty=True)
+        shared = sorted(set(keeper["devices"]) & set(keeper["fights"]))
+        if shared:
+            raise TableError(f"{where}.fights: {shared[0]} is also one of its devices")
+
+
 def _check_cells(section):
     if not isinstance(section, dict):
         raise TableError("cells: is not a mapping")
@@ -326,7 +360,7 @@ def _check_cells(section):
         path = f"cells.{name}"
         if not isinstance(name, str) or not CELL_NAME.match(name):
             raise TableError(f"{path}: is not a cell name")
-        _check_keys(path, entry, ("critical_pairs",))
+        _check_keys(path, entry, CELL_KEYS)
         pairs = entry["critical_pairs"]
         if not isinstance(pairs, list):
             raise TableError(f"{path}.critical_pairs: is not a list")
@@ -337,6 +371,7 @@ def _check_cells(section):
                 raise TableError(f"{where}: {pair!r} is not a pair of net names")
             if pair[0] == pair[1]:
                 raise TableError(f"{where}: names the same net twice")
+        _check_keepers(f"{path}.keepers", entry["keepers"])
 
 
 CHECKS = {"measured": _check_measured, "kit": _check_kit, "own": _check_own, "cells": _check_cells}
@@ -425,6 +460,11 @@ class Table:
         if entry is None:
             return []
         return [tuple(pair) for pair in entry["critical_pairs"]]
+
+    def keepers(self, cell):
+        """The declared keepers of a cell: each a mapping of node, from, devices and fights."""
+        entry = self.data["cells"].get(cell)
+        return [] if entry is None else list(entry["keepers"])
 
 
 def load(path=DEFAULT_PATH):

@@ -135,7 +135,7 @@ def test_every_missing_key(real, tmp_path):
 
 @pytest.mark.parametrize("keys", [("measured", "row_height_pm"), ("kit", "rules", "M1_z"), ("own", "qcrit_target_pc"),
                                   ("own", "qcrit_target_fc", "unit"), ("measured", "rail_width_um", "mean"),
-                                  ("cells", "TH23_1", "keepers"), ("extra",)])
+                                  ("cells", "TH23_1", "keeper"), ("extra",)])
 def test_unknown_key(real, tmp_path, keys):
     data = copy.deepcopy(real.data)
     put(data, keys, 1.0)
@@ -167,7 +167,20 @@ def test_unknown_key(real, tmp_path, keys):
     (("cells", "TH23_1", "critical_pairs"), [["ZB"]], "cells.TH23_1.critical_pairs[0]"),
     (("cells", "TH23_1", "critical_pairs"), [["ZB", "ZB"]], "cells.TH23_1.critical_pairs[0]"),
     (("cells", "TH23_1", "critical_pairs"), "ZB Z", "cells.TH23_1.critical_pairs"),
-    (("cells", "TH 23"), {"critical_pairs": []}, "cells.TH 23"),
+    (("cells", "TH 23"), {"critical_pairs": [], "keepers": []}, "cells.TH 23"),
+    (("cells", "TH23_1", "keepers"), "XN6", "cells.TH23_1.keepers"),
+    (("cells", "TH23_1", "keepers", 0), ["ZB", "Z"], "cells.TH23_1.keepers[0]"),
+    (("cells", "TH23_1", "keepers", 0), {"node": "ZB", "devices": ["XP3"], "fights": []}, "cells.TH23_1.keepers[0].from"),
+    (("cells", "TH23_1", "keepers", 0, "gate"), "Z", "cells.TH23_1.keepers[0].gate"),
+    (("cells", "TH23_1", "keepers", 0, "node"), " ", "cells.TH23_1.keepers[0].node"),
+    (("cells", "TH23_1", "keepers", 0, "from"), "zb", "cells.TH23_1.keepers[0].from"),
+    (("cells", "TH23_1", "keepers", 0, "devices"), [], "cells.TH23_1.keepers[0].devices"),
+    (("cells", "TH23_1", "keepers", 0, "devices"), "XP3", "cells.TH23_1.keepers[0].devices"),
+    (("cells", "TH23_1", "keepers", 0, "devices"), ["XP3", "XP3"], "cells.TH23_1.keepers[0].devices"),
+    (("cells", "TH23_1", "keepers", 0, "devices"), ["X P3"], "cells.TH23_1.keepers[0].devices[0]"),
+    (("cells", "TH23_1", "keepers", 0, "fights"), None, "cells.TH23_1.keepers[0].fights"),
+    (("cells", "TH23_1", "keepers", 0, "fights"), ["XN0", 7], "cells.TH23_1.keepers[0].fights[1]"),
+    (("cells", "TH23_1", "keepers", 0, "fights"), ["XN0", "XP3"], "cells.TH23_1.keepers[0].fights"),
     (("own",), [], "own"),
 ])
 def test_wrong_type(real, tmp_path, keys, value, path):

@@ -87,7 +87,7 @@ def two_pairs(reverse):
 
 def write_table(path, order):
     data = rule_table.read_yaml(ROOT / rule_table.DEFAULT_PATH)
-    data["cells"] = {name: {"critical_pairs": order(PAIRS[name])} for name in order(list(PAIRS))}
+    data["cells"] = {name: {"critical_pairs": order(PAIRS[name]), "keepers": []} for name in order(list(PAIRS))}
     rule_table.validate(data, path)
     path.write_text(yaml.safe_dump(data, sort_keys=False))
 
