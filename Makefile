@@ -32,7 +32,8 @@ CELL_LIST := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(CELLS))
 
 # Stop at once, naming PDK_ROOT, when a goal needs the kit and it is not set
 KIT_GOALS := all measure extract lib views test unit signoff constraints compare block block-tb block-sta \
-	deck-template-kit deck-state-node-kit kit-report build/extracted/% build/lib/%
+	deck-template-kit deck-state-node-kit kit-report build/extracted/% build/lib/% \
+	deck-lvs-qa deck-lvs-qa-kit lvs-qa-kit-report build/decks/lvs_qa/%
 ifeq ($(strip $(PDK_ROOT)),)
 ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 $(error PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2)
@@ -67,11 +68,13 @@ help:
 	@echo "make modelcheck           check every gate's Verilog model against its threshold definition"
 	@echo "make constraints          judge the synchronisers' setup, hold, recovery and removal"
 	@echo "make compare              compare the synchronisers with two sg13g2_dfrbp_1"
-	@echo "make kit-report           run the template deck on all kit cells into doc/reports/"
+	@echo "make kit-report           run the template deck and the LVS-side QA on all kit cells into doc/reports/"
 	@echo "make deck-template        run the template deck on the own cells (gated)"
 	@echo "make deck-template-kit    run the template deck on seven kit cells (reported)"
 	@echo "make deck-state-node      run the state-node deck on the own cells (gated)"
 	@echo "make deck-state-node-kit  run the state-node deck on sg13g2_dfrbp_1 through the kit's LVS (reported)"
+	@echo "make deck-lvs-qa          run the LVS-side QA of body ties and keepers on the own cells (gated)"
+	@echo "make deck-lvs-qa-kit      run the LVS-side QA on seven kit cells (reported)"
 	@echo "make abutment-report      read signoff's abutment check after signoff run"
 	@echo "make block                check the views and place and route the block into build/block/ (needs FLOW_HOME)"
 	@echo "make block-tb             run the four-phase testbench of the block on the Verilog models"
@@ -146,7 +149,8 @@ test: venv
 	$(TIMED) models -- $(MAKE) --no-print-directory modelcheck
 	$(TIMED) constraints -- $(MAKE) --no-print-directory constraints
 	$(TIMED) block -- $(MAKE) --no-print-directory block block-tb block-sta
-	$(TIMED) decks -- $(MAKE) --no-print-directory deck-template deck-template-kit deck-state-node deck-state-node-kit
+	$(TIMED) decks -- $(MAKE) --no-print-directory deck-template deck-template-kit deck-state-node deck-state-node-kit \
+		deck-lvs-qa deck-lvs-qa-kit
 	$(TIMED) signoff -- signoff run signoff/lullgate.toml
 	$(TIMED) abutment -- $(MAKE) --no-print-directory abutment-report
 	@$(MAKE) --no-print-directory pending
@@ -164,4 +168,4 @@ pending:
 clean:
 	rm -rf build
 
-include mk/template.mk mk/abutment.mk mk/models.mk mk/block.mk mk/state_node.mk
+include mk/template.mk mk/abutment.mk mk/models.mk mk/block.mk mk/state_node.mk mk/lvs_qa.mk
