@@ -4,6 +4,7 @@ import collections
 import dataclasses
 import pathlib
 import sys
+import textwrap
 
 import klayout.db as db
 
@@ -91,9 +92,15 @@ def series(groups):
     return 1.0 / sum(1.0 / group.strength for group in groups)
 
 
+def micron(value):
+    """A size in um with two decimals, or three where the third is not 0."""
+    text = f"{value:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
 def sizes(groups):
     """W/L in um of a path, each device as written in the netlist."""
-    return ", ".join(f"{t.width_um:.2f}/{t.length_um:.2f}" for group in groups for t in group.members)
+    return ", ".join(f"{micron(t.width_um)}/{micron(t.length_um)}" for group in groups for t in group.members)
 
 
 # Search the channels of a circuit
@@ -691,12 +698,38 @@ def render(library, table_path, folder, command, results):
     return "\n".join(lines) + "\n"
 
 
+def render_summary(library, command, out, results, report):
+    """The report with its routine lines counted: clean ties, no keeper and no device."""
+    routine = {"clean ties": [], "no keeper": [], "no device": []}
+    kept = []
+    for name, found, _, _ in results:
+        for text, violation in found:
+            if text.startswith(f"{name} ties: ") and text.endswith(", clean"):
+                routine["clean ties"].append(name)
+            elif text in (f"{name}: no keeper", f"{name}: no MOS"):
+                routine["no keeper"].append(name)
+            elif text == f"{name}: no device":
+                routine["no device"].append(name)
+            else:
+                kept.append(text)
+    lines = [f"# lvs-qa summary of library {library}, full report in {out}; command: {command}", ""]
+    for what, heading in (("clean ties", "Every body on its supply through a tap"), ("no keeper", "No keeper"),
+                          ("no device", "No device")):
+        names = routine[what]
+        lines += textwrap.wrap(f"{heading} ({plural(len(names), 'cell')}): {', '.join(names) or 'none'}", 100,
+                               subsequent_indent="  ", break_on_hyphens=False)
+    lines += ["", "Other findings:"] + (kept or ["none"])
+    lines += ["", report.splitlines()[-1]]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = common.parser("lvs_qa", "Check body ties and keeper strength on the kit's LVS extraction.", cells=True)
     parser.add_argument("--lvs", required=True, help="folder of the CELL.cir and CELL.lvsdb of lullgate.decks.kit_lvs")
     parser.add_argument("--schematic", help="schematic of each cell, {cell} standing for its name, or one CDL file")
     parser.add_argument("--nodes", help="folder of the NAME.nodes.yaml files that name own internal nets")
+    parser.add_argument("--summary", help="also write the report with its routine lines counted")
     arguments = parser.parse_args(argv)
     out, command = common.start("lvs_qa", arguments, argv)
 
@@ -723,6 +756,9 @@ def main(argv=None):
     common.write_text(out, report)
     sys.stdout.write(report)
     progress(f"wrote {out}")
+    if arguments.summary:
+        common.write_text(arguments.summary, render_summary(arguments.library, command, out, results, report))
+        progress(f"wrote {arguments.summary}")
     return common.verdict(any(violation for _, found, _, _ in results for _, violation in found))
 
 
