@@ -8,7 +8,7 @@ import textwrap
 
 import klayout.db as db
 
-from lullgate import cli, kit, spice, table
+from lullgate import cli, spice, table
 from lullgate.decks import common
 from lullgate.decks.common import DeckError, plural
 from lullgate.kit import LAYERS
