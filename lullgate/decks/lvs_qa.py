@@ -297,6 +297,11 @@ def match_nets(netlist, database):
         written.read(str(netlist.path), db.NetlistSpiceReader())
     except RuntimeError as error:
         raise DeckError(f"{netlist.path}: KLayout cannot read it ({' '.join(str(error).split())})") from None
+    # Pair the transistors only, because the two write other devices, such as antenna diodes, as unlike classes
+    for circuit in (c for netlist_read in (database.lvs.netlist(), written) for c in netlist_read.each_circuit()):
+        for device in list(circuit.each_device()):
+            if not any(kind in device.device_class().name.lower() for kind in ("nmos", "pmos")):
+                circuit.remove_device(device)
     pairs = db.NetlistCrossReference()
     db.NetlistComparer().compare(database.lvs.netlist(), written, pairs)
     matched = [pair for pair in pairs.each_circuit_pair() if pair.first() is not None and pair.second() is not None
@@ -329,10 +334,11 @@ def read_nodes(folder, name):
     return path, nodes
 
 
-def build_circuit(name, netlist, database, nodes=None, nodes_path=None):
+def build_circuit(name, netlist, database, nodes=None, nodes_path=None, spelling=None):
     """The circuit of the netlist with its nets named by the Metal1 labels and the nodes, or by the schematic.
 
-    Return it with {net key: database net}.
+    spelling gives each schematic net as written, because the kit's CDL reader turns names into capitals.
+    Return the circuit with {net key: database net}.
     """
     to_database = match_nets(netlist, database)
     by_cluster = {net.cluster_id: own for own, net in to_database.items()}
@@ -357,7 +363,7 @@ def build_circuit(name, netlist, database, nodes=None, nodes_path=None):
             names[net.cluster_id] = node
     else:
         for cluster, schematic in (database.reference_names() or {}).items():
-            names.setdefault(cluster, schematic)
+            names.setdefault(cluster, (spelling or {}).get(key(schematic), schematic))
 
     # Keep the netlist's own name for the rest, marking one that a text names without joining it
     taken = {key(value) for value in names.values()}
@@ -620,6 +626,16 @@ def read_schematic(pattern, name):
         raise DeckError(f"schematic of {name}: {error}") from None
 
 
+def written_nets(schematic):
+    """{net in lower case: net as the schematic writes it} of its ports and its MOS lines."""
+    if schematic is None:
+        return {}
+    words = list(schematic.ports)
+    for device in schematic.devices:
+        words += schematic.lines[device.line].split()[1:5]
+    return {word.lower(): word for word in words}
+
+
 def keeper_entries(rules, name):
     return [Keeper(entry["node"], entry["from"], list(entry["devices"]), list(entry["fights"]),
                    f"{rules.path}: cells.{name}.keepers[{i}]") for i, entry in enumerate(rules.keepers(name))]
@@ -662,13 +678,15 @@ def check_cell(name, layout, cell, folder, rules, bounds, schematic_pattern, nod
                             f"declared keepers cannot be named")
         lines.append((f"{name}: does not match its schematic in the kit's LVS, so its nets keep the extraction's "
                       f"names", False))
-    circuit, nets = build_circuit(name, netlist, database, nodes, nodes_path)
-    circuit = schematic_names(circuit, schematic)
     others = len(netlist.elements)
     if others:
         lines.append((f"{name}: {plural(others, 'device')} other than MOS not checked", False))
-    if not circuit.transistors:
-        return lines + [(f"{name}: no MOS", False)], 0, len(keepers)
+    if not netlist.devices:
+        if keepers:
+            raise DeckError(f"{keepers[0].entry}: {name} has no MOS in the kit's extraction")
+        return lines + [(f"{name}: no MOS", False)], 0, 0
+    circuit, nets = build_circuit(name, netlist, database, nodes, nodes_path, written_nets(schematic))
+    circuit = schematic_names(circuit, schematic)
 
     # Check the ties and the keepers
     lines += check_ties(circuit, database, nets)
