@@ -18,7 +18,7 @@ TABLE = ROOT / "rules/sg13g2_ncl.yaml"
 COMMANDS = ["lullgate.table", "lullgate.measure", "lullgate.lef", "lullgate.char", "lullgate.char.compare",
             "lullgate.constraints", "lullgate.contention", "lullgate.datasheet", "lullgate.modelcheck",
             "lullgate.specify", "lullgate.kit", "lullgate.decks.template", "lullgate.decks.state_node",
-            "lullgate.decks.abutment"]
+            "lullgate.decks.abutment", "lullgate.decks.lvs_qa", "lullgate.decks.kit_lvs"]
 
 
 def command(*words, environment=None, cwd=ROOT):

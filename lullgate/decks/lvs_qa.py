@@ -416,12 +416,14 @@ def check_ties(circuit, database, nets):
             bodies = "body" if len(devices) == 1 else "bodies"
             clean.append(f"{len(devices)} {KIND_NAMES[kind]} {bodies} on {SUPPLIES[kind]}")
         for body, names in sorted(loose.items()):
+            devices_text = f"{KIND_NAMES[kind]} {' '.join(sorted(names))}"
             if database.has_contact(nets[body]):
-                cause = f"its tap is not joined to {SUPPLIES[kind]}"
+                text = (f"{devices_text} have their body on {circuit.show(body)}, whose tap is not joined to "
+                        f"{SUPPLIES[kind]}")
             else:
-                cause = f"{WELLS[kind]} under them holds no {TAPS[kind]}, so nothing joins it to {SUPPLIES[kind]}"
-            lines.append((f"{label}: {KIND_NAMES[kind]} {' '.join(sorted(names))} have their body on "
-                          f"{circuit.show(body)}, not on {SUPPLIES[kind]}: {cause}, violation", True))
+                text = (f"{WELLS[kind]} under {devices_text} holds no {TAPS[kind]}, so their body net "
+                        f"{circuit.show(body)} is not joined to {SUPPLIES[kind]}")
+            lines.append((f"{label}: {text}, violation", True))
     if clean and not lines:
         lines.append((f"{label}: {', '.join(clean)} through taps, clean", False))
     elif clean:
