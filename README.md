@@ -30,7 +30,7 @@ Other targets, each of which you can run alone once its inputs exist:
 | `make modelcheck` | Checks every gate's Verilog model against its threshold definition, from both held states |
 | `make constraints` | Judges the synchronisers' setup, hold, recovery and removal at the first stage |
 | `make compare` | Compares the synchronisers with two sg13g2_dfrbp_1 in one bench |
-| `make kit-report` | Runs the template deck on all 84 kit cells into `doc/reports/` |
+| `make kit-report` | Runs the template deck and the LVS-side QA on all 84 kit cells into `doc/reports/` |
 
 ## Outputs
 
@@ -98,8 +98,42 @@ The decks add the checks that the kit does not make. Each reads a library (own o
 | template | `make deck-template` (own cells, gated), `make deck-template-kit` (seven kit cells, reported), `make kit-report` (all 84 kit cells, summary in `doc/reports/template-sg13g2_stdcell.txt`) | Height, width in sites, rails, NWell and pSD edges, every signal pin on an x track with room for a Via1 landing, every gate a rectangle |
 | state-node | `make deck-state-node` (own cells, gated), `make deck-state-node-kit` (sg13g2_dfrbp_1 through the kit's LVS, reported, with the LVS log in `build/decks/state-node/kit-lvs/`) | The least edge-to-edge distance between the drain diffusions of each critical node pair, against the rule table's 0.60 um |
 | abutment | `make abutment-report`, after `signoff run` | Reads signoff's abutment check from report.json, states how many junctions were laid against the 2N² + 4NK + N wanted, and fails when an item failed or a junction was left out |
+| LVS-side QA | `make deck-lvs-qa` (own cells, gated), `make deck-lvs-qa-kit` (the seven kit cells of `library.abuts`, reported), `make kit-report` (all 84 kit cells, summary in `doc/reports/lvs-qa-sg13g2_stdcell.txt`) | Every MOS body on its supply through a tap that the kit's LVS recognises, and every declared keeper's W/L over that of the weakest path it fights, against the rule table's bounds |
 
-The planted fault `tests/faults/pin_off_track.patch` moves the C pin of TH23_1 off its track, and `tests/faults/pair_inside_minimum.patch` moves the output inverter of TH22R_1 so that ZB and Z come 0.59 um apart. signoff's faults check applies each to a copy of the project and expects the deck to report it.
+### LVS-side QA
+
+The LVS-side QA reads the netlist that the kit's KLayout LVS deck (run_lvs.py) extracts from each cell without a schematic. `python3 -m lullgate.decks.kit_lvs` makes it in `build/decks/lvs_qa/LIBRARY-lvs/`, in about 20 s a cell on an idle core. run_lvs.py writes its database of nets and shapes (the `.lvsdb`) only when it compares, so the cell is run a second time, an own cell against its own extraction and a kit cell against the kit's CDL, and that comparison is not judged. The deck uses this extraction and not `signoff extract`, because signoff writes no netlist when its LVS fails, and a removed tap makes it fail.
+
+The internal nets of an own cell are named by the points of `build/cells/NAME.nodes.yaml`, and the nets of a kit cell by its CDL through the comparison. The supplies are the nets under the Metal1 labels VDD and VSS. Every PMOS body must be on the VDD net and every NMOS body on the VSS net. The kit's deck joins a well to Metal1 only through a tap (an ntap in the NWell, a ptap in the substrate), and as it is run here it does not join nets by their labels. A text that names the NWell VDD therefore leaves it a net of its own, which the deck reports as not joined.
+
+Each cell declares its keepers in the `cells` section of the rule table: the node that a keeper holds, the net that drives it (`from`), its devices and the devices of the network that it fights, all by their names in the schematic (in the CDL for a kit cell). The deck checks the declaration against the extracted circuit, so that no keeper can be left out:
+
+- Two nets that drive each other through channel paths to the supplies form a loop, and every loop must have a declared node.
+- Every device that is driven by the `from` net on a path from the node to a supply must be one of the node's declared keepers.
+- The declared network must hold exactly the devices on the paths that pull the node away from the keeper's supply, towards the other supply or a signal port.
+
+A keeper's W/L (1 / sum(L/W) for a stack) is divided by the effective W/L of the weakest path of its network that can conduct while the keeper is on. A path can conduct when all its gates can take their on values at once, with the supplies fixed and the output of a plain inverter opposite to its input. Parallel devices with the same gate add. The ratio must lie between `keeper_ratio_min` and `keeper_p_ratio_max` or `keeper_n_ratio_max`. A keeper that is off whenever its network conducts never fights a write, so it is reported with its ratio against the weakest path that can conduct and is not bounded. A cell with no loop is reported as having no keeper.
+
+The bound applies to the keepers of the threshold gates, which Z drives alone, so they fight every set and every reset. The deck finds the ratios of the keeper table above. The eight feedback stacks of each synchroniser are reported with ratios from 0.50 to 2.29 against their write paths, and those of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 with ratios from 0.49 to 1.50. None of them is bounded, because the clock device of each stack (XP14, XN13, XP19, XN18 and so on, or MP6, MN5, MP11 and MN10 in the kit) is off whenever the pass gate that writes its node is on. In the kit's master latch MN7 also cuts the NMOS stack while MP7 sets net6 at reset. RSTSYNC_1 writes a1 from VDD, so nothing pulls a1 low against its PMOS stack.
+
+On the kit, `make deck-lvs-qa-kit` finds the seven sample cells clean. `make kit-report` runs the deck over all 84 kit cells and is reported, not gated. Of the 79 kit cells with transistors, every body is on its supply through a tap, and 62 cells have no loop. The loops of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 are declared. The other 15 sequential cells have 22 loops with no declared keeper, which the report lists as violations:
+
+- the flip-flops sg13g2_dfrbp_2 and sg13g2_dfrbpq_2, and the scan flip-flops sg13g2_sdfbbp_1, sg13g2_sdfrbp_1, sg13g2_sdfrbp_2, sg13g2_sdfrbpq_1 and sg13g2_sdfrbpq_2
+- the latches sg13g2_dlhq_1, sg13g2_dlhr_1, sg13g2_dlhrq_1, sg13g2_dllr_1 and sg13g2_dllrq_1
+- the clock gates sg13g2_lgcp_1 and sg13g2_slgcp_1, and the bus holder sg13g2_sighold
+
+sg13g2_antennanp holds only diodes, which the deck does not check, and the four fill cells hold no device.
+
+### Planted faults
+
+Each planted fault is a patch under `tests/faults` that signoff's faults check applies to a copy of the project. It expects the deck to report it.
+
+| Fault | Change | Report |
+|---|---|---|
+| `pin_off_track` | Moves the C pin of TH23_1 off its track | Pin off track (template deck) |
+| `pair_inside_minimum` | Moves the output inverter of TH22R_1 so that ZB and Z come 0.59 um apart | ZB and Z 0.590 um apart (state-node deck) |
+| `tap_removed` | Takes the NWell tap out of the TH34W2_1 generator | Six PMOS bodies on a net that no ntap joins to VDD (LVS-side QA) |
+| `keeper_past_bound` | Widens the NMOS keeper XN6 of TH23_1 to 0.345/1.00 um in the generator and the schematic | Keeper ratio 0.1201, above `keeper_n_ratio_max` (LVS-side QA) |
 
 ## Routed block
 
@@ -124,7 +158,7 @@ The cells read every dimension from `rules/sg13g2_ncl.yaml`. Only the device siz
 | `measured` | Row height, site width, rails, tap height, NWell and pSD edges and pin tracks, each with the number of kit cells that agree and the spread of values | Generated |
 | `kit` | The kit's DRC rule values that the generators use, by kit rule name (Act_a, Cnt_f, M1_b and so on) | Generated |
 | `own` | State-node spacing, keeper strength bounds, critical-charge target, upset and bisection settings and the side margin of the cells, each with a one-line reason | Typed |
-| `cells` | Critical node pairs of own cells by schematic net name, and of kit sequential cells by the kit's CDL net names | Typed |
+| `cells` | Critical node pairs and keepers of own cells by schematic net and device names, and of kit sequential cells by the kit's CDL names | Typed |
 
 The `measured` and `kit` sections are written by `python3 -m lullgate.measure` and must never be edited by hand. To regenerate them, run:
 
@@ -141,4 +175,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The LVS-side QA and its planted faults, the kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the five contention rows that stay open.
+TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the five contention rows that stay open.
