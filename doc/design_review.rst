@@ -220,6 +220,44 @@ completion C-elements after reset, OpenSTA reading a statetable cell with
 ``when`` arcs, the 5 fC target against the 7.7 to 14.1 fC measured on ZB, and
 the place-and-route run within its 5-minute row.
 
+Findings after the first cells were built
+-----------------------------------------
+
+A review of the built library and of the landed work raised further findings
+against the architecture. The table below holds those that the project has
+covered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the architecture
+     - Test or run
+   * - R20
+     - The LVS-side QA was to find keepers from the circuit's structure
+       alone. The contention bench's finder refuses SYNC2R_1 and RSTSYNC_1
+       ("has no port Z"), every kit sample cell tried, and a TH23S_1 drawn
+       from the plan ("no single inverter drives Z"), so every CI run would
+       exit 2 or skip the cells silently.
+     - high
+     - Each cell declares its keepers, and the network that each one fights,
+       in the cells section of the rule table. The deck checks the
+       declaration against the extracted circuit, so that no feedback device
+       goes undeclared, and reports a cell with none as having no keeper.
+       TH23S_1's hold pull-up is bounded against its set network (section
+       Decks).
+     - ``tests/test_lvs_qa_deck.py`` on hand-written netlists (an undeclared
+       feedback device, a loop with no declaration, each bound just past and
+       just inside) and on TH23_1, SYNC2R_1 and the kit's sg13g2_dfrbp_1
+       through the kit's LVS, each with a definite result.
+       ``make deck-lvs-qa`` and ``make deck-lvs-qa-kit`` in CI, and the
+       planted faults ``tap_removed`` and ``keeper_past_bound`` in
+       ``signoff run``. The case of TH23S_1 waits for the cell
+       (``project:cell:TH23S_1``).
+
 Cases of the second review
 --------------------------
 
