@@ -109,11 +109,15 @@ class Channels:
 
     def __init__(self, circuit):
         self.circuit = circuit
+
+        # Group parallel devices
         found = collections.defaultdict(list)
         for transistor in circuit.transistors:
             found[signature(transistor.kind, transistor.gate, transistor.ends)].append(transistor)
         self.groups = [Group(kind, gate, ends, tuple(members))
                        for (kind, gate, ends), members in sorted(found.items())]
+
+        # Index the groups by their ends
         self.on_net = collections.defaultdict(list)
         for group in self.groups:
             if group.ends[0] != group.ends[1]:
@@ -164,6 +168,7 @@ class Channels:
         """
         parent, parity = {}, {}
 
+        # Tie each inverter's output to its input, inverted
         def find(net):
             flip = 0
             while parent.get(net, net) != net:
@@ -176,6 +181,7 @@ class Channels:
             if a != b:
                 parent[a], parity[a] = b, fa ^ fb ^ 1
 
+        # Ask for every gate's on value and every supply's level
         wanted = {}
         conditions = [(group.gate, 1 if group.kind == "n" else 0) for group in groups]
         conditions += [(net, 1 if kind == "p" else 0) for kind, net in self.circuit.supplies.items()]
@@ -210,7 +216,8 @@ class Database:
         if abs(self.lvs.internal_layout().dbu - layout.dbu) > 1e-12:
             raise DeckError(f"{self.path}: database unit {self.lvs.internal_layout().dbu} differs from the GDS's {layout.dbu}")
 
-        # Find the database's Metal1 and Cont layers by their shapes in the GDS
+        # Find the database's Metal1 and Cont layers by their shapes in the GDS. The kit's deck derives them,
+        # and the database keeps no name for a derived layer.
         self.metal1 = self.same_layer(layout, cell, "Metal1")
         self.contact = self.same_layer(layout, cell, "Cont")
         self.labels = next((i for i in self.lvs.layer_indexes()
@@ -288,15 +295,18 @@ def local(net):
 def match_nets(netlist, database):
     """{netlist net: database net}, paired by KLayout's netlist comparer, which must pair every net.
 
-    The two are the same extraction, written twice, but the kit's writer numbers devices and unnamed nets
-    afresh, so neither names nor device order can pair them.
+    The two come from two runs of the same extraction, and the kit's writer numbers devices and unnamed nets
+    afresh in each, so neither names nor device order can pair them.
     """
     where = f"{netlist.path} and {database.path}"
+
+    # Read the netlist a second time with KLayout's reader
     written = db.Netlist()
     try:
         written.read(str(netlist.path), db.NetlistSpiceReader())
     except RuntimeError as error:
         raise DeckError(f"{netlist.path}: KLayout cannot read it ({' '.join(str(error).split())})") from None
+
     # Pair the transistors only, because the two write other devices, such as antenna diodes, as unlike classes
     for circuit in (c for netlist_read in (database.lvs.netlist(), written) for c in netlist_read.each_circuit()):
         for device in list(circuit.each_device()):
@@ -304,6 +314,8 @@ def match_nets(netlist, database):
                 circuit.remove_device(device)
     pairs = db.NetlistCrossReference()
     db.NetlistComparer().compare(database.lvs.netlist(), written, pairs)
+
+    # Take the partner of every net of the netlist's transistors
     matched = [pair for pair in pairs.each_circuit_pair() if pair.first() is not None and pair.second() is not None
                and pair.first().name == database.circuit.name]
     if not matched or matched[0].status() != db.NetlistCrossReference.Match:
