@@ -20,6 +20,11 @@ VERILOG_DIRECTIONS = {
     "inout": "INOUT",
 }
 
+# Layers that a pin's net runs through, and the cuts that join them
+CONDUCTORS = ("Metal1", "Via1", "Metal2", "Cont", "GatPoly", "diffusion")
+LINKS = (("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diffusion"))
+DEVICE_LAYERS = ("Activ", "GatPoly", "Cont")
+
 VERILOG_TYPES = {
     "wire", "reg", "logic", "signed", "unsigned", "tri", "tri0", "tri1",
     "wand", "wor", "supply0", "supply1", "var", "integer",
@@ -242,7 +247,73 @@ def read_layout(path):
         "labels": texts(LAYERS["Metal1.text"]),
         "via1": region(LAYERS["Via1"]).merged(),
         "metal2": region(LAYERS["Metal2"]).merged(),
+        "activ": region(LAYERS["Activ"]).merged(),
+        "gatpoly": region(LAYERS["GatPoly"]).merged(),
+        "cont": region(LAYERS["Cont"]).merged(),
     }
+
+
+# Antenna areas
+
+def trace_net(start, conductors):
+    """The shapes of each conductor on the net of the Metal1 in start."""
+    net = {layer: db.Region() for layer in CONDUCTORS}
+    net["Metal1"] = start.dup()
+    count = None
+    while count != sum(region.count() for region in net.values()):
+        count = sum(region.count() for region in net.values())
+        for first, second in LINKS:
+            net[second] = (net[second] + conductors[second].overlapping(net[first])).merged()
+            net[first] = (net[first] + conductors[first].overlapping(net[second])).merged()
+    return net
+
+
+def antenna_areas(cell, port_pins, port_metal, directions, gds_path):
+    """Gate and diffusion area of each signal pin, in database units squared."""
+    name = cell["name"]
+
+    # Require the device layers
+    for layer_name in DEVICE_LAYERS:
+        if cell[layer_name.lower()].is_empty():
+            number, datatype = LAYERS[layer_name]
+            raise LefError(f"{gds_path}: cell {name} has no {layer_name} ({number}/{datatype}), "
+                           f"so the antenna areas of its pins cannot be found")
+
+    # Split Activ into gates and diffusion
+    activ, gatpoly = cell["activ"], cell["gatpoly"]
+    gates = (activ & gatpoly).merged()
+    conductors = {
+        "Metal1": cell["metal1"],
+        "Via1": cell["via1"],
+        "Metal2": cell["metal2"],
+        "Cont": cell["cont"],
+        "GatPoly": gatpoly,
+        "diffusion": (activ - gatpoly).merged(),
+    }
+
+    areas = {}
+    for port, direction in directions.items():
+        net = trace_net(port_metal[port], conductors)
+
+        # Refuse a net that reaches another pin below or above Metal1
+        for other, shapes in port_pins.items():
+            if other != port and not net["Metal1"].interacting(shapes).is_empty():
+                raise LefError(f"{gds_path}: pins {port} and {other} of cell {name} are one net "
+                               f"through Cont, diffusion, GatPoly, Via1 or Metal2")
+
+        gate = gates.overlapping(net["GatPoly"]).area()
+        diffusion = net["diffusion"].area()
+
+        # Keep only the drains of an output, as the kit does, because they guard the gates it drives
+        if direction == "OUTPUT":
+            if diffusion == 0:
+                raise LefError(f"{gds_path}: output {port} of cell {name} reaches no diffusion")
+            gate = 0
+        elif gate == 0 and diffusion == 0:
+            raise LefError(f"{gds_path}: {direction.lower()} {port} of cell {name} reaches no gate "
+                           f"and no diffusion")
+        areas[port] = (gate, diffusion)
+    return areas
 
 
 # Pins and obstructions
@@ -311,7 +382,9 @@ def build_macro(gds_path, spice_path, verilog_path):
                 raise LefError(f"{gds_path}: Metal1 at {polygon.bbox()} connects pins "
                                f"{owner[key]} and {port}")
             owner[key] = port
-        port_metal[port] = rectangles(connected, gds_path, f"Metal1 of pin {port}")
+        port_metal[port] = connected
+
+    antenna = antenna_areas(cell, port_pins, port_metal, directions, gds_path)
 
     # Gather the obstructions
     labelled = db.Region()
@@ -332,7 +405,8 @@ def build_macro(gds_path, spice_path, verilog_path):
         "size": (bbox.right, bbox.top),
         "ports": ports,
         "directions": directions,
-        "metal": port_metal,
+        "metal": {port: rectangles(port_metal[port], gds_path, f"Metal1 of pin {port}") for port in ports},
+        "antenna": antenna,
         "obstructions": obstructions,
     }
 
@@ -346,6 +420,12 @@ def display_path(path):
         if not relative.startswith(".."):
             return relative
     return path
+
+
+def area_text(area, dbu):
+    # Write square um to 6 decimals, which is exact for shapes on the 1 nm grid
+    square_nm = round(area * (dbu * 1000.0) ** 2)
+    return f"{square_nm / 1e6:.6f}".rstrip("0").rstrip(".")
 
 
 def write_lef(macro, sources, gds_path):
@@ -387,6 +467,14 @@ def write_lef(macro, sources, gds_path):
                 f"    DIRECTION {macro['directions'][port]} ;",
                 "    USE SIGNAL ;",
             ]
+
+            # Place the antenna areas as the kit does
+            gate, diffusion = macro["antenna"][port]
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {area_text(diffusion, dbu)} LAYER Metal1 ;")
+            if gate:
+                lines += ["    ANTENNAMODEL OXIDE1 ;",
+                          f"      ANTENNAGATEAREA {area_text(gate, dbu)} LAYER Metal1 ;"]
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += rect_lines(macro["metal"][port], "        ")
         lines += ["    END", f"  END {port}"]

@@ -195,6 +195,118 @@ def test_kit_inverter_matches_kit_lef(tmp_path):
         assert (region_of(ours[key]) ^ region_of(theirs[key])).is_empty(), port
 
 
+# Antenna areas
+
+def pin_blocks(text):
+    return dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S))
+
+
+def antenna_figures(block):
+    return {(kind, layer): float(value)
+            for kind, value, layer in re.findall(r"(ANTENNA(?:GATE|DIFF)AREA) (\S+) LAYER (\S+) ;", block)}
+
+
+def test_case_antenna_areas(tmp_path):
+    blocks = pin_blocks(build(tmp_path))
+
+    # A drives the NMOS and the PMOS gate, 130 nm long
+    gate = 0.13 * 0.74 + 0.13 * 1.12
+    print(f"A: 0.13 x 0.74 + 0.13 x 1.12 = {gate:.4f} um2")
+    assert antenna_figures(blocks["A"]) == {("ANTENNAGATEAREA", "Metal1"): pytest.approx(gate, abs=1e-9)}
+    assert "    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;\n    PORT" in blocks["A"]
+
+    # Y has the drains right of the gate, from x 0.77 to the Activ end at 1.2
+    diffusion = (1.2 - 0.77) * 0.74 + (1.2 - 0.77) * 1.12
+    print(f"Y: 0.43 x 0.74 + 0.43 x 1.12 = {diffusion:.4f} um2")
+    assert antenna_figures(blocks["Y"]) == {("ANTENNADIFFAREA", "Metal1"): pytest.approx(diffusion, abs=1e-9)}
+    assert "    USE SIGNAL ;\n    ANTENNADIFFAREA 0.7998 LAYER Metal1 ;\n    PORT" in blocks["Y"]
+
+    for port in ("VDD", "VSS"):
+        assert "ANTENNA" not in blocks[port], port
+
+
+@pytest.mark.parametrize("link, expected", [(True, 0.13 * 0.74 + 0.13 * 1.12), (False, 0.13 * 0.74)],
+                         ids=["linked", "unlinked"])
+def test_gate_reached_through_metal2(tmp_path, link, expected):
+    print(f"upper gate {'linked' if link else 'not linked'} to A through Via1 and Metal2")
+    blocks = pin_blocks(build(tmp_path, split_gate=True, link_split=link))
+    assert antenna_figures(blocks["A"]) == {("ANTENNAGATEAREA", "Metal1"): pytest.approx(expected, abs=1e-9)}
+
+
+def test_th22_1_against_hand_calculation(tmp_path):
+    cell = "TH22_1"
+    command = [sys.executable, os.path.join(ROOT, "cells", cell, cell + ".py"),
+               "--table", os.path.join(ROOT, "rules", "sg13g2_ncl.yaml"),
+               "--gds", str(tmp_path / (cell + ".gds")), "--nodes", str(tmp_path / (cell + ".nodes.yaml"))]
+    drawn = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    assert drawn.returncode == 0, drawn.stderr
+    result = run_lef(tmp_path, cell + ".gds", os.path.join(ROOT, "cells", cell, cell + ".spice"),
+                     os.path.join(ROOT, "cells", cell, cell + ".v"), cell + ".lef")
+    assert result.returncode == 0, result.stderr
+    blocks = pin_blocks((tmp_path / (cell + ".lef")).read_text())
+
+    # A is the gate of XN0 (w=0.74u l=0.13u) and XP0 (w=1.12u l=0.13u)
+    gate = 0.74 * 0.13 + 1.12 * 0.13
+    print(f"{cell} A: 0.74 x 0.13 + 1.12 x 0.13 = {gate:.4f} um2")
+    assert antenna_figures(blocks["A"]) == {("ANTENNAGATEAREA", "Metal1"): pytest.approx(gate, abs=1e-9)}
+
+    # Columns of celement.draw, in um, from Cnt_a 0.16, Cnt_c 0.07, Cnt_d 0.07, Cnt_f 0.11,
+    # Gat_a 0.13, Gat_b 0.18, Gat_d 0.07, M1_b 0.18, M1_c1 0.05 and side_margin_um 0.20
+    rail0 = 0.20 + 0.07 + 0.08
+    a = rail0 + 0.08 + 0.11 + 0.065
+    b = a + 0.065 + 0.18 + 0.30 / 2
+    half_strap = (0.16 + 2 * 0.05) / 2
+    zb = b + 0.08 + 0.05 + 0.18 + half_strap
+    keeper_right = zb + 0.08 + 0.07 + 0.07 + 1.00
+    rail1 = keeper_right + 0.07 + 0.07 + 0.08
+    inverter = rail1 + 0.08 + 0.11 + 0.065
+    inverter_contact = keeper_right + 0.18 + 0.07 + 0.08
+    out = max(inverter_contact + 0.08 + 0.05 + 0.18 + half_strap, inverter + 0.065 + 0.11 + 0.08)
+    assert (round(inverter, 3), round(out, 3)) == (3.135, 3.43)
+
+    # Z has the drains of XN3 (w=0.74u) and XP3 (w=1.12u), from the inverter gate to the end of the Activ
+    drain = (out + 0.08 + 0.07) - (inverter + 0.065)
+    diffusion = drain * 0.74 + drain * 1.12
+    print(f"{cell} Z: {drain:.2f} x 0.74 + {drain:.2f} x 1.12 = {diffusion:.4f} um2")
+    assert antenna_figures(blocks["Z"]) == {("ANTENNADIFFAREA", "Metal1"): pytest.approx(diffusion, abs=1e-9)}
+
+
+KIT_CELLS = [
+    ("sg13g2_inv_1", "Y A", "input A, output Y"),
+    ("sg13g2_nand2_1", "Y A B", "input A, input B, output Y"),
+    ("sg13g2_dfrbp_1", "Q_N Q D RESET_B CLK", "input D, input RESET_B, input CLK, output Q, output Q_N"),
+]
+
+
+@pytest.mark.parametrize("name, ports, declarations", KIT_CELLS, ids=[c[0] for c in KIT_CELLS])
+def test_kit_cells_match_kit_antenna_areas(tmp_path, name, ports, declarations):
+    source = db.Layout()
+    source.read(str(kit.path("gds")))
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    layout.create_cell(name).copy_tree(source.cell(name))
+    layout.write(str(tmp_path / "kit.gds"))
+    (tmp_path / "kit.spice").write_text(f".subckt {name} {ports} VDD VSS\n.ends\n")
+    (tmp_path / "kit.v").write_text(f"module {name} ({declarations});\nendmodule\n")
+
+    result = run_lef(tmp_path, "kit.gds", "kit.spice", "kit.v", "kit.lef")
+    assert result.returncode == 0, result.stderr
+    ours = pin_blocks((tmp_path / "kit.lef").read_text())
+    with open(kit.path("lef")) as handle:
+        macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", handle.read(), re.M | re.S)
+    theirs = pin_blocks(macro.group(1))
+    for port in ports.split():
+        print(f"{name} {port}: ours {antenna_figures(ours[port])}, kit {antenna_figures(theirs[port])}")
+        assert antenna_figures(ours[port]) == antenna_figures(theirs[port]), port
+
+
+def test_area_text():
+    assert lef.area_text(241800, 0.001) == "0.2418"
+    assert lef.area_text(1000000, 0.001) == "1"
+    assert lef.area_text(1, 0.001) == "0.000001"
+    assert lef.area_text(4, 0.0005) == "0.000001"
+
+
 # Errors
 
 ERRORS = [
@@ -211,6 +323,12 @@ ERRORS = [
      "label 'A'"),
     ("verilog port not in spice", dict(ports=["Y", "VDD", "VSS"]), VERILOG,
      "port A of module LEFCASE is not in .subckt"),
+    ("no Activ", dict(drop_layer=(1, 0)), GDS, "cell LEFCASE has no Activ (1/0)"),
+    ("no GatPoly", dict(drop_layer=(5, 0)), GDS, "cell LEFCASE has no GatPoly (5/0)"),
+    ("no Cont", dict(drop_layer=(6, 0)), GDS, "cell LEFCASE has no Cont (6/0)"),
+    ("input on nothing", dict(drop_contacts="A"), GDS, "input A of cell LEFCASE reaches no gate and no diffusion"),
+    ("output on nothing", dict(drop_contacts="Y"), GDS, "output Y of cell LEFCASE reaches no diffusion"),
+    ("pins joined in Metal2", dict(metal2_short=True), GDS, "pins Y and A of cell LEFCASE are one net"),
 ]
 
 

@@ -35,6 +35,30 @@ LABELS = {
     "Y": (970, 1700),
 }
 
+# Devices, in nm: an NMOS 740 wide and a PMOS 1120 wide under one gate 130 long
+ACTIV = {
+    "nmos": (200, 300, 1200, 1040),
+    "pmos": (200, 2300, 1200, 3420),
+}
+GATPOLY = [(640, 180, 770, 3540), (370, 1575, 770, 1795)]
+CONT = {
+    "A": [(420, 1605, 580, 1765)],
+    "VSS": [(380, 500, 540, 660)],
+    "VDD": [(380, 2700, 540, 2860)],
+    "Y": [(890, 700, 1050, 860), (890, 2700, 1050, 2860)],
+}
+
+# Gate cut in two, the upper half fed from pin A through Metal2
+SPLIT_GATPOLY = [(640, 180, 770, 1850), (370, 1575, 770, 1795), (640, 1950, 770, 3540)]
+SPLIT_METAL1 = (650, 1950, 800, 2150)
+SPLIT_CONT = (665, 1975, 755, 2065)
+SPLIT_VIA1 = [(340, 1560, 440, 1660), (680, 2030, 780, 2130)]
+SPLIT_METAL2 = (330, 1550, 790, 2140)
+
+# Metal2 that joins pins A and Y
+SHORT_VIA1 = [(340, 1560, 440, 1660), (900, 1560, 1000, 1660)]
+SHORT_METAL2 = (330, 1550, 1010, 1670)
+
 # Upper layers drawn in a child cell
 VIA1 = (1150, 850, 1340, 1040)
 METAL2 = (1100, 800, 1400, 3300)
@@ -49,7 +73,8 @@ PIN_METAL = {
 
 
 def write_gds(path, labels=None, drop_label=None, extra_label=None, off_pin_label=None,
-              no_boundary=False, short=False, second_top=False):
+              no_boundary=False, short=False, second_top=False, drop_layer=None, split_gate=False,
+              link_split=True, drop_contacts=None, metal2_short=False):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(NAME)
@@ -57,6 +82,11 @@ def write_gds(path, labels=None, drop_label=None, extra_label=None, off_pin_labe
 
     def layer(number, datatype):
         return layout.layer(number, datatype)
+
+    def draw(cell, number, datatype, boxes):
+        if (number, datatype) != drop_layer:
+            for box in boxes:
+                cell.shapes(layer(number, datatype)).insert(db.Box(*box))
 
     # Draw the boundary
     if not no_boundary:
@@ -71,6 +101,22 @@ def write_gds(path, labels=None, drop_label=None, extra_label=None, off_pin_labe
         top.shapes(layer(8, 2)).insert(db.Box(*box))
     if short:
         top.shapes(layer(8, 0)).insert(db.Box(600, 1600, 900, 1700))
+
+    # Draw the devices
+    draw(top, 1, 0, ACTIV.values())
+    draw(top, 5, 0, SPLIT_GATPOLY if split_gate else GATPOLY)
+    for net, boxes in CONT.items():
+        if net != drop_contacts:
+            draw(top, 6, 0, boxes)
+    if split_gate:
+        draw(top, 8, 0, [SPLIT_METAL1])
+        draw(top, 6, 0, [SPLIT_CONT])
+        if link_split:
+            draw(top, 19, 0, SPLIT_VIA1)
+            draw(top, 10, 0, [SPLIT_METAL2])
+    if metal2_short:
+        draw(top, 19, 0, SHORT_VIA1)
+        draw(top, 10, 0, [SHORT_METAL2])
 
     # Write labels in the order asked
     texts = top.shapes(layer(8, 25))
@@ -149,12 +195,14 @@ def write_verilog(path, style="plain", no_direction=None, drop_port=None):
 
 def write_case(folder, labels=None, drop_label=None, extra_label=None, off_pin_label=None,
                no_boundary=False, short=False, second_top=False, ports=None,
-               verilog_style="plain", no_direction=None, drop_verilog_port=None):
+               verilog_style="plain", no_direction=None, drop_verilog_port=None, drop_layer=None,
+               split_gate=False, link_split=True, drop_contacts=None, metal2_short=False):
     os.makedirs(folder, exist_ok=True)
     gds = os.path.join(folder, NAME + ".gds")
     spice = os.path.join(folder, NAME + ".spice")
     verilog = os.path.join(folder, NAME + ".v")
-    write_gds(gds, labels, drop_label, extra_label, off_pin_label, no_boundary, short, second_top)
+    write_gds(gds, labels, drop_label, extra_label, off_pin_label, no_boundary, short, second_top,
+              drop_layer, split_gate, link_split, drop_contacts, metal2_short)
     write_spice(spice, ports)
     write_verilog(verilog, verilog_style, no_direction, drop_verilog_port)
     return gds, spice, verilog
@@ -174,6 +222,11 @@ def main():
     parser.add_argument("--verilog-style", choices=["plain", "ansi"], default="plain")
     parser.add_argument("--no-direction")
     parser.add_argument("--drop-verilog-port")
+    parser.add_argument("--drop-layer", help="layer/datatype to leave out, e.g. 5/0")
+    parser.add_argument("--split-gate", action="store_true")
+    parser.add_argument("--unlinked-split", action="store_true")
+    parser.add_argument("--drop-contacts", help="net whose Cont shapes are left out")
+    parser.add_argument("--metal2-short", action="store_true")
     args = parser.parse_args()
 
     paths = write_case(
@@ -189,6 +242,11 @@ def main():
         verilog_style=args.verilog_style,
         no_direction=args.no_direction,
         drop_verilog_port=args.drop_verilog_port,
+        drop_layer=tuple(int(v) for v in args.drop_layer.split("/")) if args.drop_layer else None,
+        split_gate=args.split_gate or args.unlinked_split,
+        link_split=not args.unlinked_split,
+        drop_contacts=args.drop_contacts,
+        metal2_short=args.metal2_short,
     )
     print("lef_case: wrote " + ", ".join(paths), file=sys.stderr)
 
