@@ -168,14 +168,13 @@ def assemble(cell, gate, output, arcs, states, results, corner):
                   "fall_capacitance": float(np.mean(charges[pin][0])) * 1e12}
         out["inputs"][pin] = entry
     leakage = results[(cell, "leakage")]
-    by_vector = {}
+    if len(leakage) != len(states):
+        raise CharError(f"{cell}: the leakage run gave {len(leakage)} states of {len(states)}")
     for (vector, state, _), item in zip(states, leakage):
         if item["z"] != state:
             raise CharError(f"{cell}: the leakage run lost state {state} at {vector}")
-        by_vector.setdefault(vector, []).append(item["leakage"] * 1e12)
-    out["leakage"] = [("&".join(("" if level else "!") + pin for pin, level in zip(gate.pins, vector)), float(np.mean(values)))
-                      for vector, values in sorted(by_vector.items())]
-    out["leakage_mean"] = float(np.mean([watts for _, watts in out["leakage"]]))
+    out["leakage"] = liberty.leakage_groups(gate.pins, output, [(vector, state, item["leakage"] * 1e12)
+                                                                 for (vector, state, _), item in zip(states, leakage)])
     return out
 
 

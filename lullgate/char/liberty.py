@@ -98,13 +98,42 @@ def header(name, corner, generator, sequential=False):
     return lines
 
 
+def leakage_groups(pins, output, states):
+    """[(when, pW)] from [(vector, stored output level, pW)] of every reachable steady state.
+
+    A vector at which the cell holds either level gives a group for each, with the output in its when.
+    States that share a vector and an output level are averaged.
+    """
+    found = {}
+    for vector, stored, watts in states:
+        if stored not in (0, 1):
+            raise ValueError(f"{output} stores {stored!r} at {vector}, not 0 or 1")
+        found.setdefault(tuple(vector), {}).setdefault(int(stored), []).append(watts)
+    groups = []
+    for vector, levels in sorted(found.items()):
+        inputs = "&".join(("" if level else "!") + pin for pin, level in zip(pins, vector))
+        for stored, values in sorted(levels.items()):
+            when = inputs if len(levels) == 1 else f"{inputs}&{'' if stored else '!'}{output}"
+            groups.append((when, sum(values) / len(values)))
+    return groups
+
+
+def leakage(groups):
+    """cell_leakage_power and the leakage_power groups of one cell."""
+    if not groups:
+        raise ValueError("no leakage state to write")
+
+    # Take the cell's figure as the plain mean of the groups, each drawn from VDD alone, so that every listed state weighs the same
+    lines = [f"    cell_leakage_power : {sum(watts for _, watts in groups) / len(groups):.5g};"]
+    for when, watts in groups:
+        lines += ["    leakage_power () {", f"      value : {watts:.5g};", f'      when : "{when}";', "    }"]
+    return lines
+
+
 def cell(result):
     """The lines of one cell from its characterised result."""
     gate, lines = result["gate"], []
-    lines += [f"  cell ({gate.name}) {{", f"    area : {result['area']:.4f};",
-              f"    cell_leakage_power : {result['leakage_mean']:.5g};"]
-    for when, watts in result["leakage"]:
-        lines += ["    leakage_power () {", f"      value : {watts:.5g};", f'      when : "{when}";', "    }"]
+    lines += [f"  cell ({gate.name}) {{", f"    area : {result['area']:.4f};", *leakage(result["leakage"])]
     lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
 
@@ -176,10 +205,7 @@ def power_pins(indent):
 def sequential_cell(result):
     """The lines of one synchroniser from its characterised result."""
     chain, lines = result["cell"], []
-    lines += [f"  cell ({chain.name}) {{", f"    area : {result['area']:.4f};",
-              f"    cell_leakage_power : {result['leakage_mean']:.5g};"]
-    for when, watts in result["leakage"]:
-        lines += ["    leakage_power () {", f"      value : {watts:.5g};", f'      when : "{when}";', "    }"]
+    lines += [f"  cell ({chain.name}) {{", f"    area : {result['area']:.4f};", *leakage(result["leakage"])]
     lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
 

@@ -10,6 +10,7 @@ from lullgate.spice import RunError
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 QUICK_SLEW = 20e-12
 SLEW_SPAN = 0.6          # 20 % to 80 % of a straight ramp
+PRINTED = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?", re.I)
 
 # Allow this many seconds of settling for each farad of load
 SETTLE_PER_FARAD = {"tt": 20e3, "ss": 35e3}
@@ -109,12 +110,15 @@ def leakage_deck(cell, netlist, ports, pins, output, states, corner):
 def simulate_op(folder, text, count):
     """Run a DC deck; [(supply current, output volts)] for each copy."""
     printed = spice.run(folder, text)
-    values = dict(re.findall(r"^\s*(i\(vvdd\d+\)|v\(z\d+\))\s*=\s*([-+0-9.eE]+)", printed, re.M))
+    values = dict(re.findall(r"^\s*(i\(vvdd\d+\)|v\(z\d+\))\s*=\s*(\S+)\s*$", printed, re.M))
     found = []
     for k in range(count):
-        if f"i(vvdd{k})" not in values or f"v(z{k})" not in values:
+        pair = [values.get(name) for name in (f"i(vvdd{k})", f"v(z{k})")]
+        if None in pair:
             raise RunError(f"{folder}: ngspice printed no operating point for copy {k}")
-        found.append((float(values[f"i(vvdd{k})"]), float(values[f"v(z{k})"])))
+        if not all(PRINTED.fullmatch(value) for value in pair):
+            raise RunError(f"{folder}: cannot read the operating point of copy {k} ({' '.join(pair)})")
+        found.append(tuple(float(value) for value in pair))
     return found
 
 

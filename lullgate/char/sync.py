@@ -9,7 +9,7 @@ import numpy as np
 
 from lullgate import cli, kit, table
 
-from . import run, seq, timed
+from . import liberty, run, seq, timed
 from .liberty import LOADS_PF, SLEWS_NS
 
 SLEWS = tuple(value * 1e-9 for value in SLEWS_NS)
@@ -291,10 +291,11 @@ def assemble(name, results, corner, area):
         elif key[:2] == (name, "pulse"):
             kind, slew_index = key[2:]
             out["pulses"].setdefault(kind, np.zeros(2))[ENDS.index(slew_index)] = found["value"] * 1e9
-    by_vector = {}
-    for (vector, _, _), watts in zip(seq.states(cell), results[(name, "leakage")]):
-        by_vector.setdefault(vector, []).append(watts * 1e12)
-    out["leakage"] = [("&".join(("" if level else "!") + pin for pin, level in zip(cell.pins, vector)), float(np.mean(values)))
-                      for vector, values in sorted(by_vector.items())]
-    out["leakage_mean"] = float(np.mean([watts for _, watts in out["leakage"]]))
+    states, leakage = seq.states(cell), results[(name, "leakage")]
+    if len(leakage) != len(states):
+        raise SyncError(f"{name}: the leakage run gave {len(leakage)} states of {len(states)}")
+
+    # Split by the output only, since a when of pins cannot name the first stage, whose states are averaged
+    out["leakage"] = liberty.leakage_groups(cell.pins, cell.output, [(vector, state[-1], watts * 1e12)
+                                                                     for (vector, state, _), watts in zip(states, leakage)])
     return out
