@@ -222,8 +222,10 @@ periods, less the standing current, halved to give one rising and one falling
 edge of CLK. With an idle clock, D and the stages stay. With data moving, D
 changes in each period, so that every stage and the output switch once for
 each pair of edges. Leakage is the mean over the input vectors of the mean
-over the states, as in Liberty's ``cell_leakage_power``. Area comes from the
-LEF of each cell.
+over the states. This is not the Liberty's ``cell_leakage_power``, which is
+the mean of the ``leakage_power`` groups and so gives a vector at which the
+output can store either level twice the weight. Area comes from the LEF of
+each cell.
 
 .. list-table::
    :header-rows: 1
