@@ -14,14 +14,14 @@ Each picture is drawn from the cell's built GDS (`build/gds/CELL.gds`) with the 
 
 | Cell | Area (um2) | Leakage at tt (pW) | Leakage at ss (pW) |
 | --- | --- | --- | --- |
-| TH23_1 | 21.77 | 293 | 909 |
-| TH34W2_1 | 27.22 | 383 | 876 |
-| TH22R_1 | 21.77 | 304 | 1308 |
-| TH22_1 | 14.52 | 271 | 1024 |
-| TH22_2 | 16.33 | 329 | 1328 |
-| TH33_1 | 18.14 | 336 | 1021 |
-| SYNC2R_1 | 88.91 | 605 | 3271 |
-| RSTSYNC_1 | 88.91 | 637 | 3400 |
+| TH23_1 | 21.77 | 296 | 1000 |
+| TH34W2_1 | 27.22 | 377 | 980 |
+| TH22R_1 | 21.77 | 317 | 1318 |
+| TH22_1 | 14.52 | 274 | 1057 |
+| TH22_2 | 16.33 | 332 | 1360 |
+| TH33_1 | 18.14 | 337 | 1038 |
+| SYNC2R_1 | 88.91 | 632 | 3511 |
+| RSTSYNC_1 | 88.91 | 661 | 3643 |
 
 The kit's cells for comparison are read from the kit's own Liberty files (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` and `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`), which come from the kit's characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell, at the same point as the lullgate figures.
 
