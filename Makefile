@@ -10,7 +10,7 @@ SETUP := $(if $(filter $(VENV_PYTHON),$(PYTHON)),$(VENV_STAMP))
 
 TABLE := rules/sg13g2_ncl.yaml
 GATES := TH23_1 TH34W2_1 TH22R_1 TH22_1 TH22_2 TH33_1
-SYNCHRONISERS := SYNC2R_1 RSTSYNC_1
+SYNCHRONISERS := SYNC2R_1 SYNC3R_1 RSTSYNC_1
 CELLS := $(GATES) $(SYNCHRONISERS)
 C_ELEMENTS := TH22_1 TH22_2 TH33_1  # gates drawn by lullgate/celement.py
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds

@@ -10,6 +10,7 @@ RESET = (0.42, 0.64)
 STAGES = (
     {"pass": (0.55, 0.84), "hold": (0.55, 0.84), "nand": (0.74, 1.12), "nor": (0.74, 1.12)},
     {"pass": (0.42, 0.64), "hold": (0.42, 0.64), "nand": (0.42, 0.64), "nor": (0.42, 0.64)},
+    {"pass": (0.42, 0.64), "hold": (0.42, 0.64), "nand": (0.42, 0.64), "nor": (0.42, 0.64)},
 )
 BUFFER = (0.42, 0.64)
 OUTPUT = (0.74, 1.12)
@@ -116,8 +117,8 @@ class Geometry:
         return [y for y in (self.p1, self.p2) if bottom <= y - self.edge + 1e-9] + [self.p3]
 
 
-def plan(g):
-    """Centres of every contact and gate column, left to right, with each stage's in its own mapping."""
+def plan(g, count):
+    """Centres of every contact and gate column, left to right, with each of the count stages' in its own mapping."""
     x = {}
 
     # Place the CLK inverter, its pin left of every line
@@ -139,7 +140,7 @@ def plan(g):
     # Place the stages, the first input on a pin track
     x["stages"] = []
     start = g.on_track(x["ck"] + g.island)
-    for _ in STAGES:
+    for _ in range(count):
         x["stages"].append({name: start + offset for name, offset in stage_plan(g).items()})
         start = x["stages"][-1]["out"] + g.island
 
@@ -186,13 +187,13 @@ def stage_plan(g):
 
 
 class Flop:
-    """A two-stage synchroniser with its clock, reset and output inverters."""
+    """A synchroniser of two or three stages with its clock, reset and output inverters."""
 
-    def __init__(self, name, table, data, output):
+    def __init__(self, name, table, data, output, count):
         Cell.check_devices(name, table, widths=widths())
         self.g = g = Geometry(table)
-        self.data, self.output = data, output
-        self.x = plan(g)
+        self.data, self.output, self.count = data, output, count
+        self.x = plan(g, count)
         self.vias = {line: [] for line in g.lines}
 
         # Size the cell around the output pin
@@ -281,7 +282,7 @@ class Flop:
     def draw(self):
         self.cell.template()
         self.inverters()
-        for number, sizes in enumerate(STAGES, start=1):
+        for number, sizes in enumerate(STAGES[:self.count], start=1):
             self.stage(number, sizes)
         self.buffer()
         self.lines()
@@ -536,8 +537,10 @@ class Flop:
                               f"({box.left / 1000:g}, {box.bottom / 1000:g})")
 
 
-def draw(name, table, data, output):
-    """A synchroniser cell whose first stage takes D from a pin ("D") or is tied to VDD ("VDD")."""
+def draw(name, table, data, output, count=2):
+    """A synchroniser cell of count stages whose first stage takes D from a pin ("D") or is tied to VDD ("VDD")."""
     if data not in ("D", "VDD"):
         raise LayoutError(f"{name}: data input {data!r} is neither D nor VDD")
-    return Flop(name, table, data, output).draw()
+    if not isinstance(count, int) or not 2 <= count <= len(STAGES):
+        raise LayoutError(f"{name}: {count!r} stages, where the generator draws 2 to {len(STAGES)}")
+    return Flop(name, table, data, output, count).draw()

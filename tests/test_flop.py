@@ -35,11 +35,25 @@ def tightest_gap(table):
                geometry.high - contact / 2 - (lines["rst"] + geometry.short))
 
 
-def test_real_table_draws_both_cells(table):
-    for name, data, output in (("SYNC2R_1", "D", "Q"), ("RSTSYNC_1", "VDD", "RESET_B_SYNC")):
-        print(f"drawing {name}")
-        cell = flop.draw(name, table, data, output)
+def test_real_table_draws_every_cell(table):
+    for name, data, output, count in (("SYNC2R_1", "D", "Q", 2), ("SYNC3R_1", "D", "Q", 3), ("RSTSYNC_1", "VDD", "RESET_B_SYNC", 2)):
+        print(f"drawing {name} with {count} stages")
+        cell = flop.draw(name, table, data, output, count)
         assert not cell.region("Metal2").is_empty()
+
+
+def test_third_stage_widens_the_cell(table):
+    two, three = (flop.draw("SYNC", table, "D", "Q", count) for count in (2, 3))
+    print(f"two stages {two.sites} sites, three stages {three.sites} sites")
+    assert two.height == three.height and three.sites > two.sites
+    assert len(three.nodes) > len(two.nodes)
+
+
+@pytest.mark.parametrize("count", [1, 4, "3", None])
+def test_stage_count_past_the_generator_is_refused(table, count):
+    print(f"count = {count!r}")
+    with pytest.raises(LayoutError, match="stages, where the generator draws 2 to 3"):
+        flop.draw("SYNC3R_1", table, "D", "Q", count)
 
 
 def test_metal_space_just_past_the_rows_is_refused(table):
