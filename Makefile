@@ -63,7 +63,7 @@ help:
 	@echo "make measure              measure the kit again into the generated sections of the rule table"
 	@echo "make modelcheck           check every gate's Verilog model against its threshold definition"
 	@echo "make constraints          judge the synchronisers' setup, hold, recovery and removal"
-	@echo "make compare              compare the synchronisers with two sg13g2_dfrbp_1"
+	@echo "make compare              compare the synchronisers with chains of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1"
 	@echo "make kit-report           run the template deck and the LVS-side QA on all kit cells into doc/reports/"
 	@echo "make deck-template        run the template deck on the own cells (gated)"
 	@echo "make deck-template-kit    run the template deck on seven kit cells (reported)"
@@ -125,11 +125,13 @@ constraints: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) | $(
 	$(PYTHON) -m lullgate.constraints --lib lib/lullgate_tt_1p20V_25C.lib --corner tt
 	$(PYTHON) -m lullgate.constraints --lib lib/lullgate_ss_1p08V_125C.lib --corner ss
 
-# Comparison of the synchronisers with two sg13g2_dfrbp_1
-build/extracted/sg13g2_dfrbp_1.spice: | kit-extract
-	signoff extract signoff/lullgate.toml sg13g2_dfrbp_1
+# Comparison of the synchronisers with kit flip-flops in series
+KIT_FLOPS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 
-compare: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) build/extracted/sg13g2_dfrbp_1.spice | $(SETUP)
+$(KIT_FLOPS:%=build/extracted/%.spice): | kit-extract
+	signoff extract signoff/lullgate.toml $(@:build/extracted/%.spice=%)
+
+compare: $(foreach cell,$(SYNCHRONISERS) $(KIT_FLOPS),build/extracted/$(cell).spice) | $(SETUP)
 	$(PYTHON) -m lullgate.char.compare --corner tt
 	$(PYTHON) -m lullgate.char.compare --corner ss
 

@@ -123,7 +123,7 @@ def test_corner_model_sections():
 
 def test_cell_list_of_the_makefile():
     assert library.gates()[0] == "TH23_1"
-    assert library.synchronisers() == ["SYNC2R_1", "RSTSYNC_1"]
+    assert library.synchronisers() == ["SYNC2R_1", "SYNC3R_1", "RSTSYNC_1"]
     assert library.cells() == library.gates() + library.synchronisers()
     for cell in library.cells():
         assert (ROOT / "cells" / cell / f"{cell}.py").is_file(), cell

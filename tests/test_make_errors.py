@@ -122,7 +122,7 @@ def test_nothing_redrawn_when_nothing_changed(tmp_path):
 
 
 def test_shared_generators_have_their_cells():
-    assert SHARED_GENERATORS == {"lullgate/flop.py": {"SYNC2R_1", "RSTSYNC_1"}, "lullgate/celement.py": {"TH22_1", "TH22_2", "TH33_1"}}
+    assert SHARED_GENERATORS == {"lullgate/flop.py": {"SYNC2R_1", "SYNC3R_1", "RSTSYNC_1"}, "lullgate/celement.py": {"TH22_1", "TH22_2", "TH33_1"}}
 
 
 @pytest.mark.parametrize("source", sorted(SHARED_GENERATORS))

@@ -84,11 +84,28 @@ def test_statetable_shifts_and_clears():
     assert seq.synchroniser("RSTSYNC_1").statetable()[1] == (["R", "H"], ["L", "-"], ["H", "L"])
 
 
+def test_statetable_of_three_stages_has_a_node_a_stage():
+    cell = seq.synchroniser("SYNC3R_1")
+    rows = cell.statetable()
+    print(f"{cell.name}: nodes {' '.join(cell.nodes)}, {len(rows)} rows")
+    assert cell.nodes == ("IQ1", "IQ2", "IQ3")
+    assert len(rows) == 2 + 2 * 4
+    assert rows[0] == (["-", "-", "L"], ["-", "-", "-"], ["L", "L", "L"])
+    assert (["R", "H", "H"], ["H", "L", "-"], ["H", "H", "L"]) in rows
+    assert rows[-1] == (["~R", "-", "H"], ["-", "-", "-"], ["N", "N", "N"])
+
+
 def test_arcs_of_the_two_stage_synchroniser():
     found = [(arc.pin, arc.edge, arc.output_edge, len(arc.sides)) for arc in seq.arcs(seq.synchroniser("SYNC2R_1"))]
     assert found == [("CLK", 1, 1, 2), ("CLK", 1, 0, 2), ("RESET_B", 0, 0, 8)]
     found = [(arc.pin, arc.edge, arc.output_edge, len(arc.sides)) for arc in seq.arcs(seq.synchroniser("RSTSYNC_1"))]
     assert found == [("CLK", 1, 1, 1), ("RESET_B", 0, 0, 2)]
+
+
+def test_arcs_of_the_three_stage_synchroniser():
+    found = [(arc.pin, arc.edge, arc.output_edge, len(arc.sides)) for arc in seq.arcs(seq.synchroniser("SYNC3R_1"))]
+    print(found)
+    assert found == [("CLK", 1, 1, 4), ("CLK", 1, 0, 4), ("RESET_B", 0, 0, 16)]
 
 
 @pytest.mark.parametrize("kind, edge, before, after", [("setup", 1, 0, 1), ("setup", 0, 1, 0), ("hold", 1, 1, 0), ("hold", 0, 0, 1),

@@ -1,4 +1,4 @@
-"""Synchronisers against two kit flip-flops"""
+"""Synchronisers against kit flip-flops in series"""
 
 import dataclasses
 import multiprocessing
@@ -12,22 +12,51 @@ from lullgate import cli, kit, spice
 
 from . import run, seq, sync, timed
 
-KIT_FLOP = "sg13g2_dfrbp_1"
-PAIRS = {"SYNC2R_1": "DFRBP_1_PAIR", "RSTSYNC_1": "DFRBP_1_PAIR_TIED"}
+KIT_FLOPS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_1")
 SLEW_INDEX, LOAD_INDEX = 2, 1      # the point of the datasheet: 0.174 ns, 0.0234 pF
 PERIOD = {"tt": 4e-9, "ss": 6e-9}
 
-WRAPPER = """* Two {kit} in series, wrapped as one cell for the comparison with the synchronisers
-.include {netlist}
-.subckt DFRBP_1_PAIR Q CLK D RESET_B VDD VSS
-xfirst y1 first_n CLK D RESET_B VDD VSS {kit}
-xsecond Q second_n CLK y1 RESET_B VDD VSS {kit}
-.ends DFRBP_1_PAIR
-.subckt DFRBP_1_PAIR_TIED RESET_B_SYNC CLK RESET_B VDD VSS
-xfirst y1 first_n CLK VDD RESET_B VDD VSS {kit}
-xsecond RESET_B_SYNC second_n CLK y1 RESET_B VDD VSS {kit}
-.ends DFRBP_1_PAIR_TIED
-"""
+
+@dataclasses.dataclass(frozen=True)
+class Chain:
+    """Kit flip-flops in series, each taking the one before's Q, wrapped as one cell."""
+    name: str
+    flop: str
+    count: int
+    tied: bool = False
+
+    @property
+    def heading(self):
+        return f"{self.count} x {self.flop}" + (", D at VDD" if self.tied else "")
+
+    def subcircuit(self):
+        """The wrapper's subcircuit, with the chain's inner nets named y1, y2 and so on."""
+        output, data = ("RESET_B_SYNC", "VDD") if self.tied else ("Q", "D")
+        ports = f"{output} CLK RESET_B VDD VSS" if self.tied else f"{output} CLK D RESET_B VDD VSS"
+        inputs, lines = [data] + [f"y{n}" for n in range(1, self.count)], [f".subckt {self.name} {ports}"]
+        for n, source in enumerate(inputs, start=1):
+            target = output if n == self.count else f"y{n}"
+            complement = f" q_n{n}" if self.flop == "sg13g2_dfrbp_1" else ""
+            lines.append(f"x{n} {target}{complement} CLK {source} RESET_B VDD VSS {self.flop}")
+        return lines + [f".ends {self.name}"]
+
+
+# Kit chains of the same depth against which each synchroniser is compared
+CHAINS = {
+    "SYNC2R_1": (Chain("DFRBP_1_PAIR", "sg13g2_dfrbp_1", 2),),
+    "SYNC3R_1": (Chain("DFRBP_1_TRIPLE", "sg13g2_dfrbp_1", 3), Chain("DFRBPQ_1_TRIPLE", "sg13g2_dfrbpq_1", 3)),
+    "RSTSYNC_1": (Chain("DFRBP_1_PAIR_TIED", "sg13g2_dfrbp_1", 2, tied=True),),
+}
+
+
+def wrapper(netlists):
+    """Text of the wrapper file, {flop: netlist} included first."""
+    lines = ["* Kit flip-flops in series, wrapped as cells for the comparison with the synchronisers"]
+    lines += [f".include {netlist}" for netlist in netlists.values()]
+    for chains in CHAINS.values():
+        for chain in chains:
+            lines += chain.subcircuit()
+    return "\n".join(lines) + "\n"
 
 
 class CompareError(cli.CannotRun):
@@ -109,10 +138,14 @@ def measure(job):
         return job.cell, f"error: {error}"
 
 
+def columns():
+    """(name, heading) of each printed column: every synchroniser, then its chains."""
+    return [(column, column) for column in CHAINS] + [(chain.name, chain.heading) for chains in CHAINS.values() for chain in chains]
+
+
 def rows(found, areas):
     """Lines of the printed table."""
-    names = [name for pair in PAIRS.items() for name in pair]
-    heads = [name if name in PAIRS else f"2 x {KIT_FLOP}" + (", D at VDD" if name.endswith("TIED") else "") for name in names]
+    names, heads = zip(*columns())
     lines = ["figure".ljust(28) + "".join(head.rjust(30) for head in heads)]
 
     def line(label, values):
@@ -128,7 +161,8 @@ def rows(found, areas):
 
 
 def main(argv=None):
-    parser = cli.parser("lullgate.char.compare", f"Compare the synchronisers with two {KIT_FLOP} in series, in the same bench.")
+    parser = cli.parser("lullgate.char.compare", f"Compare the synchronisers with kit flip-flops ({', '.join(KIT_FLOPS)}) "
+                        "in series, in the same bench.")
     parser.add_argument("--corner", required=True, choices=sorted(run.CORNERS))
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
@@ -138,21 +172,21 @@ def main(argv=None):
     kit.require("compare")
     corner, build, netlists = run.CORNERS[arguments.corner], pathlib.Path(arguments.build), pathlib.Path(arguments.netlists)
 
-    # Check the netlists, and wrap the kit flip-flops in pairs
-    for name in (*PAIRS, KIT_FLOP):
+    # Check the netlists, and wrap the kit flip-flops in chains
+    for name in (*CHAINS, *KIT_FLOPS):
         if not (netlists / f"{name}.spice").is_file():
             raise CompareError(f"{netlists / name}.spice: missing; run signoff extract signoff/lullgate.toml {name}")
-    wrapper = build / corner.name / "pairs.spice"
-    wrapper.parent.mkdir(parents=True, exist_ok=True)
-    wrapper.write_text(WRAPPER.format(kit=KIT_FLOP, netlist=timed.usable_netlist(netlists / f"{KIT_FLOP}.spice", build / corner.name)))
-    areas = {name: area(pathlib.Path(arguments.lef) / f"{name}.lef", name) for name in PAIRS}
-    areas |= {pair: 2 * area(kit.path("lef"), KIT_FLOP) for pair in PAIRS.values()}
+    wrapped = build / corner.name / "chains.spice"
+    wrapped.parent.mkdir(parents=True, exist_ok=True)
+    wrapped.write_text(wrapper({flop: timed.usable_netlist(netlists / f"{flop}.spice", build / corner.name) for flop in KIT_FLOPS}))
+    areas = {name: area(pathlib.Path(arguments.lef) / f"{name}.lef", name) for name in CHAINS}
+    areas |= {chain.name: chain.count * area(kit.path("lef"), chain.flop) for chains in CHAINS.values() for chain in chains}
 
-    # Measure each cell and pair on the pool
+    # Measure each cell and chain on the pool
     jobs = []
-    for name, pair in PAIRS.items():
+    for name, chains in CHAINS.items():
         jobs.append(sync.walk_job(name, timed.usable_netlist(netlists / f"{name}.spice", build / corner.name / name), corner, build))
-        jobs.append(sync.walk_job(pair, wrapper.resolve(), corner, build))
+        jobs += [sync.walk_job(chain.name, wrapped.resolve(), corner, build) for chain in chains]
     print(f"compare {corner.name}: {', '.join(job.cell for job in jobs)} at slew {sync.SLEWS[SLEW_INDEX] * 1e9:g} ns, "
           f"load {sync.LOADS[LOAD_INDEX] * 1e12:g} pF, clock period {PERIOD[corner.name] * 1e9:g} ns", flush=True)
     found = {}

@@ -58,13 +58,16 @@ class UnknownSynchroniser(cli.CannotRun, KeyError):
 
 SYNCHRONISERS = {
     "SYNC2R_1": Synchroniser("SYNC2R_1", "Q"),
+    "SYNC3R_1": Synchroniser("SYNC3R_1", "Q", stages=3),
     "RSTSYNC_1": Synchroniser("RSTSYNC_1", "RESET_B_SYNC", data=""),
 }
 
-# Two kit flip-flops in series, each pair wrapped as one cell, against which the synchronisers are compared
+# Kit flip-flops in series, each chain wrapped as one cell, against which the synchronisers are compared
 REFERENCES = {
     "DFRBP_1_PAIR": Synchroniser("DFRBP_1_PAIR", "Q"),
     "DFRBP_1_PAIR_TIED": Synchroniser("DFRBP_1_PAIR_TIED", "RESET_B_SYNC", data=""),
+    "DFRBP_1_TRIPLE": Synchroniser("DFRBP_1_TRIPLE", "Q", stages=3),
+    "DFRBPQ_1_TRIPLE": Synchroniser("DFRBPQ_1_TRIPLE", "Q", stages=3),
 }
 
 
