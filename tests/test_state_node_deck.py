@@ -23,6 +23,12 @@ LIBRARY_PAIRS = [
     "SYNC2R_1 a2 m2: 1.160 um",
     "SYNC2R_1 x1 y1: 1.520 um",
     "SYNC2R_1 x2 y2: 1.520 um",
+    "SYNC3R_1 a1 m1: 1.160 um",
+    "SYNC3R_1 a2 m2: 1.160 um",
+    "SYNC3R_1 a3 m3: 1.160 um",
+    "SYNC3R_1 x1 y1: 1.520 um",
+    "SYNC3R_1 x2 y2: 1.520 um",
+    "SYNC3R_1 x3 y3: 1.520 um",
     "TH22R_1 ZB Z: 0.680 um",
     "TH22_1 ZB Z: 1.540 um",
     "TH22_2 ZB Z: 1.540 um",
@@ -145,7 +151,7 @@ def test_library_distances(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = pair_lines(result.stdout)
     assert [line.split(", ")[0] for line in lines] == LIBRARY_PAIRS, lines
-    assert result.stdout.splitlines()[-1] == "state-node lullgate: 8 cells, 14 pairs, 0 violations of the 0.600 um minimum"
+    assert result.stdout.splitlines()[-1] == "state-node lullgate: 9 cells, 20 pairs, 0 violations of the 0.600 um minimum"
 
 
 def test_planted_fault_is_caught(tmp_path):

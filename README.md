@@ -30,7 +30,7 @@ Other targets, each of which you can run alone once its inputs exist:
 | `make measure` | Measures the kit again into the generated sections of the rule table |
 | `make modelcheck` | Checks every gate's Verilog model against its threshold definition, from both held states |
 | `make constraints` | Judges the synchronisers' setup, hold, recovery and removal at the first stage |
-| `make compare` | Compares the synchronisers with two sg13g2_dfrbp_1 in one bench |
+| `make compare` | Compares the synchronisers with chains of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 of the same depth in one bench |
 | `make kit-report` | Runs the template deck and the LVS-side QA on all 84 kit cells into `doc/reports/` |
 
 ## Outputs
@@ -64,7 +64,7 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 
 ## Cells
 
-The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The areas of TH23_1, TH34W2_1 and TH22R_1 come from the CI run of commit 74fdbfe, those of the synchronisers from the run on commit fa4ad8b and those of TH22_1, TH22_2 and TH33_1 from the run on commit c4a3022, which added them to the configuration. The wiring capacitance of TH23_1, TH34W2_1 and TH22R_1 comes from `signoff run signoff/lullgate.toml --only drawn` on commit 297cc65, which moved some of their pins and wires when it derived their last layout numbers from the rule table. The other figures come from the same runs as the areas, and no other layout has changed since its figures were taken. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
+The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area_um2` and `CELL.wiring_fF`) after `signoff run signoff/lullgate.toml` with signoff 1.6c. The areas of TH23_1, TH34W2_1 and TH22R_1 come from the CI run of commit 74fdbfe, those of SYNC2R_1 and RSTSYNC_1 from the run on commit fa4ad8b, those of SYNC3R_1 from `signoff run signoff/lullgate.toml --only drc,lvs,pex,original,lef` on commit dedf118, which drew it, and those of TH22_1, TH22_2 and TH33_1 from the run on commit c4a3022, which added them to the configuration. The wiring capacitance of TH23_1, TH34W2_1 and TH22R_1 comes from `signoff run signoff/lullgate.toml --only drawn` on commit 297cc65, which moved some of their pins and wires when it derived their last layout numbers from the rule table. The other figures come from the same runs as the areas, and no other layout has changed since its figures were taken. The wiring capacitance is the figure of the pex check, the capacitance that the extraction adds to the netlist of the cell.
 
 | Cell | Function | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices |
 |---|---|---|---|---|---|
@@ -75,6 +75,7 @@ The figures below are read from `build/signoff/lullgate/report.json` (`CELL.area
 | TH22_2 | As TH22_1, with an output inverter of two fingers | 4.32 by 3.78 (9 sites) | 16.330 | 3.045 | 10 |
 | TH33_1 | Z rises when A, B and C are 1, falls when all three are 0, and holds otherwise | 4.80 by 3.78 (10 sites) | 18.144 | 3.164 | 10 |
 | SYNC2R_1 | Q takes D two rising CLK edges later; RESET_B low clears Q at once | 23.52 by 3.78 (49 sites) | 88.906 | 29.925 | 50 |
+| SYNC3R_1 | Q takes D three rising CLK edges later; RESET_B low clears Q at once | 32.16 by 3.78 (67 sites) | 121.565 | 43.578 | 70 |
 | RSTSYNC_1 | RESET_B_SYNC falls with RESET_B and rises two rising CLK edges after RESET_B rises | 23.52 by 3.78 (49 sites) | 88.906 | 29.866 | 50 |
 
 The gates are semi-static. An NMOS set network pulls the state node ZB low when the threshold is met, a PMOS reset network pulls it high when every input is 0, an output inverter drives Z, and a keeper of a long-channel NMOS and PMOS driven by Z holds ZB in between. Set and reset devices are 0.74/0.13 um (NMOS) and 1.12/0.13 um (PMOS), as in the kit's own cells. Ports are ordered as the kit orders its own cells, output first.
@@ -124,7 +125,7 @@ Each cell declares its keepers in the `cells` section of the rule table: the nod
 
 A keeper's W/L (1 / sum(L/W) for a stack) is divided by the effective W/L of the weakest path of its network that can conduct while the keeper is on. A path can conduct when all its gates can take their on values at once, with the supplies fixed and the output of a plain inverter opposite to its input. Parallel devices with the same gate add. The ratio must lie between `keeper_ratio_min` and `keeper_p_ratio_max` or `keeper_n_ratio_max`. A keeper that is off whenever its network conducts never fights a write, so it is reported with its ratio against the weakest path that can conduct and is not bounded. A cell with no loop is reported as having no keeper.
 
-The bound applies to the keepers of the threshold gates, which Z drives alone, so they fight every set and every reset. The deck finds the ratios of the keeper table above. The eight feedback stacks of each synchroniser are reported with ratios from 0.50 to 2.29 against their write paths, and those of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 with ratios from 0.49 to 1.50. None of them is bounded, because the clock device of each stack (XP14, XN13, XP19, XN18 and so on, or MP6, MN5, MP11 and MN10 in the kit) is off whenever the pass gate that writes its node is on. In the kit's master latch MN7 also cuts the NMOS stack while MP7 sets net6 at reset. RSTSYNC_1 writes a1 from VDD, so nothing pulls a1 low against its PMOS stack.
+The bound applies to the keepers of the threshold gates, which Z drives alone, so they fight every set and every reset. The deck finds the ratios of the keeper table above. The feedback stacks of the synchronisers (eight in SYNC2R_1 and RSTSYNC_1, twelve in SYNC3R_1) are reported with ratios from 0.50 to 2.29 against their write paths, and those of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 with ratios from 0.49 to 1.50. None of them is bounded, because the clock device of each stack (XP14, XN13, XP19, XN18 and so on, or MP6, MN5, MP11 and MN10 in the kit) is off whenever the pass gate that writes its node is on. In the kit's master latch MN7 also cuts the NMOS stack while MP7 sets net6 at reset. RSTSYNC_1 writes a1 from VDD, so nothing pulls a1 low against its PMOS stack.
 
 On the kit, `make deck-lvs-qa-kit` finds the seven sample cells clean. `make kit-report` runs the deck over all 84 kit cells and is reported, not gated. Of the 79 kit cells with transistors, every body is on its supply through a tap, and 62 cells have no loop. The loops of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 are declared. The other 15 sequential cells have 22 loops with no declared keeper, which the report lists as violations:
 
@@ -149,7 +150,7 @@ Each planted fault is a patch under `tests/faults` that signoff's faults check a
 
 `block/ncl_fa_stage` is one dual-rail full-adder stage between two NCL register ranks, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform with the library's LEF, GDS and typical Liberty added to the kit's. The input rank has six TH22R_1 gates, the adder two TH23_1 and two TH34W2_1, and the output rank four TH22R_1. Kit OR2 gates on each rail pair feed the completion C-elements (TH33_1 for the input rank, TH22_2 for the output rank), and a kit inverter gives each acknowledge. The output rank's completion enters the clock domain through SYNC2R_1 before its inverter, so that the synchroniser's reset value means NULL. The request from the clock domain comes back through SYNC3R_1, and RSTSYNC_1 makes the reset of every register.
 
-Cells that are not drawn yet take the place given in `block/ncl_fa_stage/stand_ins.v` (SYNC3R_1 and TH23S_1), and `signoff/pending` lists each of them. TH22_1 registers the sleep-gated carry copy, which leaves the block as CS.
+TH23S_1 is not drawn yet, so it takes the place given in `block/ncl_fa_stage/stand_ins.v`, and `signoff/pending` lists it. TH22_1 registers the sleep-gated carry copy, which leaves the block as CS.
 
 | Command | What it does |
 |---|---|
@@ -185,4 +186,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the six contention rows of the PMOS keepers that stay open.
+TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1, SYNC3R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. TH23S_1 is not drawn yet, so the block takes a stand-in for it. The kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the six contention rows of the PMOS keepers that stay open.
