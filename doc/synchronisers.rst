@@ -1,18 +1,21 @@
 Synchronisers
 =============
 
-SYNC2R_1 and RSTSYNC_1 bring signals into a clock domain. Each is two
-master-slave flip-flop stages on the rising edge of CLK, and RESET_B low
-clears both stages and the output at once, without a clock. The two cells are
-drawn by one generator, so they have the same size (23.52 by 3.78 um,
-88.91 um2) and the same transistors, except that the first stage of RSTSYNC_1
-takes VDD where SYNC2R_1 takes D.
+SYNC2R_1, SYNC3R_1 and RSTSYNC_1 bring signals into a clock domain. SYNC2R_1
+and RSTSYNC_1 are two master-slave flip-flop stages on the rising edge of CLK,
+and SYNC3R_1 is three. RESET_B low clears every stage and the output at once,
+without a clock. The three cells are drawn by one generator. SYNC2R_1 and
+RSTSYNC_1 have the same size (23.52 by 3.78 um, 88.91 um2) and the same
+transistors, except that the first stage of RSTSYNC_1 takes VDD where SYNC2R_1
+takes D. SYNC3R_1 adds a third stage of the sizes of stage 2 before the output
+buffer, which makes it 32.16 by 3.78 um (121.56 um2). Its ports are those of
+SYNC2R_1.
 
 Inside each cell, CLK drives the clock inverters ``ckb`` and ``ck``, and
 RESET_B drives the inverter ``rst``. In stage n, a master pass gate writes
 ``an`` while CLK is low, ``mn`` is NAND(``an``, RESET_B), a slave pass gate
 writes ``xn`` while CLK is high, and ``yn`` is NOR(``xn``, ``rst``). Two
-inverters buffer ``y2`` to the output. Because reset acts on the NAND and the
+inverters buffer the last stage (``y2``, or ``y3`` in SYNC3R_1) to the output. Because reset acts on the NAND and the
 NOR of every stage, it clears the master and the slave of each stage whatever
 the level of CLK.
 
@@ -26,15 +29,15 @@ Pins
      - Pin
      - Direction
      - Function
-   * - SYNC2R_1
+   * - SYNC2R_1, SYNC3R_1
      - D
      - input
      - Taken into stage 1 at the rising edge of CLK
-   * - SYNC2R_1, RSTSYNC_1
+   * - SYNC2R_1, SYNC3R_1, RSTSYNC_1
      - CLK
      - input
      - Clock, rising edge
-   * - SYNC2R_1, RSTSYNC_1
+   * - SYNC2R_1, SYNC3R_1, RSTSYNC_1
      - RESET_B
      - input
      - Asynchronous clear, active low
@@ -42,12 +45,16 @@ Pins
      - Q
      - output
      - Stage 2: D as it was two rising edges of CLK before
+   * - SYNC3R_1
+     - Q
+     - output
+     - Stage 3: D as it was three rising edges of CLK before
    * - RSTSYNC_1
      - RESET_B_SYNC
      - output
      - Stage 2: falls with RESET_B, rises at the second rising edge of CLK
        after RESET_B rises
-   * - SYNC2R_1, RSTSYNC_1
+   * - SYNC2R_1, SYNC3R_1, RSTSYNC_1
      - VDD, VSS
      - supply
      -
@@ -56,10 +63,11 @@ Function
 --------
 
 At every rising edge of CLK with RESET_B high, stage 1 takes D (VDD in
-RSTSYNC_1) and stage 2 takes the old value of stage 1. While RESET_B is low,
-both stages and the output are 0, and clock edges have no effect. Both stages
-power up at 0 in the Verilog models, which are
-``cells/SYNC2R_1/SYNC2R_1.v`` and ``cells/RSTSYNC_1/RSTSYNC_1.v``.
+RSTSYNC_1) and every later stage takes the old value of the stage before it.
+While RESET_B is low, every stage and the output are 0, and clock edges have
+no effect. Every stage powers up at 0 in the Verilog models, which are
+``cells/SYNC2R_1/SYNC2R_1.v``, ``cells/SYNC3R_1/SYNC3R_1.v`` and
+``cells/RSTSYNC_1/RSTSYNC_1.v``.
 
 The Liberty function is a statetable with one internal node for each stage,
 and the output pin names the last one as its internal node::
@@ -73,6 +81,8 @@ and the output pin names the last one as its internal node::
                ~R - H : - - : N N";
     }
 
+The statetable of SYNC3R_1 has a third node (``IQ1 IQ2 IQ3``) and eight
+clocked rows, one for each level of D and of the two stages that shift on.
 The logic check of signoff, OpenSTA and Yosys read this form without a
 warning, so the cells need no ``ff`` groups.
 
@@ -169,8 +179,8 @@ pulse widths, which must work just past the stated value and be disturbed
 
 The four that signoff does not simulate are setup, hold, recovery and removal.
 It looks for a race at the output, and after one clock edge the output of a
-two-stage cell is the same whichever of the two pins moved first, so it notes
-these constraints as not simulated. The project's own constraint bench judges
+cell of two or three stages is the same whichever of the two pins moved first,
+so it notes these constraints as not simulated. The project's own constraint bench judges
 them instead, at the first stage (``y1``)::
 
     python3 -m lullgate.constraints --lib lib/lullgate_tt_1p20V_25C.lib --corner tt
