@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from lullgate import cli
-from lullgate.char import compare, seq
+from lullgate.char import compare, run, seq
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLISTS = {"sg13g2_dfrbp_1": "/kit/dfrbp.spice", "sg13g2_dfrbpq_1": "/kit/dfrbpq.spice"}
@@ -84,3 +84,32 @@ def test_garbled_lef_is_refused(tmp_path):
         compare.area(lef, "SYNC3R_1")
     with pytest.raises(compare.CompareError, match="no LEF"):
         compare.area(tmp_path / "none.lef", "SYNC3R_1")
+
+
+def stepped(cell, copy):
+    """Stages after the copy's events, by the synchroniser's own model."""
+    levels, state = dict(zip(cell.pins, copy.start)), copy.state
+    for event in sorted(copy.events, key=lambda event: event.offset):
+        after = levels | {event.pin: event.level}
+        state, levels = cell.next_state(levels, after, state), after
+    return state
+
+
+@pytest.mark.parametrize("name", ["SYNC2R_1", "SYNC3R_1", "DFRBP_1_TRIPLE", "DFRBPQ_1_TRIPLE"])
+def test_moving_data_switches_every_stage_and_comes_back(name):
+    cell = seq.synchroniser(name)
+    copy = compare.cycles(cell, run.CORNERS["tt"], True)
+    print(f"{name}: stages {copy.state} at the start, {stepped(cell, copy)} after two cycles")
+    assert stepped(cell, copy) == copy.state
+    assert all(a != b for a, b in zip(copy.state, copy.state[1:]))
+
+
+def test_idle_clock_keeps_the_stages():
+    cell = seq.synchroniser("SYNC3R_1")
+    copy = compare.cycles(cell, run.CORNERS["ss"], False)
+    assert copy.state == (0, 0, 0) and stepped(cell, copy) == copy.state
+
+
+def test_moving_data_without_a_data_pin_is_refused():
+    with pytest.raises(compare.CompareError, match="RSTSYNC_1 has no data pin"):
+        compare.cycles(seq.synchroniser("RSTSYNC_1"), run.CORNERS["tt"], True)

@@ -74,14 +74,18 @@ def area(path, macro):
 
 
 def cycles(cell, corner, active):
-    """Events of two clock cycles from (their start, their stages), with the data moving in each where active."""
+    """Events of two clock cycles from (their start, their stages), with the data moving in each where active.
+
+    Moving data starts from alternating stages, so that every stage switches at each rising edge and the
+    stages are back where they started after the two cycles.
+    """
     period, slew = PERIOD[corner.name], sync.SLEWS[SLEW_INDEX]
     events = [timed.Event(seq.CLOCK, level, at * period / 2, slew) for at, level in enumerate((1, 0, 1, 0))]
     if active:
         if not cell.data:
             raise CompareError(f"{cell.name} has no data pin to move")
         events += [timed.Event(cell.data, 1, 0.75 * period, slew), timed.Event(cell.data, 0, 1.75 * period, slew)]
-        levels, state = {seq.CLOCK: 0, cell.data: 0, seq.RESET: 1}, (1,) + (0,) * (cell.stages - 1)
+        levels, state = {seq.CLOCK: 0, cell.data: 0, seq.RESET: 1}, tuple(1 - n % 2 for n in range(cell.stages))
     else:
         levels = {seq.CLOCK: 0, seq.RESET: 1} | ({cell.data: 0} if cell.data else {})
         state = (0,) * cell.stages if cell.data else (1,) * cell.stages
