@@ -158,7 +158,7 @@ TH23S_1 is not drawn yet, so it takes the place given in `block/ncl_fa_stage/sta
 | `make block-tb` | Runs the four-phase testbench on the Verilog models through all eight input codes, in DATA and NULL waves |
 | `make block-sta` | Times the clock domain of the routed netlist with OpenSTA at tt and ss, and fails on negative slack or on an unconstrained endpoint other than the NCL outputs |
 
-The run of `make block` on commit c4a3022 gave an instance area of 925 um² (49 instances, 8.0% of a 110 by 110 um core, which the power ring needs) and 1514 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. signoff's routed check found the block clean in the kit's DRC and LVS. OpenSTA gave a worst setup slack of 7.42 ns at tt and 7.06 ns at ss and a worst hold slack of 0.19 ns at tt and 0.30 ns at ss, at a 10 ns clock.
+The run of `make block block-tb block-sta` on commit fadebc2, with the LEF of SYNC3R_1 and its Liberty at tt and ss added to the committed views, gave an instance area of 900 um² (47 instances besides the fill cells, 7.4% of a 110 by 110 um core, which the power ring needs) and 1457 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. The testbench passed all eight codes. signoff's routed check found the block clean in the kit's DRC and LVS. OpenSTA gave a worst setup slack of 7.43 ns at tt and 7.07 ns at ss and a worst hold slack of 0.47 ns at tt and 0.77 ns at ss, at a 10 ns clock.
 
 ## Rule table
 
