@@ -89,8 +89,8 @@ warning, so the cells need no ``ff`` groups.
 Timing
 ------
 
-The figures below are read from the Liberty files of the runs L-tt and L-ss
-(section Runs). Delays are at an input slew of 0.174 ns and a load of
+The figures below are read from the Liberty files of the runs L-tt and L-ss,
+and those of SYNC3R_1 from the runs S-tt and S-ss (section Runs). Delays are at an input slew of 0.174 ns and a load of
 0.0234 pF, on the slowest side state. Setup, hold, recovery and removal are
 the entries at 0.0186 ns on both the constrained pin and CLK, and pulse widths
 are at 0.0186 ns. A negative setup or recovery means that the pin may still
@@ -102,61 +102,85 @@ move after the 50 % point of CLK.
    * - Figure
      - SYNC2R_1 tt
      - SYNC2R_1 ss
+     - SYNC3R_1 tt
+     - SYNC3R_1 ss
      - RSTSYNC_1 tt
      - RSTSYNC_1 ss
    * - CLK to output, rise (ns)
      - 0.488
      - 0.750
+     - 0.534
+     - 0.825
      - 0.488
      - 0.750
    * - CLK to output, fall (ns)
      - 0.369
      - 0.560
+     - 0.392
+     - 0.598
      -
      -
    * - RESET_B to output, fall (ns)
      - 0.370
      - 0.558
+     - 0.428
+     - 0.653
      - 0.370
      - 0.558
    * - Setup of D rising, D falling (ns)
      - -0.040, 0.003
      - -0.063, 0.009
+     - -0.066, -0.003
+     - -0.110, -0.002
      -
      -
    * - Hold of D rising, D falling (ns)
      - 0.050, 0.002
      - 0.083, -0.001
+     - 0.079, 0.009
+     - 0.133, 0.010
      -
      -
    * - Recovery of RESET_B (ns)
      - -0.110
      - -0.179
+     - -0.152
+     - -0.252
      - -0.110
      - -0.179
    * - Removal of RESET_B (ns)
      - 0.114
      - 0.186
+     - 0.159
+     - 0.266
      - 0.114
      - 0.186
    * - Shortest CLK high, CLK low (ns)
      - 0.133, 0.158
      - 0.220, 0.258
+     - 0.164, 0.208
+     - 0.283, 0.333
      - 0.133, 0.158
      - 0.220, 0.258
    * - Shortest RESET_B low (ns)
      - 0.158
      - 0.245
+     - 0.195
+     - 0.308
      - 0.158
      - 0.245
    * - Capacitance of CLK, D, RESET_B (fF)
      - 3.03, 5.52, 16.29
      - 2.92, 5.65, 16.05
+     - 3.03, 5.52, 23.88
+     - 2.92, 5.65, 23.59
      - 3.03, -, 16.75
      - 2.92, -, 16.51
    * - Leakage (pW)
      - 605
      - 3271
+     - 757
+     - 4089
      - 637
      - 3400
 
@@ -169,7 +193,7 @@ work there.
 What is judged, and by what
 ---------------------------
 
-signoff judges every figure of the two cells but four. Its logic check runs
+signoff judges every figure of the three cells but four. Its logic check runs
 the transistors against the Verilog model and the statetable. Its liberty
 check reads the files with OpenSTA and Yosys and compares pins, area, arcs and
 the ``specify`` blocks with the other views. Its arcs check simulates the
@@ -217,19 +241,25 @@ not within 20 % of a rail by then counts as a failure. A pulse width is judged
 at the first and the last stage, and both must end at the level that the
 pulse writes.
 
-In the runs L-tt and L-ss, the two synchronisers took 539 core-seconds at tt
-and 560 at ss, 1,099 in all against a budget of 1,500. The characteriser
-prints these figures for each cell when it ends.
+In the runs L-tt and L-ss, SYNC2R_1 and RSTSYNC_1 took 539 core-seconds at tt
+and 560 at ss, 1,099 in all against a budget of 1,500. In the runs S-tt and
+S-ss, which shared the machine with other jobs, SYNC3R_1 alone took 978
+core-seconds at tt and 1,010 at ss. The three synchronisers therefore take
+about 3,100 core-seconds, more than that budget. The characteriser prints
+these figures for each cell when it ends.
 
-Against two sg13g2_dfrbp_1
---------------------------
+Against kit flip-flops
+----------------------
 
-``python3 -m lullgate.char.compare`` puts each cell and two
-``sg13g2_dfrbp_1`` in series (the second taking the first's Q) into the same
-bench, with the kit's netlist from ``signoff extract`` and the same clock,
-slew (0.174 ns) and load (0.0234 pF). Energy is what VDD gives over two clock
-periods, less the standing current, halved to give one rising and one falling
-edge of CLK. With an idle clock, D and the stages stay. With data moving, D
+``python3 -m lullgate.char.compare`` puts each cell and a chain of kit
+flip-flops of the same depth, each taking the Q of the one before, into the
+same bench. SYNC2R_1 and RSTSYNC_1 are set against two ``sg13g2_dfrbp_1``, and
+SYNC3R_1 against three ``sg13g2_dfrbp_1`` and against three
+``sg13g2_dfrbpq_1``. Every chain uses the kit's netlist from ``signoff
+extract`` and the same clock, slew (0.174 ns) and load (0.0234 pF). Energy is
+what VDD gives over two clock periods, less the standing current, halved to
+give one rising and one falling edge of CLK. With an idle clock, D and the
+stages stay. With data moving, the stages start at alternating levels and D
 changes in each period, so that every stage and the output switch once for
 each pair of edges. Leakage is the mean over the input vectors of the mean
 over the states, as in Liberty's ``cell_leakage_power``. Area comes from the
@@ -316,10 +346,85 @@ Against the two kit flip-flops, each synchroniser takes 16 % less area,
 Its idle clock costs 9 % to 11 % more, and its clock-to-output delay is 1.4
 to 1.8 times that of the kit pair.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - SYNC3R_1
+     - 3 x sg13g2_dfrbp_1
+     - 3 x sg13g2_dfrbpq_1
+   * - Area (um2)
+     - C-tt
+     - 121.56
+     - 157.85
+     - 146.97
+   * - CLK to output, rise (ps)
+     - C-tt
+     - 534.4
+     - 284.8
+     - 258.5
+   * - CLK to output, fall (ps)
+     - C-tt
+     - 392.5
+     - 272.2
+     - 258.2
+   * - Energy per edge pair, idle clock (fJ)
+     - C-tt
+     - 64.63
+     - 65.40
+     - 65.38
+   * - Energy per edge pair, data moving (fJ)
+     - C-tt
+     - 139.75
+     - 181.78
+     - 171.87
+   * - Leakage (pW)
+     - C-tt
+     - 756.8
+     - 1378.4
+     - 1235.2
+   * - CLK to output, rise (ps)
+     - C-ss
+     - 824.9
+     - 422.3
+     - 381.6
+   * - CLK to output, fall (ps)
+     - C-ss
+     - 597.6
+     - 411.1
+     - 388.4
+   * - Energy per edge pair, idle clock (fJ)
+     - C-ss
+     - 52.05
+     - 52.22
+     - 52.20
+   * - Energy per edge pair, data moving (fJ)
+     - C-ss
+     - 112.93
+     - 146.27
+     - 138.41
+   * - Leakage (pW)
+     - C-ss
+     - 4089.0
+     - 7471.2
+     - 6818.1
+
+Against the three kit flip-flops, SYNC3R_1 takes 17 % (sg13g2_dfrbpq_1) and
+23 % (sg13g2_dfrbp_1) less area, 39 % to 45 % less leakage and 18 % to 23 %
+less energy when its data moves. Its idle clock costs within 1 % of the kit
+chains, and its clock-to-output delay is 1.4 to 2.2 times theirs.
+
+By the kit's LEF, SYNC2R_1 takes 0.91 of the area of two sg13g2_dfrbpq_1
+(88.91 against 97.98 um2), and SYNC3R_1 takes 0.83 of the area of three
+(121.56 against 146.97 um2). The third stage adds 32.66 um2, which is less
+than one sg13g2_dfrbpq_1 (48.99 um2).
+
 Runs
 ----
 
-Every run was made on the files of commit 3ac5193, with SYNC2R_1 and
+The runs L-tt and L-ss, and the first runs C-tt and C-ss, were made on the
+files of commit 3ac5193, with SYNC2R_1 and
 RSTSYNC_1 added to ``library.cells`` of the sign-off configuration, and with
 the netlists that ``signoff extract signoff/lullgate.toml NAME`` wrote for
 SYNC2R_1, RSTSYNC_1 and sg13g2_dfrbp_1.
@@ -337,3 +442,15 @@ SYNC2R_1, RSTSYNC_1 and sg13g2_dfrbp_1.
      - ``python3 -m lullgate.char.compare --corner tt``
    * - C-ss
      - ``python3 -m lullgate.char.compare --corner ss``
+   * - S-tt
+     - ``python3 -m lullgate.char --corner tt --cells SYNC3R_1 --out /tmp/i14/sync3_tt.lib``
+   * - S-ss
+     - ``python3 -m lullgate.char --corner ss --cells SYNC3R_1 --out /tmp/i14/sync3_ss.lib``
+
+The runs S-tt and S-ss were made on commit dedf118, which drew SYNC3R_1,
+with the netlist that ``signoff extract signoff/lullgate.toml SYNC3R_1``
+wrote. The runs C-tt and C-ss were made again on commit ed19734, with the
+netlists of SYNC2R_1, SYNC3R_1, RSTSYNC_1, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1
+from ``signoff extract`` and the LEF of every cell from ``build/lef``. Their
+figures for SYNC2R_1, RSTSYNC_1 and the two-flip-flop chains are the same as
+in the first runs.
