@@ -25,6 +25,7 @@ FUNCTIONS = {
               "The output inverter has two fingers.",
     "TH33_1": "Z rises when A, B and C are 1, falls when all three are 0, and holds otherwise.",
     "SYNC2R_1": "Q takes D two rising CLK edges later. RESET_B low clears both stages and Q at once, without a clock.",
+    "SYNC3R_1": "Q takes D three rising CLK edges later. RESET_B low clears all three stages and Q at once, without a clock.",
     "RSTSYNC_1": "RESET_B_SYNC falls with RESET_B and rises at the second rising CLK edge after RESET_B rises.",
 }
 
@@ -38,6 +39,8 @@ PIN_ROLES = {
     "TH22_2": {"Z": GATE_OUTPUT, "A": DATA_INPUT, "B": DATA_INPUT},
     "TH33_1": {"Z": GATE_OUTPUT, "A": DATA_INPUT, "B": DATA_INPUT, "C": DATA_INPUT},
     "SYNC2R_1": {"Q": "Stage 2, D as it was two rising CLK edges before", "CLK": "Clock, rising edge",
+                 "D": "Taken into stage 1 at the rising edge of CLK", "RESET_B": "Asynchronous clear, active low"},
+    "SYNC3R_1": {"Q": "Stage 3, D as it was three rising CLK edges before", "CLK": "Clock, rising edge",
                  "D": "Taken into stage 1 at the rising edge of CLK", "RESET_B": "Asynchronous clear, active low"},
     "RSTSYNC_1": {"RESET_B_SYNC": "Stage 2, the reset of the clock domain", "CLK": "Clock, rising edge",
                   "RESET_B": "Asynchronous clear, active low"},
