@@ -163,7 +163,7 @@ def test_assembled_cell_writes_its_liberty(name, tmp_path):
     liberty.write(tmp_path / "x.lib", "x", run.CORNERS["tt"], "test", [out])
     text = (tmp_path / "x.lib").read_text()
     assert "timing_type : rising_edge;" in text and "timing_type : clear;" in text
-    assert ("timing_type : setup_rising;" in text) == (name == "SYNC2R_1")
+    assert ("timing_type : setup_rising;" in text) == bool(seq.synchroniser(name).data)
     assert text.count("timing_type : min_pulse_width;") == 2
     assert "lu_table_template (constraint_template_2x2)" in text
 
