@@ -445,9 +445,9 @@ SYNC2R_1, RSTSYNC_1 and sg13g2_dfrbp_1.
    * - C-ss
      - ``python3 -m lullgate.char.compare --corner ss``
    * - S-tt
-     - ``python3 -m lullgate.char --corner tt --cells SYNC3R_1 --out /tmp/i14/sync3_tt.lib``
+     - ``python3 -m lullgate.char --corner tt --cells SYNC3R_1 --out FILE``, with FILE a Liberty of SYNC3R_1 alone outside the build
    * - S-ss
-     - ``python3 -m lullgate.char --corner ss --cells SYNC3R_1 --out /tmp/i14/sync3_ss.lib``
+     - ``python3 -m lullgate.char --corner ss --cells SYNC3R_1 --out FILE``, as S-tt
 
 The runs S-tt and S-ss were made on commit dedf118, which drew SYNC3R_1,
 with the netlist that ``signoff extract signoff/lullgate.toml SYNC3R_1``
