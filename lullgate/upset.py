@@ -69,7 +69,7 @@ def settings(path=table.DEFAULT_PATH):
 
 # Find the structure of a cell
 
-@dataclasses.dataclass(frozen=True)
+@dataclasses.dataclass(frozen=True, order=True)
 class Latch:
     """A stored node, the node that feeds it back, and the clock net whose high level closes the loop."""
     node: str
@@ -166,7 +166,7 @@ def find_latches(circuit, clocks):
 
 
 def schematic_path(cell):
-    if cell.startswith(kit.LIBRARY):
+    if cell.startswith("sg13g2_"):
         return kit.path("cdl")
     return ROOT / "cells" / cell / f"{cell}.spice"
 
