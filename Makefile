@@ -26,12 +26,12 @@ EMPTY :=
 COMMA := ,
 CELL_LIST := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(CELLS))
 
-.PHONY: all venv help table cells lef extract lib views pictures measure test unit signoff pending clean constraints compare
+.PHONY: all venv help table cells lef extract lib views pictures measure test unit signoff pending clean constraints compare study
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 # Stop at once, naming PDK_ROOT, when a goal needs the kit and it is not set
-KIT_GOALS := all measure extract lib views pictures test unit signoff constraints compare block block-tb block-sta \
+KIT_GOALS := all measure extract lib views pictures test unit signoff constraints compare study block block-tb block-sta \
 	deck-template-kit deck-state-node-kit kit-report build/extracted/% build/lib/% \
 	deck-lvs-qa deck-lvs-qa-kit lvs-qa-kit-report build/decks/lvs_qa/%
 ifeq ($(strip $(PDK_ROOT)),)
@@ -64,6 +64,7 @@ help:
 	@echo "make modelcheck           check every gate's Verilog model against its threshold definition"
 	@echo "make constraints          judge the synchronisers' setup, hold, recovery and removal"
 	@echo "make compare              compare the synchronisers with two sg13g2_dfrbp_1"
+	@echo "make study                run the full upset study of every cell and sg13g2_dfrbp_1 into doc/reports/"
 	@echo "make kit-report           run the template deck and the LVS-side QA on all kit cells into doc/reports/"
 	@echo "make deck-template        run the template deck on the own cells (gated)"
 	@echo "make deck-template-kit    run the template deck on seven kit cells (reported)"
@@ -77,8 +78,8 @@ help:
 	@echo "make block-sta            time the routed block's clock domain with OpenSTA at tt and ss"
 
 # Check the kit's files once before extraction and characterisation start
-.PHONY: kit-extract kit-char
-kit-extract kit-char: | $(SETUP)
+.PHONY: kit-extract kit-char kit-study
+kit-extract kit-char kit-study: | $(SETUP)
 	@$(PYTHON) -m lullgate.kit $(@:kit-%=%)
 
 # Rule table
@@ -132,6 +133,10 @@ build/extracted/sg13g2_dfrbp_1.spice: | kit-extract
 compare: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) build/extracted/sg13g2_dfrbp_1.spice | $(SETUP)
 	$(PYTHON) -m lullgate.char.compare --corner tt
 	$(PYTHON) -m lullgate.char.compare --corner ss
+
+# Full upset study, outside CI because it takes hours on eight cores
+study: $(EXTRACTED) build/extracted/sg13g2_dfrbp_1.spice | $(SETUP) kit-study
+	$(PYTHON) -m lullgate.upset --study --cells $(CELL_LIST),sg13g2_dfrbp_1 --corners tt,ss --report doc/reports/upset.txt
 
 # Copy the built views over the committed ones, then write the specify blocks and the datasheet from them
 views: lef lib

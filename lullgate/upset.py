@@ -519,6 +519,7 @@ class Runner:
     def __init__(self, cell, corner, rules, out, ngspice="ngspice"):
         self.cell, self.corner, self.rules, self.out, self.ngspice = cell, corner, rules, out, ngspice
         self.count = 0
+        self.caches = {}
 
     def folder(self, target):
         return self.out / self.cell.name / self.corner.name / re.sub(r"\W+", "_", f"{target.node} {target.state.label}")
@@ -535,7 +536,7 @@ class Runner:
         return cache[charge_fc]
 
     def critical(self, target, with_sweep):
-        cache = {}
+        cache = self.caches.setdefault((target.state.label, target.node, target.high), {})
         charge = bisect(lambda value: self.trial(target, cache, value), self.rules)
         swept = tuple((value, self.trial(target, cache, value)) for value in self.rules.sweep_fc) if with_sweep else None
         return Result(target, charge, swept)

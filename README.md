@@ -31,6 +31,7 @@ Other targets, each of which you can run alone once its inputs exist:
 | `make modelcheck` | Checks every gate's Verilog model against its threshold definition, from both held states |
 | `make constraints` | Judges the synchronisers' setup, hold, recovery and removal at the first stage |
 | `make compare` | Compares the synchronisers with two sg13g2_dfrbp_1 in one bench |
+| `make study` | Strikes every internal and state-holding net of every cell and of sg13g2_dfrbp_1 from every stable state at tt and ss, and writes `doc/reports/upset.txt` (hours on eight cores, outside CI) |
 | `make kit-report` | Runs the template deck and the LVS-side QA on all 84 kit cells into `doc/reports/` |
 
 ## Outputs
