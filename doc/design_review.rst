@@ -373,7 +373,8 @@ raised five more cases (S1 to S5). They were found by reading the
 architecture. Only S2 concerns a part that exists, so it is the only case that
 has been simulated: ``studies/review_s2_strike.py`` struck ZB of the extracted
 TH23_1, and its output is committed as ``doc/reports/review-s2-strike.txt``.
-The case held, and the rule stands. S3 was fixed in the block's sources when
+The case held, and the rule stands. The upset bench now applies it to every
+cell. S3 was fixed in the block's sources when
 the block was built, and S5 when TH22_1 was drawn. For S1 and S4 the part is not
 built, so the rule was added to the description of that part and a row of
 ``signoff/pending`` holds the case until its test exists. The Run column names
@@ -412,8 +413,11 @@ that test or the pending key.
        critical charge over all such states.
      - Held on TH23_1: ZB struck toward 0 needs 16.0 fC with A = B = C = 0 and
        7.0 fC with A = 1, B = C = 0 at tt (12.5 and 6.1 fC at ss), each
-       bracketed by the coarse sweep. The upset bench that applies the rule is
-       not built (``project:review:S2``).
+       bracketed by the coarse sweep. Covered by the upset bench of
+       ``signoff run``, which applies the rule to every cell at tt and ss and
+       finds the same 7.0 fC for ZB of TH23_1 at tt. ``tests/test_upset.py``
+       strikes that node again at 0.9 and 1.1 times its figure with a 1 ps
+       step.
    * - S3
      - Block acknowledge path
      - SYNC2R_1 resets to Q = 0, which through the inverted acknowledge tells
