@@ -278,7 +278,7 @@ def latch_states(cell):
         for before, after in itertools.product(itertools.product((0, 1), repeat=len(data)), repeat=2):
             waves = [("RESET_B", ((0.0, 0), (RELEASE_PS, 1))), ("CLK", clock_wave(edges, final))]
             waves += [(pin, ((0.0, first), (switch, second))) for pin, first, second in zip(data, before, after)]
-            label = " ".join([f"CLK={final} after {edges} edges"] +
+            label = " ".join([f"CLK={final} after {edges} edge{'s' * (edges != 1)}"] +
                              [f"{pin}={first}>{second}" for pin, first, second in zip(data, before, after)])
             states.append(State(label, tuple(waves), switch + STRIKE_AFTER_PS - SWITCH_AFTER_PS))
     return states
