@@ -100,6 +100,27 @@ A keeper ratio is the keeper's W/L over the effective W/L of the weakest conduct
 
 The search raises the NMOS keeper, then the PMOS keeper, tries the corners in the order tt, ss, ff, fs and sf at each multiple, and stops at the first run that fails. The bench prints that multiple and corner as figures (for the PMOS keeper of TH23_1, `th23_1_keeper_p_first_failing_multiple = 16` and `th23_1_keeper_p_fails_at_ss = 16`). A gate takes 27 or 28 runs, so a call of the bench makes 165 runs in about 110 core-seconds. signoff calls it once at each of its two corners. Every NMOS keeper fails at twice its bound at tt. Every PMOS keeper still works at 8 times its bound and first fails at 16 times, so the PMOS bound is looser than it needs to be and those six rows stay open in `signoff/pending`.
 
+## Upset
+
+The upset bench (`lullgate.upset`) finds the critical charge of every state-holding node of each cell in its extracted netlist. A double-exponential current pulse of the rule table's shape is injected into the node as an ngspice EXP current source. A high node is discharged, as an NMOS drain strike does, and a low node is charged, as a PMOS drain strike does. A strike upsets the cell when an output crosses VDD/2, or when a held node is on the other side of VDD/2 2 ns after the pulse starts. The critical charge is bisected on a logarithmic scale within the rule table's range, and a coarse sweep must bracket it. A node that the largest charge does not upset is reported as "> 100 fC", and one that the smallest upsets as "< 0.1 fC".
+
+A node is struck only in the states where nothing but its keeper holds it, because a driven node needs far more charge (ZB of TH23_1 needs 16.0 fC with A = B = C = 0 and 7.0 fC with A = 1 at tt). For a gate these are the input vectors at which neither the set nor the reset network conducts, each with Z high and with Z low, and ZB and Z are struck in each. The vectors are taken from the gate's threshold definition and checked against the networks of its schematic. For a synchroniser the bench finds each latch in the schematic as a node that a clocked NMOS stack feeds back from one other net, and strikes both nodes of the latch only while it is closed. It reaches those states by releasing reset, giving up to one rising edge of CLK more than the stages, and changing D after the last edge. Each state is first simulated without a strike, and the levels of that run set the direction of every strike. A new synchroniser therefore needs only its entry in the bench's cell list and its spec row.
+
+signoff calls the bench once at each corner, and each cell has a spec row that holds its least figure to `qcrit_target_fc`. The sweep runs on the weakest node of each cell, and a disagreement makes the bench exit 2. A call takes about 1,350 core-seconds, so the bench adds about 2,700 core-seconds to `signoff run`. The figures below come from `signoff run signoff/lullgate.toml --only spec`. Every least figure is ZB discharged in a gate and a2 discharged with CLK high in a synchroniser.
+
+| Cell | tt (fC) | ss (fC) | Weakest state |
+|---|---|---|---|
+| TH23_1 | 7.01 | 6.04 | A = 1, B = C = 0, Z = 0 |
+| TH34W2_1 | 7.81 | 6.73 | A = 1, B = C = D = 0, Z = 0 |
+| TH22R_1 | 6.55 | 5.65 | A = 0, B = 1, RESET_B = 1, Z = 0 |
+| TH22_1 | 6.21 | 5.28 | A = 0, B = 1, Z = 0 |
+| TH22_2 | 7.60 | 6.46 | A = 0, B = 1, Z = 0 |
+| TH33_1 | 6.55 | 5.65 | A = B = 0, C = 1, Z = 0 |
+| SYNC2R_1 | 10.65 | 8.35 | stage 2 master holding 1, D = 0 |
+| RSTSYNC_1 | 10.65 | 8.35 | stage 2 master holding 1 |
+
+`make study` strikes every internal and state-holding net of every cell and of sg13g2_dfrbp_1 from every stable state, with the sweep on each, at tt and ss. It writes `doc/reports/upset.txt` and prints the nodes under the target as misses. It is run outside CI. On TH23_1 at tt it strikes 77 node-states in 512 core-seconds, and the whole study needs about 54,000 core-seconds.
+
 ## Decks
 
 The decks add the checks that the kit does not make. Each reads a library (own or kit), writes a plain-text report under `build/decks/DECK/` and exits 0 when clean, 1 on a violation and 2 when it cannot run. The template deck's report gives a table for each cell with every measured figure beside the template's, including the track of each pin and the Metal1 to spare around its Via1 landing.
@@ -186,4 +207,4 @@ On the IHP SG13G2 kit of this machine the measurement reads all 84 cells. Every 
 
 ## What is not built yet
 
-TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The kit run of the abutment deck, the upset bench and study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the six contention rows of the PMOS keepers that stay open.
+TH23_1, TH34W2_1, TH22R_1, TH22_1, TH22_2, TH33_1, SYNC2R_1 and RSTSYNC_1 are drawn, characterised at tt and ss and placed in the routed block. SYNC3R_1 and TH23S_1 are not drawn yet, so the block takes stand-ins for them. The kit run of the abutment deck, the full upset study, the ff corner and the studies of the next release are not built yet either. Each of them has a row in `signoff/pending` with its reason, as do the six contention rows of the PMOS keepers that stay open.
