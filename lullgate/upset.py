@@ -10,7 +10,6 @@ import re
 import resource
 import shlex
 import sys
-import time
 
 from lullgate import cli, contention, kit, library, spice, table, threshold
 
@@ -320,6 +319,8 @@ def deck(cell, corner, state, rules, probed, strike=None):
     title, pulse = "settling", ""
     if strike:
         node, charge_fc, sign = strike
+
+        # Scale the peak by the two time constants: with both delays equal, EXP carries peak times (fall - rise)
         peak = charge_fc * 1e-15 / ((rules.fall_ps - rules.rise_ps) * 1e-12)
         ends = f"0 {node}" if sign > 0 else f"{node} 0"
         title = f"{node} {'charged' if sign > 0 else 'discharged'} by {charge_fc:.4g} fC"
