@@ -717,6 +717,14 @@ def write_report(path, every, missed, rules, spent, argv):
              f"# about {spent:.0f} core-s",
              "corner cell            state                              node    strike     critical charge     cross-check"]
     lines += [f"{corner:6s} {row(result)}" for corner, result in every]
+
+    # List the least figure of each cell at each corner
+    for corner in dict.fromkeys(corner for corner, _ in every):
+        for cell in dict.fromkeys(result.target.cell for _, result in every):
+            weakest = least([result for name, result in every if name == corner and result.target.cell == cell])
+            if weakest:
+                lines.append(f"least {corner} {cell} {weakest.charge.value:.2f} fC ({weakest.charge.text} at "
+                             f"{weakest.target.node} {weakest.direction}, {weakest.target.state.label})")
     lines.append(f"# {len(missed)} nodes under qcrit_target_fc ({rules.target_fc:g} fC)")
     lines += [f"miss {corner:6s} {row(result)}" for corner, result in missed]
     path.parent.mkdir(parents=True, exist_ok=True)
