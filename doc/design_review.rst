@@ -65,8 +65,9 @@ Findings R1 to R13
        ``make study`` at review and before a release, and its report is
        committed (section Upset study).
      - Stage times in core-seconds printed by ``.ci/run``. The signoff bench
-       (``project:bench:upset``). The committed report of the full study
-       (``project:study:upset-full``).
+       took 1,356 core-s at tt and 1,336 at ss in ``signoff run --only spec``,
+       a sweep cross-check on the weakest node of each cell. The committed
+       report of the full study (``project:study:upset-full``).
    * - R4
      - A sweep from 0.5 to 50 fC cannot bracket ZB of TH34W2 struck from
        A = B = C = D = 1 at tt (about 57 fC), so the agreement rule reported
@@ -78,8 +79,10 @@ Findings R1 to R13
        it lies between the largest sweep charge with no upset and the smallest
        with one, and one side may be open only at an end of the range
        (section Upset study).
-     - Unit cases of the upset code for both nodes
-       (``project:test:upset-range``).
+     - Unit cases of the upset code for both nodes in ``tests/test_upset.py``.
+       ZB of the extracted TH34W2_1 from A = B = C = D = 1 at tt needs 41.6
+       to 42.2 fC, because Z dips through VDD/2 before ZB is upset. Node y2 of
+       RSTSYNC_1, holding 1 and charged, is reported as "> 100 fC".
    * - R5
      - Characterisation was budgeted at 100 runs of one second a cell, but a
        TH23 table row takes 7 to 14 s. Synchroniser constraints on the kit's
