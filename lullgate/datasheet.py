@@ -4,6 +4,7 @@ import collections
 import dataclasses
 import os
 import pathlib
+import re
 
 from lullgate import cli, kit, specify
 
@@ -14,6 +15,8 @@ EDGES = ("rise", "fall")
 CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
+UPSET_REPORT = "doc/reports/upset-bench.txt"
+LEAST = re.compile(r"^least (\S+) (\S+) ([0-9.]+) fC ")
 
 FUNCTIONS = {
     "TH23_1": "Z rises when at least two of A, B and C are 1, falls when all three are 0, and holds otherwise.",
@@ -92,6 +95,26 @@ def read(path):
     # Read energy in the library's capacitance unit times its voltage unit squared
     return Library(shown, group, specify.NS_PER_UNIT[attributes["time_unit"]], capacitance,
                    capacitance * volts ** 2, POWER_PW[attributes["leakage_power_unit"]], vdd)
+
+
+def read_upset(path):
+    """{cell: {corner: least critical charge in fC}} from the least lines of an upset report."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing; python3 -m lullgate.upset --report writes it")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = LEAST.match(line)
+        if match:
+            corner, cell, value = match.groups()
+            found.setdefault(cell, {})[corner] = float(value)
+    if not found:
+        raise DatasheetError(f"{path}: no line of least critical charge")
+    return found
+
+
+def charge_words(charges, name):
+    return [f"{charges[name][corner]:.2f}" if corner in charges.get(name, {}) else "not run" for corner in CORNERS]
 
 
 # Read tables
@@ -270,11 +293,12 @@ def compare(own):
     return found
 
 
-def write(own, reference, point, generator, pictures, picture_command):
+def write(own, reference, point, generator, pictures, picture_command, charges, upset_path):
     """The datasheet text.
 
     own maps a corner to (Library, {cell: figures}), reference a corner to (Library, {kit cell: figures}),
-    and pictures a cell to the path of its picture, relative to the datasheet.
+    pictures a cell to the path of its picture, relative to the datasheet, and charges a cell to its least
+    critical charge at each corner.
     """
     cells = compare(own)
     tt, ss = own["tt"][0], own["ss"][0]
@@ -295,19 +319,25 @@ def write(own, reference, point, generator, pictures, picture_command):
              f"{load_pf * ss.vdd ** 2 * 1000:.1f} fJ at ss for {load_pf:g} pF), and a falling output draws nothing more.", "",
              "Each picture is drawn from the cell's built GDS (`build/gds/CELL.gds`) with the layer colours of the "
              f"kit's KLayout layer properties. `make pictures` writes them with `{picture_command}`.", "",
+             "The critical charge of a cell is the least charge of a strike that upsets it, over its state-holding "
+             "nodes in the states where only a keeper or a closed latch holds them. It is read from "
+             f"`{upset_path}`, which the upset bench wrote from the netlists of `signoff extract`.", "",
              "## Cells", "",
-             row(["Cell", "Area (um2)", "Leakage at tt (pW)", "Leakage at ss (pW)"]), row(["---"] * 4)]
+             row(["Cell", "Area (um2)", "Leakage at tt (pW)", "Leakage at ss (pW)", "Critical charge at tt (fC)",
+                  "Critical charge at ss (fC)"]), row(["---"] * 6)]
     for name, by_corner in cells.items():
         lines.append(row([name, f"{by_corner['tt']['area']:.2f}", f"{by_corner['tt']['leakage']:.0f}",
-                          f"{by_corner['ss']['leakage']:.0f}"]))
+                          f"{by_corner['ss']['leakage']:.0f}"] + charge_words(charges, name)))
 
     # Compare with kit cells
     lines += ["", "The kit's cells for comparison are read from the kit's own Liberty files "
               f"(`{reference['tt'][0].path}` and `{reference['ss'][0].path}`), which come from the kit's "
               "characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell, "
-              "at the same point as the lullgate figures.", "",
+              "at the same point as the lullgate figures. The critical charge of a kit cell comes from the same "
+              "upset bench, and only the cells that it struck have one.", "",
               row(["Kit cell", "Area (um2)", "Leakage at tt (pW)", "Leakage at ss (pW)", "Worst rise at tt (ns)",
-                   "Worst fall at tt (ns)", "Worst rise at ss (ns)", "Worst fall at ss (ns)"]), row(["---"] * 8)]
+                   "Worst fall at tt (ns)", "Worst rise at ss (ns)", "Worst fall at ss (ns)",
+                   "Critical charge at tt (fC)", "Critical charge at ss (fC)"]), row(["---"] * 10)]
     for name in KIT_CELLS:
         words = [name, f"{reference['tt'][1][name]['area']:.2f}"]
         words += [f"{reference[corner][1][name]['leakage']:.0f}" for corner in CORNERS]
@@ -316,7 +346,7 @@ def write(own, reference, point, generator, pictures, picture_command):
             for edge in EDGES:
                 worst = [edges[edge]["delay"] for edges in arcs if edge in edges]
                 words.append(number(max(worst) if worst else None, 3))
-        lines.append(row(words))
+        lines.append(row(words + charge_words(charges, name)))
 
     # Describe each cell
     for name, by_corner in cells.items():
@@ -366,6 +396,7 @@ def main(argv=None):
     parser.add_argument("--ss", default="lib/lullgate_ss_1p08V_125C.lib")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--pictures", default="doc/cells", help="folder of the cell pictures that make pictures writes")
+    parser.add_argument("--upset", default=UPSET_REPORT, help="upset report with the least critical charge of each cell")
     arguments = parser.parse_args(argv)
     point = Point()
 
@@ -399,7 +430,10 @@ def main(argv=None):
     generator = f"python3 -m lullgate.datasheet --tt {arguments.tt} --ss {arguments.ss} --out {arguments.out}"
     if arguments.pictures != "doc/cells":
         generator += f" --pictures {arguments.pictures}"
-    text = write(own, reference, point, generator, pictures, picture_command)
+    if arguments.upset != UPSET_REPORT:
+        generator += f" --upset {arguments.upset}"
+    charges = read_upset(arguments.upset)
+    text = write(own, reference, point, generator, pictures, picture_command, charges, arguments.upset)
     out.write_text(text)
     cli.progress("datasheet", f"wrote {out}")
     return cli.CLEAN

@@ -143,3 +143,37 @@ def test_committed_datasheet_is_current(tmp_path):
     result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "doc/datasheet.md").read_text() == (ROOT / "doc/datasheet.md").read_text()
+
+
+# Read the critical charge of the upset report
+
+UPSET_CASE = ROOT / "tests/cases/upset_case.txt"
+
+
+def test_upset_report_gives_each_cell_at_each_corner():
+    charges = datasheet.read_upset(UPSET_CASE)
+    assert charges["TH22_1"] == {"tt": 6.21, "ss": 5.28}
+    assert charges["RSTSYNC_1"] == {"tt": 10.65, "ss": 100.0}
+    assert datasheet.charge_words(charges, "sg13g2_dfrbp_1") == ["12.50", "not run"]
+    assert datasheet.charge_words(charges, "sg13g2_inv_1") == ["not run", "not run"]
+
+
+def test_upset_report_without_least_lines_fails(tmp_path):
+    path = tmp_path / "upset.txt"
+    path.write_text("\n".join(UPSET_CASE.read_text().splitlines()[:3]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="no line of least critical charge"):
+        datasheet.read_upset(path)
+
+
+def test_missing_upset_report_exits_2(tmp_path):
+    result = run(tmp_path, extra=("--upset", str(tmp_path / "none.txt")))
+    assert result.returncode == 2
+    assert "none.txt: missing" in result.stderr
+
+
+def test_datasheet_shows_the_critical_charge(tmp_path):
+    result = run(tmp_path, extra=("--upset", str(UPSET_CASE)))
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "| TH22_1 | " in text and " | 6.21 | 5.28 |" in text
+    assert " | 12.50 | not run |" in text
