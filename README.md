@@ -104,9 +104,9 @@ The search raises the NMOS keeper, then the PMOS keeper, tries the corners in th
 
 The upset bench (`lullgate.upset`) finds the critical charge of every state-holding node of each cell in its extracted netlist. A double-exponential current pulse of the rule table's shape is injected into the node as an ngspice EXP current source. A high node is discharged, as an NMOS drain strike does, and a low node is charged, as a PMOS drain strike does. A strike upsets the cell when an output crosses VDD/2, or when a held node is on the other side of VDD/2 2 ns after the pulse starts. The critical charge is bisected on a logarithmic scale within the rule table's range, and a coarse sweep must bracket it. A node that the largest charge does not upset is reported as "> 100 fC", and one that the smallest upsets as "< 0.1 fC".
 
-A node is struck only in the states where nothing but its keeper holds it, because a driven node needs far more charge (ZB of TH23_1 needs 16.0 fC with A = B = C = 0 and 7.0 fC with A = 1 at tt). For a gate these are the input vectors at which neither the set nor the reset network conducts, each with Z high and with Z low, and ZB and Z are struck in each. The vectors are taken from the gate's threshold definition and checked against the networks of its schematic. For a synchroniser the bench finds each latch in the schematic as a node that a clocked NMOS stack feeds back from one other net, and strikes both nodes of the latch only while it is closed. It reaches those states by releasing reset, giving up to one rising edge of CLK more than the stages, and changing D after the last edge. Each state is first simulated without a strike, and the levels of that run set the direction of every strike. A new synchroniser therefore needs only its entry in the bench's cell list and its spec row.
+A node is struck only in the states where nothing but its keeper or its closed latch holds it, because a driven node needs far more charge (ZB of TH23_1 needs 16.0 fC with A = B = C = 0 and 7.0 fC with A = 1 at tt). For a gate these are the input vectors at which neither the set nor the reset network conducts, each with Z high and with Z low, and ZB and Z are struck in each. The vectors are taken from the gate's threshold definition and checked against the networks of its schematic. For a synchroniser the bench finds each latch in the schematic as a node that a clocked NMOS stack feeds back from one other net, and strikes both nodes of the latch only while it is closed. It reaches those states by releasing reset, giving up to one rising edge of CLK more than the stages, and changing D after the last edge. Each state is first simulated without a strike, and the levels of that run set the direction of every strike. A new synchroniser therefore needs only its entry in the bench's cell list and its spec row.
 
-signoff calls the bench once at each corner, and each cell has a spec row that holds its least figure to `qcrit_target_fc`. The sweep runs on the weakest node of each cell, and a disagreement makes the bench exit 2. A call takes about 1,350 core-seconds, so the bench adds about 2,700 core-seconds to `signoff run`. The figures below come from `signoff run signoff/lullgate.toml --only spec`. Every least figure is ZB discharged in a gate and a2 discharged with CLK high in a synchroniser.
+signoff calls the bench once at each corner, and each cell has a spec row that holds its least figure to `qcrit_target_fc`. The sweep runs on the weakest node of each cell, and a disagreement makes the bench exit 2. A call takes about 1,350 core-seconds, so the bench adds about 2,700 core-seconds to `signoff run`. The figures below come from `signoff run signoff/lullgate.toml --only spec`, and those of the kit cell from the report named below. Every least figure of the own cells is ZB discharged in a gate and a2 discharged with CLK high in a synchroniser. The same bench was run on the own cells and on sg13g2_dfrbp_1 with `--report doc/reports/upset-bench.txt` (3,084 core-seconds), and the datasheet takes its critical-charge columns from that committed report.
 
 | Cell | tt (fC) | ss (fC) | Weakest state |
 |---|---|---|---|
@@ -118,6 +118,7 @@ signoff calls the bench once at each corner, and each cell has a spec row that h
 | TH33_1 | 6.55 | 5.65 | A = B = 0, C = 1, Z = 0 |
 | SYNC2R_1 | 10.65 | 8.35 | stage 2 master holding 1, D = 0 |
 | RSTSYNC_1 | 10.65 | 8.35 | stage 2 master holding 1 |
+| sg13g2_dfrbp_1 (kit) | 9.96 | 7.91 | net6 high with CLK high at tt, net2 low with CLK low at ss |
 
 `make study` strikes every internal and state-holding net of every cell and of sg13g2_dfrbp_1 from every stable state, with the sweep on each, at tt and ss. It writes `doc/reports/upset.txt` and prints the nodes under the target as misses. It is run outside CI. On TH23_1 at tt it strikes 77 node-states in 512 core-seconds, and the whole study needs about 54,000 core-seconds.
 
