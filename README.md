@@ -106,7 +106,7 @@ The upset bench (`lullgate.upset`) finds the critical charge of every state-hold
 
 A node is struck only in the states where nothing but its keeper or its closed latch holds it, because a driven node needs far more charge (ZB of TH23_1 needs 16.0 fC with A = B = C = 0 and 7.0 fC with A = 1 at tt). For a gate these are the input vectors at which neither the set nor the reset network conducts, each with Z high and with Z low, and ZB and Z are struck in each. The vectors are taken from the gate's threshold definition and checked against the networks of its schematic. For a synchroniser the bench finds each latch in the schematic as a node that a clocked NMOS stack feeds back from one other net, and strikes both nodes of the latch only while it is closed. It reaches those states by releasing reset, giving up to one rising edge of CLK more than the stages, and changing D after the last edge. Each state is first simulated without a strike, and the levels of that run set the direction of every strike. A new synchroniser therefore needs only its entry in the bench's cell list and its spec row.
 
-signoff calls the bench once at each corner, and each cell has a spec row that holds its least figure to `qcrit_target_fc`. The sweep runs on the weakest node of each cell, and a disagreement makes the bench exit 2. A call takes about 1,350 core-seconds, so the bench adds about 2,700 core-seconds to `signoff run`. The figures below come from `signoff run signoff/lullgate.toml --only spec`, and those of the kit cell from the report named below. Every least figure of the own cells is ZB discharged in a gate and a2 discharged with CLK high in a synchroniser. The same bench was run on the own cells and on sg13g2_dfrbp_1 with `--report doc/reports/upset-bench.txt` (3,084 core-seconds), and the datasheet takes its critical-charge columns from that committed report.
+signoff calls the bench once at each corner, and each cell has a spec row that holds its least figure to `qcrit_target_fc`. The sweep runs on the weakest node of each cell, and a disagreement makes the bench exit 2. A call took 1,336 to 1,444 core-seconds in two runs, so the bench adds up to about 2,900 core-seconds to `signoff run`. The figures below come from `signoff run signoff/lullgate.toml --only spec`, and those of the kit cell from the report named below. Every least figure of the own cells is ZB discharged in a gate and a2 discharged with CLK high in a synchroniser. The same bench was run on the own cells and on sg13g2_dfrbp_1 with `--report doc/reports/upset-bench.txt` (3,084 core-seconds), and the datasheet takes its critical-charge columns from that committed report.
 
 | Cell | tt (fC) | ss (fC) | Weakest state |
 |---|---|---|---|
