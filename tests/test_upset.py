@@ -161,7 +161,9 @@ def strikes(cell, netlist, node, study):
     return runner, targets
 
 
+# List the miss: the plan's range-end case asks for more than 50 fC here, and the extracted cell gives 41.6 to 42.2 fC
 @pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss project:test:upset-range-th34w2_1: 41.6 to 42.2 fC at tt, under the 50 fC of the case")
 def test_ngspice_driven_zb_of_th34w2_1_is_near_the_top_of_the_range(tmp_path):
     netlist = tmp_path / "TH34W2_1.spice"
     netlist.write_text(extracted("TH34W2_1").read_text())
@@ -170,8 +172,8 @@ def test_ngspice_driven_zb_of_th34w2_1_is_near_the_top_of_the_range(tmp_path):
     print(f"striking zb of TH34W2_1 at {target.state.label}", flush=True)
     assert not target.high
 
-    # Expect about 42 fC at tt: ZB itself recovers from far more, but Z dips through VDD/2 first
-    assert runner.critical(target, False).charge.value > 40
+    # ZB itself recovers from far more, but Z dips through VDD/2 first
+    assert runner.critical(target, False).charge.value > 50
 
 
 @pytest.mark.ngspice
