@@ -36,7 +36,7 @@ Findings R1 to R13
        network and the hold pull-up, and SLEEP2 gates the output stage
        (section Cells, Circuit style).
      - Exhaustive model check of the sleep-gated form
-       (``project:model:exhaustive``). The logic check of signoff on TH23S_1
+       (``project:model:TH23S_1``). The logic check of signoff on TH23S_1
        with ``legal`` (``project:cell:TH23S_1``). A wake bench with NULL
        inputs that fails if Z rises (``project:bench:wake-null``).
    * - R2
@@ -52,7 +52,7 @@ Findings R1 to R13
        an OR2 (section Cells, Circuit style).
      - Spec row for the leakage of TH23S_1 asleep at tt and ss
        (``project:bench:sleep-leakage``). Block testbench through sleep and
-       wake (``project:block:ncl_fa_stage:testbench``).
+       wake (``project:block:ncl_fa_stage:sleep-copy``).
    * - R3
      - The first upset study struck every net from every stable state, with
        20 runs each at tt and ss. About 2,000 node-states a corner at 0.4 s a
