@@ -105,3 +105,22 @@ def write_text(path, text):
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text, encoding="utf-8")
     os.replace(partial, path)
+
+
+def read_nodes(folder, name):
+    """The nodes file of a cell: its path, its data and the point of each node in um."""
+    path = pathlib.Path(folder) / f"{name}.nodes.yaml"
+    data = table.read_yaml(path)
+    if not isinstance(data, dict) or not isinstance(data.get("nodes"), dict):
+        raise DeckError(f"{path}: nodes: missing or not a mapping")
+    if data.get("cell") != name:
+        raise DeckError(f"{path}: cell: {data.get('cell')!r}, expected {name}")
+    nodes = {}
+    for net, entry in data["nodes"].items():
+        point = entry.get("at_um") if isinstance(entry, dict) else None
+        if (not isinstance(point, list) or len(point) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in point)):
+            raise DeckError(f"{path}: nodes.{net}.at_um: {point!r} is not a point [x, y]")
+        nodes[str(net)] = tuple(float(v) for v in point)
+    return path, data, nodes
+

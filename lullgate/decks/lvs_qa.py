@@ -332,17 +332,7 @@ def match_nets(netlist, database):
 # Name the nets of a cell
 
 def read_nodes(folder, name):
-    path = pathlib.Path(folder) / f"{name}.nodes.yaml"
-    data = table.read_yaml(path)
-    if not isinstance(data, dict) or not isinstance(data.get("nodes"), dict) or data.get("cell") != name:
-        raise DeckError(f"{path}: not a nodes file of {name}")
-    nodes = {}
-    for net, entry in data["nodes"].items():
-        point = entry.get("at_um") if isinstance(entry, dict) else None
-        if (not isinstance(point, list) or len(point) != 2
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in point)):
-            raise DeckError(f"{path}: nodes.{net}.at_um: {point!r} is not a point [x, y]")
-        nodes[str(net)] = tuple(float(v) for v in point)
+    path, _, nodes = common.read_nodes(folder, name)
     return path, nodes
 
 

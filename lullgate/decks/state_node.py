@@ -19,21 +19,7 @@ def progress(message):
 # Read the nodes file of a cell
 
 def read_nodes(folder, name, declared):
-    path = pathlib.Path(folder) / f"{name}.nodes.yaml"
-    data = table.read_yaml(path)
-    if not isinstance(data, dict) or not isinstance(data.get("nodes"), dict):
-        raise DeckError(f"{path}: nodes: missing or not a mapping")
-    if data.get("cell") != name:
-        raise DeckError(f"{path}: cell: {data.get('cell')!r}, expected {name}")
-
-    # Take each node's point
-    nodes = {}
-    for net, entry in data["nodes"].items():
-        point = entry.get("at_um") if isinstance(entry, dict) else None
-        if (not isinstance(point, list) or len(point) != 2
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in point)):
-            raise DeckError(f"{path}: nodes.{net}.at_um: {point!r} is not a point [x, y]")
-        nodes[str(net)] = tuple(float(v) for v in point)
+    path, data, nodes = common.read_nodes(folder, name)
 
     # Refuse a file written from another table
     written = data.get("critical_pairs")
