@@ -77,10 +77,10 @@ def test_first_missing_file_is_named(tmp_path, monkeypatch):
 
 
 def test_show_writes_the_variable(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk/")
-    assert kit.show("/opt/pdk/ihp-sg13g2/x.gds") == "$PDK_ROOT/ihp-sg13g2/x.gds"
-    assert kit.show("/opt/pdk") == "$PDK_ROOT"
-    assert kit.show("/opt/pdkx/y.gds") == "/opt/pdkx/y.gds"
+    monkeypatch.setenv("PDK_ROOT", "/srv/kits/")
+    assert kit.show("/srv/kits/ihp-sg13g2/x.gds") == "$PDK_ROOT/ihp-sg13g2/x.gds"
+    assert kit.show("/srv/kits") == "$PDK_ROOT"
+    assert kit.show("/srv/kitsx/y.gds") == "/srv/kitsx/y.gds"
 
 
 # ngspice set-up
