@@ -8,28 +8,31 @@ Delays, output slews and energies are read at one point of the tables, an input 
 
 The energy of an arc is the entry of the output's `internal_power` table for the arc's input, read at the same point and converted from pJ to fJ. The characteriser writes one such table for each input, the mean over the side states. It holds the energy that the cell draws from VDD during the transition, less the leakage over the same time, and it does not include the load. A rising output draws a further C·VDD² from VDD to charge the load (33.7 fJ at tt and 27.3 fJ at ss for 0.0234 pF), and a falling output draws nothing more.
 
-Each picture is drawn from the cell's built GDS (`build/gds/CELL.gds`) with the layer colours of the kit's KLayout layer properties. `make pictures` writes them with `python3 -m lullgate.pictures --gds build/gds/TH23_1.gds build/gds/TH34W2_1.gds build/gds/TH22R_1.gds build/gds/TH22_1.gds build/gds/TH22_2.gds build/gds/TH33_1.gds build/gds/SYNC2R_1.gds build/gds/RSTSYNC_1.gds --out doc/cells`.
+Each picture is drawn from the cell's built GDS (`build/gds/CELL.gds`) with the layer colours of the kit's KLayout layer properties. `make pictures` writes them with `python3 -m lullgate.pictures --gds build/gds/TH23_1.gds build/gds/TH34W2_1.gds build/gds/TH22R_1.gds build/gds/TH22_1.gds build/gds/TH22_2.gds build/gds/TH33_1.gds build/gds/SYNC2R_1.gds build/gds/SYNC3R_1.gds build/gds/RSTSYNC_1.gds --out doc/cells`.
+
+The critical charge of a cell is the least charge of a strike that upsets it, over its state-holding nodes in the states where only a keeper or a closed latch holds them. It is read from `doc/reports/upset-bench.txt`, which the upset bench wrote from the netlists of `signoff extract`.
 
 ## Cells
 
-| Cell | Area (um2) | Leakage at tt (pW) | Leakage at ss (pW) |
-| --- | --- | --- | --- |
-| TH23_1 | 21.77 | 296 | 1000 |
-| TH34W2_1 | 27.22 | 377 | 980 |
-| TH22R_1 | 21.77 | 317 | 1318 |
-| TH22_1 | 14.52 | 274 | 1057 |
-| TH22_2 | 16.33 | 332 | 1360 |
-| TH33_1 | 18.14 | 337 | 1038 |
-| SYNC2R_1 | 88.91 | 632 | 3511 |
-| RSTSYNC_1 | 88.91 | 661 | 3643 |
+| Cell | Area (um2) | Leakage at tt (pW) | Leakage at ss (pW) | Critical charge at tt (fC) | Critical charge at ss (fC) |
+| --- | --- | --- | --- | --- | --- |
+| TH23_1 | 21.77 | 296 | 1000 | 7.01 | 6.04 |
+| TH34W2_1 | 27.22 | 377 | 980 | 7.81 | 6.73 |
+| TH22R_1 | 21.77 | 317 | 1318 | 6.55 | 5.65 |
+| TH22_1 | 14.52 | 274 | 1057 | 6.21 | 5.28 |
+| TH22_2 | 16.33 | 332 | 1360 | 7.60 | 6.46 |
+| TH33_1 | 18.14 | 337 | 1038 | 6.55 | 5.65 |
+| SYNC2R_1 | 88.91 | 632 | 3511 | 10.65 | 8.35 |
+| SYNC3R_1 | 121.56 | 794 | 4406 | not run | not run |
+| RSTSYNC_1 | 88.91 | 661 | 3643 | 10.65 | 8.35 |
 
-The kit's cells for comparison are read from the kit's own Liberty files (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` and `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`), which come from the kit's characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell, at the same point as the lullgate figures.
+The kit's cells for comparison are read from the kit's own Liberty files (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` and `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`), which come from the kit's characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell, at the same point as the lullgate figures. The critical charge of a kit cell comes from the same upset bench, and only the cells that it struck have one.
 
-| Kit cell | Area (um2) | Leakage at tt (pW) | Leakage at ss (pW) | Worst rise at tt (ns) | Worst fall at tt (ns) | Worst rise at ss (ns) | Worst fall at ss (ns) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | 5.44 | 63 | 307 | 0.161 | 0.152 | 0.215 | 0.205 |
-| sg13g2_nand2_1 | 7.26 | 81 | 316 | 0.168 | 0.201 | 0.225 | 0.283 |
-| sg13g2_dfrbp_1 | 52.62 | 567 | 2634 | 0.365 | 0.372 | 0.536 | 0.552 |
+| Kit cell | Area (um2) | Leakage at tt (pW) | Leakage at ss (pW) | Worst rise at tt (ns) | Worst fall at tt (ns) | Worst rise at ss (ns) | Worst fall at ss (ns) | Critical charge at tt (fC) | Critical charge at ss (fC) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | 5.44 | 63 | 307 | 0.161 | 0.152 | 0.215 | 0.205 | not run | not run |
+| sg13g2_nand2_1 | 7.26 | 81 | 316 | 0.168 | 0.201 | 0.225 | 0.283 | not run | not run |
+| sg13g2_dfrbp_1 | 52.62 | 567 | 2634 | 0.365 | 0.372 | 0.536 | 0.552 | 9.96 | 7.91 |
 
 ## TH23_1
 
@@ -194,6 +197,28 @@ Q takes D two rising CLK edges later. RESET_B low clears both stages and Q at on
 | ss | CLK to Q | 0.750 | 0.165 | 30.6 | 0.560 | 0.136 | 30.1 |
 | ss | RESET_B to Q |  |  |  | 0.558 | 0.136 | 50.8 |
 
+## SYNC3R_1
+
+Q takes D three rising CLK edges later. RESET_B low clears all three stages and Q at once, without a clock.
+
+![SYNC3R_1, drawn from build/gds/SYNC3R_1.gds](cells/SYNC3R_1.png)
+
+| Pin | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Function |
+| --- | --- | --- | --- | --- |
+| Q | output |  |  | Stage 3, D as it was three rising CLK edges before |
+| CLK | input | 3.03 | 2.92 | Clock, rising edge |
+| D | input | 5.52 | 5.65 | Taken into stage 1 at the rising edge of CLK |
+| RESET_B | input | 23.88 | 23.59 | Asynchronous clear, active low |
+| VDD | power |  |  | Supply, 1.20 V at tt and 1.08 V at ss |
+| VSS | ground |  |  | Ground |
+
+| Corner | Arc | Rise (ns) | Rise slew (ns) | Rise energy (fJ) | Fall (ns) | Fall slew (ns) | Fall energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | CLK to Q | 0.534 | 0.106 | 68.5 | 0.392 | 0.082 | 65.3 |
+| tt | RESET_B to Q |  |  |  | 0.428 | 0.082 | 91.3 |
+| ss | CLK to Q | 0.825 | 0.166 | 55.4 | 0.598 | 0.136 | 53.0 |
+| ss | RESET_B to Q |  |  |  | 0.653 | 0.136 | 74.4 |
+
 ## RSTSYNC_1
 
 RESET_B_SYNC falls with RESET_B and rises at the second rising CLK edge after RESET_B rises.
@@ -233,6 +258,18 @@ The synchronisers' setup, hold, recovery and removal below are judged by the pro
 | SYNC2R_1 | ss | hold | D | fall | -0.001 | 0.380 | -0.237 | 0.000 |
 | SYNC2R_1 | ss | recovery | RESET_B | rise | -0.179 | -0.814 | 0.251 | -0.380 |
 | SYNC2R_1 | ss | removal | RESET_B | rise | 0.186 | 0.841 | -0.244 | 0.395 |
+| SYNC3R_1 | tt | setup | D | rise | -0.066 | -0.556 | 0.346 | -0.098 |
+| SYNC3R_1 | tt | setup | D | fall | -0.003 | -0.346 | 0.240 | 0.007 |
+| SYNC3R_1 | tt | hold | D | rise | 0.079 | 0.601 | -0.203 | 0.224 |
+| SYNC3R_1 | tt | hold | D | fall | 0.009 | 0.361 | -0.113 | 0.105 |
+| SYNC3R_1 | tt | recovery | RESET_B | rise | -0.152 | -0.691 | 0.188 | -0.336 |
+| SYNC3R_1 | tt | removal | RESET_B | rise | 0.159 | 0.722 | -0.180 | 0.350 |
+| SYNC3R_1 | ss | setup | D | rise | -0.110 | -0.787 | 0.461 | -0.168 |
+| SYNC3R_1 | ss | setup | D | fall | -0.002 | -0.448 | 0.393 | 0.110 |
+| SYNC3R_1 | ss | hold | D | rise | 0.133 | 0.814 | -0.258 | 0.336 |
+| SYNC3R_1 | ss | hold | D | fall | 0.010 | 0.488 | -0.224 | 0.088 |
+| SYNC3R_1 | ss | recovery | RESET_B | rise | -0.252 | -0.977 | 0.204 | -0.526 |
+| SYNC3R_1 | ss | removal | RESET_B | rise | 0.266 | 1.004 | -0.197 | 0.541 |
 | RSTSYNC_1 | tt | recovery | RESET_B | rise | -0.110 | -0.586 | 0.218 | -0.238 |
 | RSTSYNC_1 | tt | removal | RESET_B | rise | 0.114 | 0.601 | -0.210 | 0.245 |
 | RSTSYNC_1 | ss | recovery | RESET_B | rise | -0.179 | -0.814 | 0.251 | -0.380 |
