@@ -23,7 +23,7 @@ The critical charge of a cell is the least charge of a strike that upsets it, ov
 | TH22_2 | 16.33 | 332 | 1360 | 7.60 | 6.46 |
 | TH33_1 | 18.14 | 337 | 1038 | 6.55 | 5.65 |
 | SYNC2R_1 | 88.91 | 632 | 3511 | 10.65 | 8.35 |
-| SYNC3R_1 | 121.56 | 794 | 4406 | not run | not run |
+| SYNC3R_1 | 121.56 | 794 | 4406 | 10.65 | 8.35 |
 | RSTSYNC_1 | 88.91 | 661 | 3643 | 10.65 | 8.35 |
 
 The kit's cells for comparison are read from the kit's own Liberty files (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` and `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`), which come from the kit's characterisation, not from this project's runs. The worst rise and fall are over all arcs of the cell, at the same point as the lullgate figures. The critical charge of a kit cell comes from the same upset bench, and only the cells that it struck have one.
