@@ -136,10 +136,10 @@ def test_missing_liberty_exits_2(tmp_path):
 # Keep the committed datasheet current
 
 def test_committed_datasheet_is_current(tmp_path):
-    for folder in ("lib", "doc/cells"):
+    for folder in ("lib", "doc/cells", "doc/reports"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     command = [sys.executable, "-m", "lullgate.datasheet"]
-    print("run:", " ".join(command), "in a copy of lib and doc/cells")
+    print("run:", " ".join(command), "in a copy of lib, doc/cells and doc/reports")
     result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "doc/datasheet.md").read_text() == (ROOT / "doc/datasheet.md").read_text()
