@@ -129,9 +129,9 @@ $(LIBS): build/lib/lullgate_%.lib: $(EXTRACTED) $(LEF) lullgate/char/*.py lullga
 	$(PYTHON) -m lullgate.char --corner $(firstword $(subst _, ,$*)) --cells $(CELL_LIST) --out $@
 
 # Constraint benches of the synchronisers, judged by the project
-constraints: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) | $(SETUP)
+constraints: $(foreach cell,$(SYNCHRONISERS),build/extracted/$(cell).spice) signoff/constraint-points | $(SETUP)
 	for corner in $(LIBERTY_CORNERS); do \
-		$(PYTHON) -m lullgate.constraints --lib lib/lullgate_$$corner.lib --corner $${corner%%_*} || exit 1; \
+		$(PYTHON) -m lullgate.constraints --lib lib/lullgate_$$corner.lib --corner $${corner%%_*} --points signoff/constraint-points || exit 1; \
 	done
 
 # Wake gap of the sleep-gated gate, judged by the project

@@ -33,6 +33,85 @@ def test_offsets_lie_past_and_short_of_the_value(value, past, short):
     assert found == pytest.approx((past, short))
 
 
+# A listed point is judged past its value by 5 % of it or 2 ps, whichever is more: 2 ps up to 40 ps either way
+@pytest.mark.parametrize("value, past", [(-14e-12, -12e-12), (7e-12, 9e-12), (-40e-12, -38e-12), (40.2e-12, 42.21e-12),
+                                         (-51.2e-12, -48.64e-12), (-98e-12, -93.1e-12)])
+def test_listed_point_lies_past_the_value_by_the_tolerance(value, past):
+    found = constraints.offsets(constraints.Check("SYNC2R_1", "setup", 1, "D", (2.5e-9, 2.5e-9), value, listed=True))
+    assert found == (pytest.approx(past),)
+
+
+@pytest.mark.parametrize("found, ok", [((True,), True), ((False,), False)])
+def test_listed_point_passes_when_the_first_stage_does_as_promised(found, ok):
+    check = constraints.Check("SYNC2R_1", "setup", 1, "D", (2.5074e-9, 2.5074e-9), -14e-12, listed=True)
+    passed, text = constraints.line(check, "tt", list(found))
+    assert passed is ok and text.startswith("PASS" if ok else "FAIL") and "(listed)" in text
+    with pytest.raises(constraints.BenchError, match="1 offsets"):
+        constraints.line(check, "tt", [True, False])
+
+
+POINTS = """# cell corner type edge slews
+SYNC2R_1   tt  setup_rising    rise  2.5074 2.5074
+RSTSYNC_1  ss  removal_rising  rise  0.0186 2.5074   # a comment
+"""
+
+
+def test_points_read_a_row_a_line(tmp_path):
+    (tmp_path / "points").write_text(POINTS)
+    found = constraints.read_points(tmp_path / "points")
+    assert [(point.line, point.cell, point.corner, point.kind, point.edge) for point in found] == [
+        (2, "SYNC2R_1", "tt", "setup", 1), (3, "RSTSYNC_1", "ss", "removal", 1)]
+    assert found[1].slews == pytest.approx((0.0186e-9, 2.5074e-9))
+
+
+@pytest.mark.parametrize("row, message", [
+    ("SYNC2R_1 tt setup_rising rise 2.5074", "six fields"),
+    ("SYNC2R_1 tt setup_rising rise 2.5074 2.5074 extra", "six fields"),
+    ("TH23_1 tt setup_rising rise 2.5074 2.5074", "not a synchroniser"),
+    ("SYNC2R_1 nokit setup_rising rise 2.5074 2.5074", "no corner nokit"),
+    ("SYNC2R_1 tt setup_falling rise 2.5074 2.5074", "no timing type"),
+    ("SYNC2R_1 tt setup_rising up 2.5074 2.5074", "rise or fall"),
+    ("SYNC2R_1 tt setup_rising rise 2.5074 2,5074", "no number"),
+    ("SYNC2R_1 tt setup_rising rise 2.5074 2.5074", "the same point as row 2"),
+])
+def test_garbled_point_fails(tmp_path, row, message):
+    (tmp_path / "points").write_text(POINTS + row + "\n")
+    with pytest.raises(constraints.BenchError, match=message):
+        constraints.read_points(tmp_path / "points")
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot read"), ("# nothing but a comment\n", "holds no point")])
+def test_missing_or_empty_list_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "points").write_text(text)
+    with pytest.raises(constraints.BenchError, match=message):
+        constraints.read_points(tmp_path / "points")
+
+
+def point(cell, kind, edge, slews):
+    return constraints.Point(1, cell, "tt", kind, edge, slews)
+
+
+def test_listed_point_takes_the_value_of_its_grid_point():
+    slow = 2.5074e-9
+    check = constraints.listed(str(TT_LIB), point("SYNC2R_1", "setup", 1, (slow, 0.0186e-9)))
+    table = constraints.tables(str(TT_LIB), "SYNC2R_1")["setup", 1][1]
+    assert check.listed and check.pin == "D" and check.slews == pytest.approx((slow, 0.0186e-9))
+    assert check.value == next(value for value, *slews in table if slews == pytest.approx([slow, 0.0186e-9]))
+    with pytest.raises(constraints.BenchError, match="no grid point at 0.3294 2.5074 ns"):
+        constraints.listed(str(TT_LIB), point("SYNC2R_1", "setup", 1, (0.3294e-9, slow)))
+    with pytest.raises(constraints.BenchError, match="no rise_constraint of its setup"):
+        constraints.listed(str(TT_LIB), point("RSTSYNC_1", "setup", 1, (slow, slow)))
+
+
+def test_point_of_a_cell_that_the_run_leaves_out_exits_2(tmp_path):
+    (tmp_path / "points").write_text(POINTS)
+    shutil.copy(ROOT / "cells/RSTSYNC_1/RSTSYNC_1.spice", tmp_path)
+    done = command("lullgate.constraints", "--lib", str(TT_LIB), "--corner", "tt", "--cells", "RSTSYNC_1", "--netlists", str(tmp_path),
+                   "--points", str(tmp_path / "points"), "--build", str(tmp_path / "build"))
+    assert done.returncode == 2 and "this run leaves it out" in done.stderr
+
+
 @pytest.mark.parametrize("found, ok", [((True, False), True), ((True, True), False), ((False, False), False)])
 def test_check_passes_only_when_it_stores_past_and_not_short(found, ok):
     check = constraints.Check("SYNC2R_1", "hold", 0, "D", (2e-11, 2e-11), 3e-11)

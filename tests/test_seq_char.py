@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from lullgate.char import liberty, run, seq, sync, timed
@@ -108,20 +109,96 @@ def test_arcs_of_the_three_stage_synchroniser():
     assert found == [("CLK", 1, 1, 4), ("CLK", 1, 0, 4), ("RESET_B", 0, 0, 16)]
 
 
+TT = run.CORNERS["tt"]
+
+
+def stepped(cell, copy, until):
+    """(vector, stages) after the copy's events up to the offset until, from its start."""
+    vector, state = copy.start, copy.state
+    for event in sorted(copy.events, key=lambda event: event.offset):
+        if event.offset < until and event.level != vector[cell.pins.index(event.pin)]:
+            vector, state = seq.step(cell, vector, state, cell.pins.index(event.pin))
+    return vector, state
+
+
 @pytest.mark.parametrize("kind, edge, before, after", [("setup", 1, 0, 1), ("setup", 0, 1, 0), ("hold", 1, 1, 0), ("hold", 0, 0, 1),
                                                        ("recovery", 1, 0, 1), ("removal", 1, 0, 0)])
-def test_constraint_trials_judge_the_first_stage(kind, edge, before, after):
-    trial = timed.constraint_trial(seq.synchroniser("SYNC2R_1"), kind, edge, 20e-12, 20e-12, 30e-12, 1e-15)
+@pytest.mark.parametrize("name", ["SYNC2R_1", "SYNC3R_1"])
+def test_constraint_trials_judge_the_first_stage_after_a_clock_cycle(name, kind, edge, before, after):
+    cell = seq.synchroniser(name)
+    trial = timed.constraint_trial(cell, kind, edge, 20e-12, 2.5074e-9, 30e-12, 1e-15, TT)
     assert (trial.before[0], trial.after[0]) == (before, after)
-    moved, clock = trial.copy.events
+    *lead, moved, clock = trial.copy.events
     assert moved.offset == (-30e-12 if kind in ("setup", "recovery") else 30e-12) and clock.offset == 0.0
 
+    # The lead-in is one clock cycle at the clock's slew, and for hold D's move to its level before the late edge,
+    # at D's slew; every stage ends at the level of D at the cycle, and stage 1 must move after the measured edges
+    cycle = [("CLK", 1, 2.5074e-9), ("CLK", 0, 2.5074e-9)]
+    assert [(event.pin, event.level, event.slew) for event in lead] == cycle + ([("D", 1 - edge, 20e-12)] if kind == "hold" else [])
+    vector, state = stepped(cell, trial.copy, trial.ready)
+    assert state == (before,) * cell.stages and (before != after) == (kind != "removal")
+    assert vector == (0, 1 - edge if kind in ("setup", "hold") else 1, 0 if kind in ("recovery", "removal") else 1)
+    assert lead[-1].offset + run.ramp(lead[-1].slew) / 2 + timed.SETTLE_INSIDE["tt"] == pytest.approx(trial.ready)
+    assert trial.ready == pytest.approx(min(moved.offset - run.ramp(20e-12) / 2, -run.ramp(2.5074e-9) / 2))
 
-def test_pulse_trials_move_both_stages_both_ways():
+
+@pytest.mark.parametrize("name", sorted(seq.SYNCHRONISERS))
+def test_pulse_trials_move_both_stages_both_ways_after_a_clock_cycle(name):
+    cell = seq.synchroniser(name)
     for kind in timed.PULSES:
-        trials = timed.pulse_trials(seq.synchroniser("SYNC2R_1"), kind, 20e-12, 150e-12, 1e-15)
+        trials = timed.pulse_trials(cell, kind, 20e-12, 150e-12, 1e-15, TT)
+        # Trials hold the first and the last stage, in that order
         moves = {(stage, trial.after[stage]) for trial in trials for stage in (0, 1) if trial.after[stage] != trial.before[stage]}
-        assert moves == ({(0, 0), (1, 0)} if kind == "reset" else {(0, 0), (0, 1), (1, 0), (1, 1)})
+        levels = (0,) if kind == "reset" else (0, 1) if cell.data else (1,)
+        assert moves == {(stage, level) for stage in (0, 1) for level in levels}
+        for trial in trials:
+            # The lead-in holds a full clock cycle and ends in the trial's vector and stages
+            lead = [event for event in trial.copy.events if event.offset < trial.ready]
+            clock = [event.level for event in lead if event.pin == "CLK"]
+            assert len(clock) >= 2 and clock[-2] != clock[-1]
+            vector, state = stepped(cell, trial.copy, trial.ready)
+            assert (state[0], state[-1]) == trial.before
+            assert all(vector[cell.pins.index(event.pin)] != event.level for event in trial.copy.events if event.offset == 0.0)
+
+
+@pytest.mark.parametrize("vector, state, starts, pins", [
+    # a state that a cycle keeps is reached by the cycle alone, from itself
+    ((0, 1, 1), (1, 1), ((0, 1, 1), (1, 1)), ("CLK", "CLK")),
+    # one that it does not needs the data pin moved after the cycle
+    ((0, 1, 1), (0, 0), ((0, 0, 1), (0, 0)), ("CLK", "CLK", "D")),
+    # with CLK high the cycle is a fall and a rise
+    ((1, 0, 1), (0, 0), ((1, 0, 1), (0, 0)), ("CLK", "CLK")),
+])
+def test_lead_in_is_the_fewest_changes_with_a_clock_cycle(vector, state, starts, pins):
+    cell = seq.synchroniser("SYNC2R_1")
+    start, found = timed.lead_in(cell, vector, state)
+    assert (start, found) == (starts, pins)
+    assert start in seq.reachable(cell)
+
+
+def test_lead_in_to_an_unreachable_state_fails():
+    with pytest.raises(ValueError, match="not reachable"):
+        timed.lead_in(seq.synchroniser("SYNC2R_1"), (0, 1, 0), (1, 1))
+
+
+@pytest.mark.parametrize("y1, z, result", [
+    ((0, 0, 0, 1), (0, 0, 0, 0), True),            # setup taken
+    ((0, 0, 0, 0), (0, 0, 0, 0), False),           # setup lost
+    ((0, 0, 0, 1), (0, 1, 1, 1), "start"),         # the output is not at its walked level
+    ((0, 0, 1, 1), (0, 0, 0, 0), "ready"),         # y1 moved before the measured edges
+])
+def test_judge_reads_the_start_the_end_of_the_lead_in_and_the_end(y1, z, result):
+    trial = timed.Trial(timed.Copy((0, 0, 1), (0, 0), (), 1e-15), (0, None), (1, None), ready=-0.5e-9)
+    timing = timed.Timing(1.5e-9, 2.9e-9, 10e-12)
+
+    # Levels at the start, the end of the lead-in and the stop
+    time = np.array([0.0, timed.LEAD / 2, 1e-9, 2.9e-9])
+    waves = {"time": time, "v(x0.y1)": np.array(y1) * 1.2, "v(z0)": np.array(z) * 1.2}
+    if isinstance(result, bool):
+        assert timed.judge(waves, [trial], timing, TT) is result
+    else:
+        with pytest.raises(timed.Trouble, match=f"at its {result}"):
+            timed.judge(waves, [trial], timing, TT)
 
 
 @pytest.mark.parametrize("delays, slowest", [((3e-10, 4e-10), 1), ((4e-10, 3e-10), 0)])

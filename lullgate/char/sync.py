@@ -202,7 +202,7 @@ def constraint(job):
     runs = itertools.count(1)
 
     def passes(offset):
-        trial = timed.constraint_trial(cell, kind, edge, *slews, offset, LIGHT)
+        trial = timed.constraint_trial(cell, kind, edge, *slews, offset, LIGHT, job.corner)
         waves, timing = simulate(job, [trial.copy], job.folder / f"run-{next(runs)}", timed.JUDGE_AFTER[job.corner.name], (timed.WATCHED,))
         return timed.judge(waves, [trial], timing, job.corner)
 
@@ -219,7 +219,7 @@ def pulse(job):
     runs = itertools.count(1)
 
     def passes(width):
-        trials = timed.pulse_trials(cell, kind, slew, width, LIGHT)
+        trials = timed.pulse_trials(cell, kind, slew, width, LIGHT, job.corner)
         waves, timing = simulate(job, [trial.copy for trial in trials], job.folder / f"run-{next(runs)}",
                                  timed.JUDGE_AFTER[job.corner.name], (timed.WATCHED,))
         return timed.judge(waves, trials, timing, job.corner)

@@ -248,23 +248,83 @@ PULSE_SPAN = {"tt": 0.4e-9, "ss": 0.6e-9, "ff": 0.4e-9}          # pulse widths 
 
 @dataclasses.dataclass(frozen=True)
 class Trial:
-    """A copy and the levels that must show: y1 and the output before its events, then after them."""
+    """A copy and the levels that must show: y1 and the output as its measured events begin, then after them.
+
+    ready is the offset at which the measured events begin, after the lead-in of the copy.
+    """
 
     copy: Copy
     before: tuple
     after: tuple
+    ready: float = 0.0
+
+
+def lead_in(cell, vector, state):
+    """(vector and stages to start from, pins that change in turn) of the fewest single-pin changes that reach the
+    vector and stages with a full cycle of the clock among them.
+
+    A run that starts from the operating point leaves a node that floats while CLK is low at its leakage level,
+    where any clock cycle leaves it elsewhere, so every trial begins with one. The target itself is the first start
+    tried, so a state that a cycle keeps is reached by the cycle alone.
+    """
+    clock = cell.pins.index(seq.CLOCK)
+    target = (tuple(vector), tuple(state))
+    reachable = seq.reachable(cell)
+    if target not in reachable:
+        raise ValueError(f"{cell.name}: {vector} with stages {state} is not reachable from power-up")
+    starts = sorted(reachable, key=lambda key: (key != target, key))
+    routes = {(key, 0): (key, ()) for key in starts}
+    queue = collections.deque((key, 0) for key in starts)
+    while queue:
+        here, toggles = queue.popleft()
+        if (here, toggles) == (target, 2):
+            return routes[here, toggles]
+        for at in range(len(cell.pins)):
+            node = (seq.step(cell, *here, at), min(2, toggles + (at == clock)))
+            if node not in routes:
+                routes[node] = (routes[here, toggles][0], routes[here, toggles][1] + (cell.pins[at],))
+                queue.append(node)
+    raise ValueError(f"{cell.name}: no clock cycle reaches {vector} with stages {state}")
+
+
+def after_lead_in(cell, copy, corner):
+    """The copy started from a walked state, with the lead-in before its events; (copy, offset where its events begin).
+
+    Each change of the lead-in takes the slew of the same pin's measured events, or the quick slew, and holds as
+    the walk holds a vector before the next change begins.
+    """
+    slews = {event.pin: event.slew for event in copy.events}
+    start, pins = lead_in(cell, copy.start, copy.state)
+    vector, state = start
+    changes = []
+    for pin in pins:
+        after, moved = seq.step(cell, vector, state, cell.pins.index(pin))
+        hold = run.settle(corner, copy.load) + 0.3e-9 if moved[-1] != state[-1] else SETTLE_INSIDE[corner.name]
+        changes.append((pin, after[cell.pins.index(pin)], slews.get(pin, run.QUICK_SLEW), hold))
+        vector, state = after, moved
+
+    # Place the changes back from the first measured edge
+    ready = min(event.offset - run.ramp(event.slew) / 2 for event in copy.events)
+    end, events = ready, []
+    for pin, level, slew, hold in reversed(changes):
+        middle = end - hold - run.ramp(slew) / 2
+        events.insert(0, Event(pin, level, middle, slew))
+        end = middle - run.ramp(slew) / 2
+    return Copy(start[0], start[1], tuple(events) + copy.events, copy.load), ready
 
 
 def constrained_pin(cell, kind):
     return cell.data if kind in ("setup", "hold") else seq.RESET
 
 
-def constraint_trial(cell, kind, edge, constrained_slew, related_slew, offset, load):
+def constraint_trial(cell, kind, edge, constrained_slew, related_slew, offset, load, corner):
     """A trial of one constraint at an offset, judged at the first stage after one rising clock edge.
 
     Setup and recovery move the constrained pin offset before the clock, hold and removal offset after it,
     so a larger offset is always the easier one. Hold and removal pass where the first stage keeps what
-    it held before the late edge.
+    it held before the late edge. Every stage starts at the level of the constrained pin at the clock edge
+    before, so stage 1 must move in setup and hold. The lead-in is that clock cycle, and in hold D then
+    moves to its level before the late edge.
     """
     levels = {seq.CLOCK: 0, seq.RESET: 1}
     if kind in ("setup", "hold"):
@@ -283,12 +343,13 @@ def constraint_trial(cell, kind, edge, constrained_slew, related_slew, offset, l
         wanted = 1 if kind == "recovery" else 0
     start = tuple(levels[pin] for pin in cell.pins)
     moved = Event(constrained_pin(cell, kind), edge, -offset if kind in ("setup", "recovery") else offset, constrained_slew)
-    copy = Copy(start, state, (moved, Event(seq.CLOCK, 1, 0.0, related_slew)), load)
-    return Trial(copy, (state[0], None), (wanted, None))
+    copy, ready = after_lead_in(cell, Copy(start, state, (moved, Event(seq.CLOCK, 1, 0.0, related_slew)), load), corner)
+    return Trial(copy, (state[0], None), (wanted, None), ready)
 
 
-def pulse_trials(cell, kind, slew, width, load):
-    """Trials of one pulse width: the fewest starts that make the first and the last stage move both ways."""
+def pulse_trials(cell, kind, slew, width, load, corner):
+    """Trials of one pulse width: the fewest starts that make the first and the last stage move both ways, each
+    with its lead-in."""
     pin, rest = (seq.RESET, 1) if kind == "reset" else (seq.CLOCK, 0 if kind == "high" else 1)
     events = (Event(pin, 1 - rest, 0.0, slew), Event(pin, rest, width, slew))
     candidates = []
@@ -314,19 +375,28 @@ def pulse_trials(cell, kind, slew, width, load):
         covered |= best[3]
     if not chosen:
         raise ValueError(f"{cell.name}: no state is moved by a {kind} pulse")
-    return [Trial(Copy(vector, state, events, load), (state[0], state[-1]), (after[0], after[-1])) for vector, state, after, _ in chosen]
+    trials = []
+    for vector, state, after, _ in chosen:
+        copy, ready = after_lead_in(cell, Copy(vector, state, events, load), corner)
+        trials.append(Trial(copy, (state[0], state[-1]), (after[0], after[-1]), ready))
+    return trials
 
 
 def judge(waves, trials, timing, corner):
-    """Whether every trial of a run ended as wanted. A trial that did not start in its state stops the search."""
+    """Whether every trial of a run ended as wanted. A trial that did not start in its walked state, or did not
+    reach its state by the end of its lead-in, stops the search."""
     time_axis, vdd = waves["time"], corner.vdd
     verdicts = []
     for k, trial in enumerate(trials):
-        shown = {"before": [], "after": []}
-        for moment, when in (("before", LEAD / 2), ("after", timing.stop)):
+        state = trial.copy.state
+        moments = (("start", LEAD / 2, (state[0], state[-1])), ("ready", timing.event + trial.ready, trial.before),
+                   ("after", timing.stop, trial.after))
+        shown = {}
+        for moment, when, _ in moments:
             shown[moment] = (level_at(time_axis, waves[f"v(x{k}.{WATCHED})"], when, vdd), level_at(time_axis, waves[f"v(z{k})"], when, vdd))
-        if any(want is not None and got != want for want, got in zip(trial.before, shown["before"])):
-            raise Trouble(f"copy {k} does not start in its state (y1 and the output are {shown['before']}, not {trial.before})")
+        for moment, _, wanted in moments[:2]:
+            if any(want is not None and got != want for want, got in zip(wanted, shown[moment])):
+                raise Trouble(f"copy {k} is not in its state at its {moment} (y1 and the output are {shown[moment]}, not {wanted})")
         verdicts.append(all(want is None or got == want for want, got in zip(trial.after, shown["after"])))
     return all(verdicts)
 
