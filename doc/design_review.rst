@@ -370,6 +370,12 @@ covered so far.
        planted faults ``tap_removed`` and ``keeper_past_bound`` in
        ``signoff run``. ``make deck-lvs-qa`` bounds the hold pull-up of
        TH23S_1 against its set network.
+   * - R21
+     - Setup of the synchronisers at the slowest slews was 5 to 20 ps
+       optimistic, because constraint runs started from the operating point.
+     - medium
+     - Every constraint and pulse-width trial starts after a clock cycle.
+     - Listed points of ``make constraints`` (``signoff/constraint-points``).
 
 Cases of the second review
 --------------------------

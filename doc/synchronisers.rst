@@ -89,8 +89,8 @@ warning, so the cells need no ``ff`` groups.
 Timing
 ------
 
-The figures below are read from the Liberty files of the runs L-tt and L-ss,
-and those of SYNC3R_1 from the runs S-tt and S-ss (section Runs). Delays are at an input slew of 0.174 ns and a load of
+The figures below are read from the Liberty files of the run M (section
+Runs), which are the committed ones. Delays are at an input slew of 0.174 ns and a load of
 0.0234 pF, on the slowest side state. Setup, hold, recovery and removal are
 the entries at 0.0186 ns on both the constrained pin and CLK, and pulse widths
 are at 0.0186 ns. A negative setup or recovery means that the pin may still
@@ -128,14 +128,14 @@ move after the 50 % point of CLK.
      - 0.370
      - 0.558
    * - Setup of D rising, D falling (ns)
-     - -0.040, 0.003
-     - -0.063, 0.009
-     - -0.066, -0.003
-     - -0.110, -0.002
+     - -0.038, 0.003
+     - -0.061, 0.009
+     - -0.064, -0.003
+     - -0.106, -0.001
      -
      -
    * - Hold of D rising, D falling (ns)
-     - 0.050, 0.002
+     - 0.052, 0.002
      - 0.083, -0.001
      - 0.079, 0.009
      - 0.133, 0.010
@@ -158,13 +158,13 @@ move after the 50 % point of CLK.
    * - Shortest CLK high, CLK low (ns)
      - 0.133, 0.158
      - 0.220, 0.258
-     - 0.164, 0.208
+     - 0.164, 0.214
      - 0.283, 0.333
      - 0.133, 0.158
      - 0.220, 0.258
    * - Shortest RESET_B low (ns)
-     - 0.158
-     - 0.245
+     - 0.151
+     - 0.239
      - 0.195
      - 0.308
      - 0.158
@@ -205,29 +205,52 @@ The four that signoff does not simulate are setup, hold, recovery and removal.
 It looks for a race at the output, and after one clock edge the output of a
 cell of two or three stages is the same whichever of the two pins moved first,
 so it notes these constraints as not simulated. The project's own constraint bench judges
-them instead, at the first stage (``y1``)::
+them instead, at the first stage (``y1``), once for each corner (``make constraints``)::
 
-    python3 -m lullgate.constraints --lib lib/lullgate_tt_1p20V_25C.lib --corner tt
-    python3 -m lullgate.constraints --lib lib/lullgate_ss_1p08V_125C.lib --corner ss
+    python3 -m lullgate.constraints --lib lib/lullgate_tt_1p20V_25C.lib --corner tt --points signoff/constraint-points
 
 For each constraint of each cell, the bench takes the grid point where the
 value is largest against the resolution of the search (below). At the Liberty
 value plus 5 % of it, stage 1 must take the new value after one rising edge of
 CLK (setup, recovery) or keep the old one (hold, removal). At 30 % short of
-the value it must not. The bench prints one line for each check and exits 0
-when all pass, 1 when one fails and 2 when it cannot run, for instance for a
-missing netlist in ``build/extracted``, a missing table or an ngspice error.
+the value it must not. The bench also judges each point of the corner that
+``signoff/constraint-points`` lists, a row a line with the cell, corner,
+timing type, edge of the constrained pin and the two slews. At a listed point
+stage 1 must do as promised at the Liberty value plus 5 % of it or 2 ps,
+whichever is more, which is the tolerance of the specification. The short side
+is not judged there, because at the slowest slews the bracket of the
+characterisation can be wider than 30 % of the value. The bench runs each
+trial as the characteriser does, with the same lead-in (below). It prints one
+line for each check and exits 0 when all pass, 1 when one fails and 2 when it
+cannot run, for instance for a missing netlist in ``build/extracted``, a
+missing table, a listed point that is not on the grid, a garbled row or an
+ngspice error.
 
 How the cells are characterised
 -------------------------------
 
 ``python3 -m lullgate.char`` characterises the synchronisers in the same run
 as the gates, from the netlists of ``signoff extract``, and writes them into
-the same two Liberty files. Thresholds are 50 % for delays and 20 % to 80 %
+the same Liberty files, one for each corner. Thresholds are 50 % for delays and 20 % to 80 %
 for slews, and inputs are straight ramps. Each cell is first walked once
 through all of its states, and every later run starts in its state from the
 voltages that the walk recorded, set as nodesets. The delay tables use the
 side state that is slowest at a slew of 0.3294 ns and a load of 0.0648 pF.
+
+Every constraint and pulse-width run starts with a lead-in, because a node
+that floats while CLK is low (between XP13 and XP14 in stage 1's master
+feedback) sits at its leakage level at the operating point, where any clock
+cycle leaves it elsewhere, and its charge reaches ``a1`` when the feedback
+closes. The lead-in starts from a walked state and is the fewest single-pin
+changes that hold a full cycle of CLK and end at the vector and stages of the
+trial. Each change takes the slew of its pin in the trial, or the quickest
+slew for a pin that the trial does not move, and holds as a step of the walk
+does before the next change begins. In setup the stages hold the old level of
+D, and CLK rises and falls with D there. In hold the cycle takes D at the
+level of its late edge, then D moves to the level that stage 1 must take, so
+stage 1 changes at the measured edge. In recovery and removal the cycle runs
+with RESET_B low. A trial fails to start, and stops its search, when stage 1
+or the output is not at its level at the start or at the end of the lead-in.
 
 A constraint or a pulse width is found at one point of its table by a ladder
 of offsets, which brackets the value, and then by bisection. The bisection
@@ -236,16 +259,17 @@ most 7 steps. Both settings are ``constraint_bisection_tolerance_pct`` and
 ``constraint_bisection_steps`` in the ``own`` section of the rule table. A
 value near zero cannot meet a share of itself, so the bracket may also stop
 at 1 ps, or at a thousandth of the two ramps where that is more. Stage 1 is
-judged 1 ns after the last edge at tt and 1.5 ns at ss, and a node that is
+judged 1 ns after the last edge at tt and ff and 1.5 ns at ss, and a node that is
 not within 20 % of a rail by then counts as a failure. A pulse width is judged
 at the first and the last stage, and both must end at the level that the
 pulse writes.
 
-In the runs L-tt and L-ss, SYNC2R_1 and RSTSYNC_1 took 539 core-seconds at tt
-and 560 at ss, 1,099 in all against a budget of 1,500. In the runs S-tt and
-S-ss, which shared the machine with other jobs, SYNC3R_1 alone took 978
-core-seconds at tt and 1,010 at ss. The three synchronisers therefore take
-about 3,100 core-seconds, more than that budget. The characteriser prints
+In the run M the three synchronisers took 1,295 core-seconds at tt, 1,277 at
+ss and 1,335 at ff, of which the constraint and pulse-width searches took 802,
+790 and 842. SYNC3R_1 took about half of each figure. Before the lead-in,
+the same three cells took 1,040 core-seconds at tt, with 523 in the searches,
+in a run of ``python3 -m lullgate.char --corner tt --cells
+SYNC2R_1,SYNC3R_1,RSTSYNC_1`` on commit 2f7aeed. The characteriser prints
 these figures for each cell when it ends.
 
 Against kit flip-flops
@@ -425,34 +449,23 @@ than one sg13g2_dfrbpq_1 (48.99 um2).
 Runs
 ----
 
-The runs L-tt and L-ss, and the first runs C-tt and C-ss, were made on the
-files of commit 3ac5193, with SYNC2R_1 and
-RSTSYNC_1 added to ``library.cells`` of the sign-off configuration, and with
-the netlists that ``signoff extract signoff/lullgate.toml NAME`` wrote for
-SYNC2R_1, RSTSYNC_1 and sg13g2_dfrbp_1.
-
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Command
-   * - L-tt
-     - ``python3 -m lullgate.char --corner tt --cells TH23_1,TH34W2_1,TH22R_1,SYNC2R_1,RSTSYNC_1 --out build/lib/lullgate_tt_1p20V_25C.lib``
-   * - L-ss
-     - ``python3 -m lullgate.char --corner ss --cells TH23_1,TH34W2_1,TH22R_1,SYNC2R_1,RSTSYNC_1 --out build/lib/lullgate_ss_1p08V_125C.lib``
+   * - M
+     - ``make lib``, which runs ``python3 -m lullgate.char`` for every cell at tt, ss and ff side by side, then ``make views``
    * - C-tt
      - ``python3 -m lullgate.char.compare --corner tt``
    * - C-ss
      - ``python3 -m lullgate.char.compare --corner ss``
-   * - S-tt
-     - ``python3 -m lullgate.char --corner tt --cells SYNC3R_1 --out FILE``, with FILE a Liberty of SYNC3R_1 alone outside the build
-   * - S-ss
-     - ``python3 -m lullgate.char --corner ss --cells SYNC3R_1 --out FILE``, as S-tt
 
-The runs S-tt and S-ss were made on commit dedf118, which drew SYNC3R_1,
-with the netlist that ``signoff extract signoff/lullgate.toml SYNC3R_1``
-wrote. The runs C-tt and C-ss were made again on commit ed19734, with the
-netlists of SYNC2R_1, SYNC3R_1, RSTSYNC_1, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1
-from ``signoff extract`` and the LEF of every cell from ``build/lef``. Their
-figures for SYNC2R_1, RSTSYNC_1 and the two-flip-flop chains are the same as
-in the first runs.
+The run M was made on eight cores on commit c99d805, which starts every
+constraint and pulse-width run with its lead-in, with the netlists that
+``signoff extract signoff/lullgate.toml NAME`` wrote, and ``make views``
+copied its Liberty files into ``lib/``. It changed only constraint and
+pulse-width entries of the synchronisers. The runs C-tt and C-ss were made on commit
+ed19734, with the netlists of SYNC2R_1, SYNC3R_1, RSTSYNC_1, sg13g2_dfrbp_1
+and sg13g2_dfrbpq_1 from ``signoff extract`` and the LEF of every cell from
+``build/lef``.

@@ -547,7 +547,8 @@ def write(own, reference, point, generator, pictures, picture_command, charges, 
         heads = [f"{slew:g} / {clock:g}" for slew in first["slews"] for clock in first["clocks"]]
         lines += ["", "## Setup, hold, recovery and removal", "",
                   "The synchronisers' setup, hold, recovery and removal below are judged by the project's own constraint "
-                  "bench (`make constraints`), which checks each of them at one point of its table. signoff does not "
+                  "bench (`make constraints`), which checks each of them at one point of its table and at the points that "
+                  "`signoff/constraint-points` lists, starting every run after a clock cycle. signoff does not "
                   "simulate them again, because its arcs check looks for a race at the output and a two-stage cell shows "
                   f"none. Each value is given at the slews of the constrained pin and of {first['related']}, "
                   f"in ns as the headings show (pin slew / {first['related']} slew).", "",

@@ -42,7 +42,7 @@ Other targets, each of which you can run alone once its inputs exist:
 | `make measure` | Measures the kit again into the generated sections of the rule table |
 | `make modelcheck` | Checks every gate's Verilog model against its threshold definition, from both held states |
 | `make staticpath` | Settles every gate's schematic as switches in each legal state reached from both held states, and fails on any path from VDD to VSS |
-| `make constraints` | Judges the synchronisers' setup, hold, recovery and removal at the first stage |
+| `make constraints` | Judges the synchronisers' setup, hold, recovery and removal at the first stage, at one point of each table and at the points listed in `signoff/constraint-points` |
 | `make wake` | Judges the wake gap of TH23S_1 in each Liberty file: 5 % past it the gate must wake to NULL, and 30 % short of it Z must rise |
 | `make compare` | Compares the synchronisers with chains of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 of the same depth in one bench, then runs `make compare-gates` |
 | `make compare-gates` | Compares TH34W2_1, TH33_1, TH22R_1 and TH23S_1 with TH23_1 and sg13g2_dfrbp_1 at tt and ss, and writes `doc/reports/compare-gates.txt` for the datasheet |
@@ -87,7 +87,7 @@ Everything generated goes under `build/`, which is never committed. The LEF file
 | `cells/NAME/` | Generator script, hand-written schematic and Verilog model of one cell | Designers |
 | `lef/`, `lib/` | Committed LEF and Liberty, each with a header that names its generator | The build, then committed |
 | `block/ncl_fa_stage/` | Sources and testbench of the routed NCL block | Designers |
-| `signoff/` | `lullgate.toml` and the pending list | Designers |
+| `signoff/` | `lullgate.toml`, the pending list and the points of the constraint tables that `make constraints` judges besides one of each table | Designers |
 | `tests/` | Unit tests, with inputs written by the project in `tests/cases`, files from elsewhere in `tests/fixtures` and planted faults in `tests/faults` | Designers |
 | `doc/` | User guide, design review table and short committed reports | Designers |
 | `build/` | Every generated file | The build |
@@ -230,7 +230,7 @@ TH23S_1 computes a sleep-gated copy of the carry rail CO1, and TH22_1 registers 
 
 The run of `make block block-tb block-sta` on the sources of commit 329ec47, with the views built from them (the LEF of TH22_1 and TH23S_1 and the Liberty at tt, ss and ff, committed after it), gave an instance area of 956 um² (8% of a 110 by 110 um core, which the power ring needs) and 1518 um of routed wire, read from the flow's `6_report.log` and `5_2_route.log`. The testbench passed all eight codes with the carry copy's sleep and wake. OpenSTA gave a worst hold slack of 0.47 ns at tt, 0.76 ns at ss and 0.30 ns at ff, at a 10 ns clock. The worst setup-type slack at each corner is that of the wake gap of TH23S_1: 0.326 ns at tt, 0.513 ns at ss and 0.218 ns at ff, against gaps of 90.3, 143.6 and 57.5 ps read from the Liberty at the sleep signals' slews. The sequencer's sg13g2_dlygate4sd3_1 is kept through the flow with `set_dont_touch` (`block/ncl_fa_stage/keep_sleep_delay.tcl`), because the flow removes buffers before placement and would otherwise leave SLEEP1 and SLEEP2 falling together. A first route without it gave a wake-gap slack of -0.065 ns at tt, which is how it was found. An untouchable instance takes no later global connection, so the same script joins its supply pins to VDD and VSS first; without that, signoff's routed check found its supplies unmatched in the kit's LVS.
 
-The block was routed again with `make block` when the ff corner was added, with the same cells, and gave the same area, wire length and slacks at tt and ss. At ff, with the kit's `sg13g2_stdcell_fast_1p32V_m40C.lib` and `lib/lullgate_ff_1p32V_m40C.lib`, OpenSTA gave a worst setup slack of 7.62 ns and a worst hold slack of 0.30 ns, the least of the three corners. Every corner is timed with the one SPEF that the flow extracts. The worst hold check at ff is the removal of RESET_B at SYNC3R_1 (req_sync) against CLK, with RESET_B_SYNC of RSTSYNC_1 (reset_sync) as its data. Interpolated by hand from the two tables of the ff Liberty at OpenSTA's slews and load, CLK to RESET_B_SYNC takes 0.381 ns (OpenSTA 0.377 ns) and the removal time is 0.078 ns (the same in OpenSTA), which gives a slack of 0.31 ns.
+The block was routed again with `make block` when the ff corner was added, with the same cells, and gave the same area, wire length and slacks at tt and ss. At ff, with the kit's `sg13g2_stdcell_fast_1p32V_m40C.lib` and `lib/lullgate_ff_1p32V_m40C.lib`, OpenSTA gave a worst setup slack of 7.62 ns and a worst hold slack of 0.30 ns, the least of the three corners. Every corner is timed with the one SPEF that the flow extracts. The worst hold check at ff is the removal of RESET_B at SYNC3R_1 (req_sync) against CLK, with RESET_B_SYNC of RSTSYNC_1 (reset_sync) as its data. Interpolated by hand from the two tables of the ff Liberty at OpenSTA's slews and load, CLK to RESET_B_SYNC takes 0.381 ns (OpenSTA 0.377 ns) and the removal time is 0.078 ns (the same in OpenSTA), which gives a slack of 0.31 ns. After the constraint and pulse-width entries of the synchronisers were characterised again from a clock cycle (run M in the section Runs of the guide Synchronisers), `make block block-sta` gave the same area, wire length and slacks at each corner.
 
 ## Rule table
 

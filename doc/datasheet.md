@@ -351,50 +351,50 @@ RESET_B_SYNC falls with RESET_B and rises at the second rising CLK edge after RE
 
 ## Setup, hold, recovery and removal
 
-The synchronisers' setup, hold, recovery and removal below are judged by the project's own constraint bench (`make constraints`), which checks each of them at one point of its table. signoff does not simulate them again, because its arcs check looks for a race at the output and a two-stage cell shows none. Each value is given at the slews of the constrained pin and of CLK, in ns as the headings show (pin slew / CLK slew).
+The synchronisers' setup, hold, recovery and removal below are judged by the project's own constraint bench (`make constraints`), which checks each of them at one point of its table and at the points that `signoff/constraint-points` lists, starting every run after a clock cycle. signoff does not simulate them again, because its arcs check looks for a race at the output and a two-stage cell shows none. Each value is given at the slews of the constrained pin and of CLK, in ns as the headings show (pin slew / CLK slew).
 
 | Cell | Corner | Constraint | Pin | Pin edge | At 0.0186 / 0.0186 ns | At 0.0186 / 2.5074 ns | At 2.5074 / 0.0186 ns | At 2.5074 / 2.5074 ns |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| SYNC2R_1 | tt | setup | D | rise | -0.040 | -0.451 | 0.361 | -0.014 |
-| SYNC2R_1 | tt | setup | D | fall | 0.003 | -0.271 | 0.256 | 0.070 |
-| SYNC2R_1 | tt | hold | D | rise | 0.050 | 0.481 | -0.225 | 0.133 |
-| SYNC2R_1 | tt | hold | D | fall | 0.002 | 0.286 | -0.120 | 0.035 |
+| SYNC2R_1 | tt | setup | D | rise | -0.038 | -0.451 | 0.361 | 0.000 |
+| SYNC2R_1 | tt | setup | D | fall | 0.003 | -0.271 | 0.256 | 0.077 |
+| SYNC2R_1 | tt | hold | D | rise | 0.052 | 0.481 | -0.203 | 0.154 |
+| SYNC2R_1 | tt | hold | D | fall | 0.002 | 0.286 | -0.116 | 0.035 |
 | SYNC2R_1 | tt | recovery | RESET_B | rise | -0.110 | -0.586 | 0.218 | -0.238 |
 | SYNC2R_1 | tt | removal | RESET_B | rise | 0.114 | 0.601 | -0.210 | 0.245 |
-| SYNC2R_1 | ss | setup | D | rise | -0.063 | -0.651 | 0.488 | -0.051 |
-| SYNC2R_1 | ss | setup | D | fall | 0.009 | -0.353 | 0.407 | 0.190 |
-| SYNC2R_1 | ss | hold | D | rise | 0.083 | 0.678 | -0.285 | 0.212 |
-| SYNC2R_1 | ss | hold | D | fall | -0.001 | 0.380 | -0.237 | 0.000 |
-| SYNC2R_1 | ss | recovery | RESET_B | rise | -0.179 | -0.814 | 0.251 | -0.380 |
-| SYNC2R_1 | ss | removal | RESET_B | rise | 0.186 | 0.841 | -0.244 | 0.395 |
-| SYNC2R_1 | ff | setup | D | rise | -0.028 | -0.316 | 0.271 | 0.007 |
-| SYNC2R_1 | ff | setup | D | fall | 0.001 | -0.195 | 0.132 | -0.007 |
-| SYNC2R_1 | ff | hold | D | rise | 0.036 | 0.346 | -0.165 | 0.091 |
+| SYNC2R_1 | ss | setup | D | rise | -0.061 | -0.624 | 0.502 | -0.037 |
+| SYNC2R_1 | ss | setup | D | fall | 0.009 | -0.353 | 0.421 | 0.190 |
+| SYNC2R_1 | ss | hold | D | rise | 0.083 | 0.678 | -0.265 | 0.227 |
+| SYNC2R_1 | ss | hold | D | fall | -0.001 | 0.380 | -0.231 | 0.000 |
+| SYNC2R_1 | ss | recovery | RESET_B | rise | -0.179 | -0.814 | 0.258 | -0.366 |
+| SYNC2R_1 | ss | removal | RESET_B | rise | 0.186 | 0.841 | -0.251 | 0.380 |
+| SYNC2R_1 | ff | setup | D | rise | -0.027 | -0.316 | 0.271 | 0.021 |
+| SYNC2R_1 | ff | setup | D | fall | 0.001 | -0.195 | 0.135 | -0.007 |
+| SYNC2R_1 | ff | hold | D | rise | 0.036 | 0.346 | -0.150 | 0.105 |
 | SYNC2R_1 | ff | hold | D | fall | 0.003 | 0.210 | -0.023 | 0.070 |
 | SYNC2R_1 | ff | recovery | RESET_B | rise | -0.069 | -0.406 | 0.188 | -0.126 |
 | SYNC2R_1 | ff | removal | RESET_B | rise | 0.072 | 0.421 | -0.180 | 0.133 |
-| SYNC3R_1 | tt | setup | D | rise | -0.066 | -0.556 | 0.346 | -0.098 |
-| SYNC3R_1 | tt | setup | D | fall | -0.003 | -0.346 | 0.240 | 0.007 |
-| SYNC3R_1 | tt | hold | D | rise | 0.079 | 0.601 | -0.203 | 0.224 |
-| SYNC3R_1 | tt | hold | D | fall | 0.009 | 0.361 | -0.113 | 0.105 |
-| SYNC3R_1 | tt | recovery | RESET_B | rise | -0.152 | -0.691 | 0.188 | -0.336 |
-| SYNC3R_1 | tt | removal | RESET_B | rise | 0.159 | 0.722 | -0.180 | 0.350 |
-| SYNC3R_1 | ss | setup | D | rise | -0.110 | -0.787 | 0.461 | -0.168 |
-| SYNC3R_1 | ss | setup | D | fall | -0.002 | -0.448 | 0.393 | 0.110 |
-| SYNC3R_1 | ss | hold | D | rise | 0.133 | 0.814 | -0.258 | 0.336 |
-| SYNC3R_1 | ss | hold | D | fall | 0.010 | 0.488 | -0.224 | 0.088 |
-| SYNC3R_1 | ss | recovery | RESET_B | rise | -0.252 | -0.977 | 0.204 | -0.526 |
-| SYNC3R_1 | ss | removal | RESET_B | rise | 0.266 | 1.004 | -0.197 | 0.541 |
-| SYNC3R_1 | ff | setup | D | rise | -0.045 | -0.391 | 0.256 | -0.056 |
-| SYNC3R_1 | ff | setup | D | fall | -0.004 | -0.256 | 0.128 | -0.056 |
-| SYNC3R_1 | ff | hold | D | rise | 0.053 | 0.421 | -0.150 | 0.161 |
+| SYNC3R_1 | tt | setup | D | rise | -0.064 | -0.556 | 0.346 | -0.084 |
+| SYNC3R_1 | tt | setup | D | fall | -0.003 | -0.346 | 0.240 | 0.014 |
+| SYNC3R_1 | tt | hold | D | rise | 0.079 | 0.601 | -0.180 | 0.245 |
+| SYNC3R_1 | tt | hold | D | fall | 0.009 | 0.361 | -0.109 | 0.105 |
+| SYNC3R_1 | tt | recovery | RESET_B | rise | -0.152 | -0.691 | 0.195 | -0.336 |
+| SYNC3R_1 | tt | removal | RESET_B | rise | 0.159 | 0.722 | -0.188 | 0.350 |
+| SYNC3R_1 | ss | setup | D | rise | -0.106 | -0.787 | 0.475 | -0.146 |
+| SYNC3R_1 | ss | setup | D | fall | -0.001 | -0.448 | 0.393 | 0.110 |
+| SYNC3R_1 | ss | hold | D | rise | 0.133 | 0.814 | -0.224 | 0.351 |
+| SYNC3R_1 | ss | hold | D | fall | 0.010 | 0.488 | -0.217 | 0.088 |
+| SYNC3R_1 | ss | recovery | RESET_B | rise | -0.252 | -0.977 | 0.210 | -0.526 |
+| SYNC3R_1 | ss | removal | RESET_B | rise | 0.266 | 1.004 | -0.204 | 0.541 |
+| SYNC3R_1 | ff | setup | D | rise | -0.045 | -0.391 | 0.256 | -0.042 |
+| SYNC3R_1 | ff | setup | D | fall | -0.004 | -0.256 | 0.128 | -0.049 |
+| SYNC3R_1 | ff | hold | D | rise | 0.053 | 0.421 | -0.135 | 0.175 |
 | SYNC3R_1 | ff | hold | D | fall | 0.009 | 0.271 | -0.023 | 0.119 |
-| SYNC3R_1 | ff | recovery | RESET_B | rise | -0.097 | -0.481 | 0.173 | -0.203 |
-| SYNC3R_1 | ff | removal | RESET_B | rise | 0.100 | 0.496 | -0.165 | 0.210 |
+| SYNC3R_1 | ff | recovery | RESET_B | rise | -0.097 | -0.496 | 0.173 | -0.203 |
+| SYNC3R_1 | ff | removal | RESET_B | rise | 0.100 | 0.511 | -0.165 | 0.210 |
 | RSTSYNC_1 | tt | recovery | RESET_B | rise | -0.110 | -0.586 | 0.218 | -0.238 |
 | RSTSYNC_1 | tt | removal | RESET_B | rise | 0.114 | 0.601 | -0.210 | 0.245 |
-| RSTSYNC_1 | ss | recovery | RESET_B | rise | -0.179 | -0.814 | 0.251 | -0.380 |
-| RSTSYNC_1 | ss | removal | RESET_B | rise | 0.186 | 0.841 | -0.244 | 0.395 |
+| RSTSYNC_1 | ss | recovery | RESET_B | rise | -0.179 | -0.814 | 0.258 | -0.366 |
+| RSTSYNC_1 | ss | removal | RESET_B | rise | 0.186 | 0.841 | -0.251 | 0.380 |
 | RSTSYNC_1 | ff | recovery | RESET_B | rise | -0.069 | -0.406 | 0.188 | -0.126 |
 | RSTSYNC_1 | ff | removal | RESET_B | rise | 0.072 | 0.421 | -0.180 | 0.133 |
 
