@@ -14,6 +14,7 @@ SLEW_INDEX, LOAD_INDEX = 2, 1
 EDGES = ("rise", "fall")
 CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
 WAKE = ("SLEEP2", "SLEEP1", "removal_falling")
+NUMBER_WORDS = {2: "two", 3: "three", 4: "four", 5: "five"}
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
 UPSET_REPORT = "doc/reports/upset-bench.txt"
@@ -456,8 +457,9 @@ def write(own, reference, point, generator, pictures, picture_command, charges, 
              f"again at {listed(corners)}.", "",
              f"Delays, output slews and energies are read at one point of the tables, an input slew of {point.slew:g} ns "
              f"and a load of {load_pf:g} pF. A delay runs from 50 % of the input to 50 % of the output, and a slew "
-             "from 20 % to 80 % of the output swing. Rise and fall name the edge of the output. Each delay and slew "
-             "is the worst over the side states of its arc (the `when` conditions of its timing groups).", "",
+             "from 20 % to 80 % of the output swing. Rise and fall name the edge of the output. Each delay is the worst "
+             "over the side states of its arc (the `when` conditions of its timing groups), and each slew is that of the "
+             "side state with the worst delay, so another side state can give a slower slew.", "",
              "The energy of an arc is the entry of the output's `internal_power` table for the arc's input, "
              f"read at the same point and converted from {ENERGY_UNITS.get(tt.energy, 'its unit')} to fJ. The characteriser writes one such table for each "
              "input, the mean over the side states. It holds the energy that the cell draws from VDD during the "
@@ -569,9 +571,12 @@ def wake_section(name, by_corner):
         raise DatasheetError(f"{name} at {missing[0]}: no removal_falling of SLEEP2 against SLEEP1, or no leakage state with SLEEP1 and SLEEP2 at 1")
     first = by_corner["tt"]["wake"]
     heads = [f"{slew:g} / {clock:g}" for slew in first["slews"] for clock in first["clocks"]]
+    gap = specify.model_gap([value for corner in by_corner for line in by_corner[corner]["wake"]["values"] for value in line])
+    count = NUMBER_WORDS.get(len(by_corner), str(len(by_corner)))
     lines = ["", f"SLEEP2 must fall no sooner than the wake gap after SLEEP1 falls, or Z may rise and {name} hold a false DATA. "
              "The Liberty files give the gap as a removal_falling constraint of SLEEP2 against SLEEP1, and the Verilog model "
-             "drives Z unknown when it is broken. The project's wake bench (`python3 -m lullgate.wake check`) checks each "
+             f"drives Z unknown when SLEEP2 falls less than {gap:.4f} ns after SLEEP1, the largest gap of the {count} files, at every "
+             "corner. The project's wake bench (`python3 -m lullgate.wake check`) checks each "
              "value past and short of it. The gap is given at the slews of SLEEP2 and SLEEP1, in ns as the headings show "
              "(SLEEP2 slew / SLEEP1 slew).", "",
              row(["Corner", "Leakage asleep (pW)"] + [f"Wake gap at {head} ns" for head in heads]), row(["---"] * (2 + len(heads)))]

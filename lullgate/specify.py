@@ -255,6 +255,11 @@ def arcs(library, name, path, ports, output):
     return found
 
 
+def model_gap(gaps):
+    """The wake gap of the model, in ns: the largest of the gaps given, rounded up to the digits that the block writes."""
+    return math.ceil(max(gaps) * 1e4) / 1e4
+
+
 def wake_gap(library, name, path):
     """The largest entry of the removal of SLEEP2 against SLEEP1 falling, in ns, or None where the cell has none."""
     pins = cell_pins(find_cell(library, name, path))
@@ -387,8 +392,9 @@ def cell_block(name, libraries, verilog):
         raise CannotRun(f"{name}: the {WAKE_TYPE} of {WAKE_PIN} is in {len(gaps)} of {len(libraries)} Liberty files")
     if gaps and not {WAKE_PIN, WAKE_RELATED} <= set(inputs):
         raise CannotRun(f"{verilog}: {name} has no input {WAKE_PIN} or {WAKE_RELATED} for its wake gap")
-    limits = [f"    specparam {WAKE_NAME} = {written(math.ceil(max(gaps) * 1e4) / 1e4)};"] if gaps else []
-    block = [BEGIN + first_path + BEGIN_TAIL, "  specify", *limits, *paths, "  endspecify", END]
+    limits = [f"    specparam {WAKE_NAME} = {written(model_gap(gaps))};"] if gaps else []
+    sources = first_path + (f", {WAKE_NAME} the largest gap of {', '.join(path for path, _ in libraries)}" if gaps else "")
+    block = [BEGIN + sources + BEGIN_TAIL, "  specify", *limits, *paths, "  endspecify", END]
     return text, block, outside
 
 

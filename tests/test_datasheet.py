@@ -218,6 +218,15 @@ def test_wake_gap_and_leakage_asleep_are_read(tmp_path):
     assert "| tt | 120 | 0.400 | 0.900 | 0.500 | 0.600 |" in lines
 
 
+@pytest.mark.parametrize("slowest", ["tt", "ss"])
+def test_wake_section_names_the_models_gap_the_largest_of_every_corner(tmp_path, slowest):
+    found = figures(sleepy(tmp_path))
+    slower = dict(found, wake=dict(found["wake"], values=[[0.40, 1.23451], [0.50, 0.60]]))
+    by_corner = {corner: slower if corner == slowest else found for corner in ("tt", "ss")}
+    text = " ".join(datasheet.wake_section("TH23S_1", by_corner))
+    assert "drives Z unknown when SLEEP2 falls less than 1.2346 ns after SLEEP1, the largest gap of the two files, at every corner." in text
+
+
 def test_wake_section_without_a_corner_fails(tmp_path):
     found = figures(sleepy(tmp_path))
     bare = figures(sleepy(tmp_path, wake=False))

@@ -126,7 +126,7 @@ TH23S_1 is the sleep-gated TH23 of the Korean reference. It returns to NULL only
 
 The synchronisers are described in `doc/synchronisers.rst`: two master-slave stages with an asynchronous active-low reset, the first stage larger for a short resolution time constant, and ck, ckb, rst and RESET_B on four horizontal Metal2 lines that the LEF carries as OBS. Their setup, hold, recovery and removal are judged by the project's own constraint bench (`make constraints`), because signoff sees no race at Q of a two-stage cell.
 
-TH23S_1 wakes safely only when SLEEP2 falls some time after SLEEP1. While SLEEP1 is 0 and SLEEP2 is 1, the wake precharge (XP5 and XP6) charges ZB back to its NULL level, and the output stage must not open before ZB has passed its threshold, or Z rises and the hold network keeps a false DATA. The characteriser finds the least gap by bisection in a wake bench (`lullgate.wake`) that wakes the gate from NULL and from each single input at 1 and takes the worst, because an input at 1 discharges nodes of the set network with ZB in sleep and so slows the wake. It does so at each corner of the four SLEEP2 and SLEEP1 end slews, and writes the gap into the Liberty files, with a guard of 5 %, as a `removal_falling` constraint of SLEEP2 against SLEEP1. The timing of the routed block reads it from the Liberty and checks it (see Routed block), and the datasheet lists it. The Verilog model drives Z unknown when the gap is broken, taking the limit (`wake_gap`) from its generated `specify` block, and `make modelcheck` wakes it 1 ps under and 1 ps over that limit. A simulation with zero delays, where both sleep inputs fall in the same step, must define `FUNCTIONAL` to leave the check out. Signoff's `wake_null` rows wake the extracted gate from the same vectors with the gap of the Liberty at tt, ss, ff, fs and sf (fs and sf take the tt value), and its `sleep_leakage` row holds the leakage asleep to that of TH23_1 at NULL.
+TH23S_1 wakes safely only when SLEEP2 falls some time after SLEEP1. While SLEEP1 is 0 and SLEEP2 is 1, the wake precharge (XP5 and XP6) charges ZB back to its NULL level, and the output stage must not open before ZB has passed its threshold, or Z rises and the hold network keeps a false DATA. The characteriser finds the least gap by bisection in a wake bench (`lullgate.wake`) that wakes the gate from NULL and from each single input at 1 and takes the worst, because an input at 1 discharges nodes of the set network with ZB in sleep and so slows the wake. It does so at each corner of the four SLEEP2 and SLEEP1 end slews, and writes the gap into the Liberty files, with a guard of 5 %, as a `removal_falling` constraint of SLEEP2 against SLEEP1. The timing of the routed block reads it from the Liberty and checks it (see Routed block), and the datasheet lists it. The Verilog model drives Z unknown when SLEEP2 falls less than `wake_gap` after SLEEP1. Its generated `specify` block sets `wake_gap` to the largest gap of the tt, ss and ff Liberty files (0.6287 ns, from ss), so at tt and ff it also flags gaps that the cell meets. `make modelcheck` wakes the model 1 ps under and 1 ps over that limit. A simulation with zero delays, where both sleep inputs fall in the same step, must define `FUNCTIONAL` to leave the check out. Signoff's `wake_null` rows wake the extracted gate from the same vectors with the gap of the Liberty at tt, ss, ff, fs and sf (fs and sf take the tt value), and its `sleep_leakage` row holds the leakage asleep to that of TH23_1 at NULL.
 
 A keeper ratio is the keeper's W/L over the effective W/L of the weakest conducting path that it fights (1 / sum of L/W along the path). The rule table bounds both between 0.02 and 0.12. The contention bench (`lullgate.contention`) holds every gate to the bound in 95 spec rows of `signoff run`. It simulates the extracted netlist of each gate with its keepers re-sized or as drawn, and a run works when Z reaches DATA and returns to NULL within 2 ns of each input edge. TH23S_1 returns to NULL through sleep. Its inputs return to NULL while it is awake and must leave Z at DATA, SLEEP2 rises 500 ps later and must bring Z to NULL within 2 ns, and after SLEEP1 and SLEEP2 fall 1.4 ns apart Z must stay at NULL. Its hold pull-up is scaled with its switch. Its NMOS keeper stays as drawn, because the bench bounds an NMOS keeper against a reset network and the gate has none. The only path that it fights is the wake precharge, which the LVS-side QA holds to the bound.
 
@@ -220,7 +220,7 @@ Each planted fault is a patch under `tests/faults` that signoff's faults check a
 
 `block/ncl_fa_stage` is one dual-rail full-adder stage between two NCL register ranks, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform with the library's LEF, GDS and typical Liberty added to the kit's. The input rank has six TH22R_1 gates, the adder two TH23_1 and two TH34W2_1, and the output rank four TH22R_1. Kit OR2 gates on each rail pair feed the completion C-elements (TH33_1 for the input rank, TH22_2 for the output rank), and a kit inverter gives each acknowledge. The output rank's completion enters the clock domain through SYNC2R_1 before its inverter, so that the synchroniser's reset value means NULL. The request from the clock domain comes back through SYNC3R_1, and RSTSYNC_1 makes the reset of every register.
 
-TH23S_1 computes a sleep-gated copy of the carry rail CO1, and TH22_1 registers it, which leaves the block as CS. The copy sleeps while the clock domain requests NULL: a kit inverter makes the sleep signal from the request, and a kit delay cell, an AND2 and an OR2 make SLEEP1 and SLEEP2 from it, so that SLEEP2 rises first on entry and falls last on wake. The testbench checks that the copy is awake in every DATA wave and asleep at NULL in every NULL wave. It cannot judge the time between the falls of SLEEP1 and SLEEP2, because the kit's Verilog delays are zero, so `make block-sta` reads the wake gap from TH23S_1's Liberty arc and checks it on the routed netlist as a data check: SLEEP1 must fall at least the gap before SLEEP2 (`block/ncl_fa_stage/wake_gap.tcl`). OpenSTA reads the Liberty arc but does not time it, because SLEEP1 is not a clock.
+TH23S_1 computes a sleep-gated copy of the carry rail CO1, and TH22_1 registers it, which leaves the block as CS. The copy sleeps while the clock domain requests NULL: a kit inverter makes the sleep signal from the request, and a kit delay cell, an AND2 and an OR2 make SLEEP1 and SLEEP2 from it, so that SLEEP2 rises first on entry and falls last on wake. The testbench checks that the copy is awake in every DATA wave and asleep at NULL in every NULL wave. It cannot judge the time between the falls of SLEEP1 and SLEEP2, because the kit's Verilog delays are zero, so `make block-sta` reads the wake gap from TH23S_1's Liberty arc and checks it on the routed netlist as a data check: SLEEP1 must fall at least the gap before SLEEP2 (`block/ncl_fa_stage/wake_gap.tcl`). OpenSTA reads the Liberty arc but does not time it, because SLEEP1 is not a clock. By the timing figures below (wake-gap slack plus gap), SLEEP1 falls 0.416 ns ahead of SLEEP2 at tt, 0.657 ns at ss and 0.276 ns at ff. At tt and ff that is less than the model's `wake_gap` of 0.6287 ns, so a timing simulation of the block at those corners must define `FUNCTIONAL`, or it shows the carry copy unknown.
 
 | Command | What it does |
 |---|---|

@@ -4,7 +4,7 @@
 
 The lullgate cells are self-timed cells for IHP SG13G2 that fit the rows of sg13g2_stdcell. Every figure of these cells below is read from the Liberty files `lib/lullgate_tt_1p20V_25C.lib`, `lib/lullgate_ss_1p08V_125C.lib` and `lib/lullgate_ff_1p32V_m40C.lib`, which the characteriser writes from the netlists of `signoff extract` and which signoff's arcs check simulates again at tt, ss and ff.
 
-Delays, output slews and energies are read at one point of the tables, an input slew of 0.174 ns and a load of 0.0234 pF. A delay runs from 50 % of the input to 50 % of the output, and a slew from 20 % to 80 % of the output swing. Rise and fall name the edge of the output. Each delay and slew is the worst over the side states of its arc (the `when` conditions of its timing groups).
+Delays, output slews and energies are read at one point of the tables, an input slew of 0.174 ns and a load of 0.0234 pF. A delay runs from 50 % of the input to 50 % of the output, and a slew from 20 % to 80 % of the output swing. Rise and fall name the edge of the output. Each delay is the worst over the side states of its arc (the `when` conditions of its timing groups), and each slew is that of the side state with the worst delay, so another side state can give a slower slew.
 
 The energy of an arc is the entry of the output's `internal_power` table for the arc's input, read at the same point and converted from pJ to fJ. The characteriser writes one such table for each input, the mean over the side states. It holds the energy that the cell draws from VDD during the transition, less the leakage over the same time, and it does not include the load. A rising output draws a further C·VDD² from VDD to charge the load (33.7 fJ at tt, 27.3 fJ at ss and 40.8 fJ at ff for 0.0234 pF), and a falling output draws nothing more.
 
@@ -270,7 +270,7 @@ Z rises when at least two of A, B and C are 1 while SLEEP1 and SLEEP2 are 0, fal
 | ff | C to Z | 0.272 | 0.201 | 23.2 |  |  |  |
 | ff | SLEEP2 to Z | 0.295 | 0.201 | 36.2 | 0.132 | 0.095 | 32.6 |
 
-SLEEP2 must fall no sooner than the wake gap after SLEEP1 falls, or Z may rise and TH23S_1 hold a false DATA. The Liberty files give the gap as a removal_falling constraint of SLEEP2 against SLEEP1, and the Verilog model drives Z unknown when it is broken. The project's wake bench (`python3 -m lullgate.wake check`) checks each value past and short of it. The gap is given at the slews of SLEEP2 and SLEEP1, in ns as the headings show (SLEEP2 slew / SLEEP1 slew).
+SLEEP2 must fall no sooner than the wake gap after SLEEP1 falls, or Z may rise and TH23S_1 hold a false DATA. The Liberty files give the gap as a removal_falling constraint of SLEEP2 against SLEEP1, and the Verilog model drives Z unknown when SLEEP2 falls less than 0.6287 ns after SLEEP1, the largest gap of the three files, at every corner. The project's wake bench (`python3 -m lullgate.wake check`) checks each value past and short of it. The gap is given at the slews of SLEEP2 and SLEEP1, in ns as the headings show (SLEEP2 slew / SLEEP1 slew).
 
 | Corner | Leakage asleep (pW) | Wake gap at 0.0186 / 0.0186 ns | Wake gap at 0.0186 / 2.5074 ns | Wake gap at 2.5074 / 0.0186 ns | Wake gap at 2.5074 / 2.5074 ns |
 | --- | --- | --- | --- | --- | --- |
