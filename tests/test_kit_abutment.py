@@ -5,6 +5,7 @@ import pathlib
 import subprocess
 import sys
 import textwrap
+import time
 
 import klayout.db as db
 import pytest
@@ -16,6 +17,8 @@ from lullgate.decks.kit_abutment import Finding, KitAbutmentError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 HEIGHT = 3780
 WIDTHS = {"cell_a": 960, "cell_b": 1920, "cell_c": 480}
+STATE_READS = 500
+GONE = (None, "Z", "X")
 
 # Stand in for run_drc.py: write the results file that FAKE_DRC_MODE asks for and exit with its status
 FAKE_DRC = textwrap.dedent('''\
@@ -245,8 +248,21 @@ def test_hanging_deck_is_stopped_with_its_children(fake_kit, monkeypatch):
         kit_abutment.run_deck(gds, "top", run, folder / "run.log")
     child = int((run / "child.pid").read_text())
     print("child of the stand-in deck:", child)
-    state = pathlib.Path(f"/proc/{child}/stat")
-    assert not state.exists() or state.read_text().split()[2] == "Z"
+
+    # Read the state a number of times, because a loaded machine leaves the killed child running until it takes the signal
+    for _ in range(STATE_READS):
+        if process_state(child) in GONE:
+            break
+        time.sleep(0.01)
+    assert process_state(child) in GONE
+
+
+def process_state(pid):
+    """The state letter of a process, or None when it is gone."""
+    try:
+        return pathlib.Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return None
 
 
 def test_cell_missing_from_the_gds_exits_2(fake_kit):
