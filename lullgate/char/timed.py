@@ -256,7 +256,7 @@ class Trial:
     copy: Copy
     before: tuple
     after: tuple
-    ready: float = 0.0
+    ready: float
 
 
 def lead_in(cell, vector, state):
